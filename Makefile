@@ -1,0 +1,58 @@
+# ============================================================================
+# Makefile
+# Build, simulate and sign off caspian-driver
+# ============================================================================
+
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+.PHONY: all setup logic chain check test signoff switch-corners op-corners clean
+
+all: chain
+
+include mk/logic.mk
+
+# ----------------------------------------------------------------------------
+# Python packages, installed once a clone
+# ----------------------------------------------------------------------------
+setup: build/.setup
+
+build/.setup: pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy pytest
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Main job: the whole chain at typical, both modes
+# ----------------------------------------------------------------------------
+logic: build/caspian_ctrl.spice
+
+chain: setup logic
+	signoff sim signoff/caspian.toml chain --corner tt --at speed=0,1
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+check: test signoff
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup logic
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@cat signoff/pending
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# ----------------------------------------------------------------------------
+# Sweeps outside CI, results kept under build/sweeps
+# ----------------------------------------------------------------------------
+switch-corners op-corners: logic
+	@mkdir -p build/sweeps
+	@for corner in $(CORNERS); do \
+	  echo "== $${corner}"; \
+	  signoff sim signoff/caspian.toml $(@:-corners=) --corner $$corner || echo "FAILED at $${corner}"; \
+	done 2>&1 | tee build/sweeps/$@.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+* caspian-driver holdstep: full-scale input step while the sample is held
+
+.include spice/caspian_top.spice
+.include benches/rails.inc
+
+* ---- timing: hold from 200 ns, step at 250 ns, read 20 ns after it ----------------
+.param thold = 200n
+.param tstep = 250n
+.param edge  = 1n
+
+* ---- differential input, -250 mV to +250 mV, 500 ohm per leg ----------------------
+VINP    SRCP  0     pwl(0 1.275 {tstep} 1.275 {tstep+edge} 1.525)
+VINN    SRCN  0     pwl(0 1.525 {tstep} 1.525 {tstep+edge} 1.275)
+RSRCP   SRCP  INP   500
+RSRCN   SRCN  INN   500
+
+* ---- clock falls once: track, then hold ----------------------------------------------
+VCLK    CLK_DRV 0   pwl(0 {vddl} {thold} {vddl} {thold+100p} 0)
+RCLK    CLK_DRV CLK 100
+
+XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
+
+.tran 20p {tstep+30n} 0 20p
+
+.meas tran held_before find par('v(outp)-v(outn)') at={tstep-1n}
+.meas tran held_after  find par('v(outp)-v(outn)') at={tstep+20n}
+.meas tran hold_step_mv param='abs(held_after-held_before)*1e3'
+
+.end

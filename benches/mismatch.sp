@@ -1,0 +1,30 @@
+* caspian-driver mismatch: short coherent THD record and output offset
+
+.include spice/caspian_top.spice
+.include benches/rails.inc
+
+* ---- 7 cycles in 256 points at 4 MHz, 0.3 us settling ---------------------------
+.param fin    = 4e6
+.param settle = 0.3u
+.param record = {7/fin}
+
+* ---- differential input, 500 ohm per leg ---------------------------------------
+VINP    SRCP  0     dc 1.4 sin(1.4  0.125 {fin})
+VINN    SRCN  0     dc 1.4 sin(1.4 -0.125 {fin})
+RSRCP   SRCP  INP   500
+RSRCN   SRCN  INN   500
+
+* ---- clock held high, tracking ---------------------------------------------------
+VCLK    CLK_DRV 0   {vddl}
+RCLK    CLK_DRV CLK 100
+
+XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
+
+.tran 50p {settle+record} 0 50p
+
+.control
+run
+write mismatch.raw v(outp) v(outn)
+.endc
+
+.end

@@ -1,0 +1,120 @@
+# caspian-driver
+
+caspian-driver is the differential input buffer of the shared 10-bit SAR ADC in an image-sensor
+readout chip, on IHP SG13G2. Each side is an NMOS source follower (M1) whose drain is driven by a
+second NMOS follower (M3). The gate of M3 is AC-coupled from the same input onto its own bias VB, so
+the drain of M1 moves with the input and its Vds stays constant above the coupling corner. M1 sinks
+its current into a wide-swing cascode mirror whose legs the speed pin selects, and a CMOS
+transmission gate samples each follower output onto a 1 pF cap_cmim load. The follower stack runs
+from the 2.5 V analog rail on sg13_hv devices, the switches and logic from the SAR's 1.2 V rail.
+
+## 1. Block diagram
+
+```
+          VDD                                       VDD
+           |                                         |
+ INP --+---|-------------------- M1p gate      GP ---M3p gate (drain on VDD)
+       |   |                                         |
+       +-- Cc 14 pF -- GP --- Rb 2 Mohm --- VB       DP = M3p source = M1p drain
+                        |                            |
+                        +-- precharge to VB (PD)     SFP = M1p source --+-- mirror leg (ENLO, ENHI) -- VSS
+                                                                        |
+                                                                        +-- TG (TRK, TRKB) -- OUTP -- 1 pF -- VSS
+ INN: the same, mirrored (M1n, M3n, GN, DN, SFN, OUTN)
+
+ CLK, SPEED, PD -- caspian_ctrl -- TRK, TRKB, ENLO, ENHI, PRE
+```
+
+The blocks are listed in the following table. Each is one subcircuit in its own file.
+
+| Block | File | Contents |
+| --- | --- | --- |
+| caspian_sf | spice/caspian_sf.spice | M1p, M1n (sg13_hv_nmos 200/0.45 um) and edge dummies |
+| caspian_boot | spice/caspian_boot.spice | M3p, M3n (sg13_hv_nmos 200/0.45 um) |
+| caspian_mirror | spice/caspian_mirror.spice | reference with rppd level shift, cascode, legs of weight 1 (ENLO) and 9 (ENHI), LV select switches, power-down keepers |
+| caspian_bias | spice/caspian_bias.spice | VB divider, Cc and Rb per side, HV precharge switches with their level shift |
+| caspian_sampler | spice/caspian_sampler.spice | transmission gates with wells on the follower side, charge dummies, well replicas, 1 pF loads |
+| caspian_ctrl | rtl/caspian_ctrl.sv | combinational decode and switch drivers, synthesised to sg13g2 cells |
+| caspian_top | spice/caspian_top.spice | the whole IP, included by the benches |
+
+## 2. Pins
+
+The pins of caspian_top are listed in the following table.
+
+| Pin | Direction | Description |
+| --- | --- | --- |
+| INP, INN | input | column signal, 1.4 V common mode, 0.5 Vppd differential full scale |
+| IBIAS | input | 25 uA sunk from a source tied to VDD |
+| CLK | input | sample clock, tracking while high (1.2 V) |
+| SPEED | input | high for the 40 MS/s fast mode, low for the 5 MS/s low-power mode (static) |
+| PD | input | high powers the IP down and opens the switches at once (static) |
+| OUTP, OUTN | output | sampled outputs on 1 pF each |
+| READY | output | not driven yet; the start-up logic is still to be built |
+| VDD, VDDL, VSS | supply | 2.5 V follower rail, 1.2 V switch and logic rail, ground |
+
+## 3. Operating rules
+
+- PD must be high until both rails are valid, and VDDL must not be absent while VDD is up.
+- PD must stay high until both inputs have settled at their 1.4 V common mode. If the inputs move
+  after PD falls, Cc carries the step onto the bootstrap gates, and the output is wrong until Rb Cc
+  (28 us) has recovered it.
+- Below the coupling corner (at most 10 kHz) the drain of M1 no longer follows the input, so static
+  linearity is that of the plain follower.
+
+## 4. Results
+
+The rows of the specification and of the project were run by `signoff run signoff/caspian.toml`
+on the schematic, with estimated wire loads, at the five corners (tt; ss_cold and ss_hot at
+2.25 V, 1.08 V with wcs passives; ff_cold and ff_hot at 2.75 V, 1.32 V with bcs passives; cold
+-20 C, hot 85 C). The worst figure of each row is given in the following table, with the bench
+that made it. No layout exists yet, so no figure is extracted.
+
+| Row | Limit | Worst (schematic) | Where | Bench |
+| --- | --- | --- | --- | --- |
+| bw_fast | at least 150 MHz | 283 MHz | ss_hot | ac |
+| bw_low | at least 20 MHz | 108 MHz | ss_hot | ac |
+| boot_corner | at most 10 kHz | 7.20 kHz | ff_cold | ac |
+| thd_fast | at most -60 dBc | -72.6 dBc | ss_hot | thd |
+| thd_mismatch | at most -60 dBc | -78.5 dBc | ss_cold, sample 18 of 30 | mismatch |
+| offset_sigma | at most 4 mV | 2.26 mV | ss_cold, 30 samples | mismatch |
+| noise | at most 200 uVrms | 99 uVrms (an estimate from .noise) | ff_hot | noise |
+| power_fast | at most 3.8 mW | 2.60 mW | tt | power |
+| power_low (stretch) | at most 0.5 mW | 0.359 mW | tt | power |
+| function_tt | at least 56 dB | 75.2 dB | tt, fast mode | chain |
+| function | at least 56 dB | 70.9 dB | ss_hot, fast mode | chain |
+| switch_ron (project) | at most 400 ohm | 342 ohm | ss_cold | switch |
+| op_gate_bias (project) | at most 10 mV | 0.14 uV | ff_hot | op |
+| hold_step (project) | at most 0.24 mV | 0.035 mV | ff_hot | holdstep |
+| pd_trk (project) | at most 0.1 V | 36 uV | ss_hot | powerdown |
+| pd_hold (project) | at most 0.5 mV | 1.06 mV, unmet | ff_hot | powerdown |
+
+The model, logic and flow rows and the yield row are not built yet. CI_TIME_LINE
+
+## 5. Sign-off
+
+The project needs `signoff`, which judges what the project has built against the locked rows in
+signoff/caspian.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every item that failed is listed in signoff/pending, which CI prints. The
+current verdict is SIGNOFF OPEN.
+
+The project also needs the IHP SG13G2 kit under PDK_ROOT, ngspice, Yosys with read_slang, and
+Python 3.11 with numpy and pytest. The specification names numpy and scipy for the model; the
+measurement code uses numpy only, and scipy is not needed until the model exists.
+
+## 6. Set-up and use
+
+On a fresh machine two commands do all the set-up, each from the project's root:
+
+    make             # installs the Python packages, builds the logic and runs the chain at tt in both modes
+    make check       # installs the Python packages, runs the tests and signoff on every configuration
+
+`make check` is the test command that CI runs. Longer sweeps are make targets whose output is kept
+under build/sweeps: `make switch-corners` and `make op-corners` run the switch and operating-point
+benches at all five corners.
+
+## 7. Documents
+
+- doc/design_review.rst: review findings and the runs that cover them.
+- doc/switch-sizing.rst: the switch bench at the five corners and the chosen sizes.
+- doc/operating-point.rst: the operating-point bench at the five corners.
+- doc/design-failures.rst: design failures met so far, with cause and fix.
