@@ -29,7 +29,7 @@ the covering run is later work, the item is on the pending list of the sign-off 
        part of the fast-mode swing of SFP.
      - Blocks rows
      - The switch is sized first: longer L, PMOS well on the follower side, wide PMOS against the
-       mid-range gap, half-size charge dummies.
+       mid-range gap, charge dummies at 0.6 of the switch width.
      - Switch bench at all five corners with the row switch_ron (Ron at most 400 ohm from 0.25 to
        0.90 V); thd_fast and function at ss_cold.
    * - 2
@@ -100,6 +100,7 @@ the covering run is later work, the item is on the pending list of the sign-off 
        wrong for tens of microseconds, long after READY.
      - Breaks function
      - The datasheet requires PD to stay high until both inputs have settled at their common mode.
-       A transient at tt reproduced the case (GP at 1.28 V 1 us after the inputs settle, 1.72 V
-       after 17 us, VB 2.30 V).
+       A transient at tt outside the configuration, with the logic as behavioural sources,
+       reproduced the case (GP at 1.28 V 1 us after the inputs settle, 1.72 V after 17 us, VB
+       2.30 V).
      - Later work: the start-up bench brings the inputs from 0 V and from VDD, in that order.
