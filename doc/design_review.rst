@@ -100,7 +100,7 @@ the covering run is later work, the item is on the pending list of the sign-off 
        wrong for tens of microseconds, long after READY.
      - Breaks function
      - The datasheet requires PD to stay high until both inputs have settled at their common mode.
-       A transient at tt outside the configuration, with the logic as behavioural sources,
+       A schematic transient at tt outside the configuration, with the logic as behavioural sources,
        reproduced the case (GP at 1.28 V 1 us after the inputs settle, 1.72 V after 17 us, VB
        2.30 V).
      - Later work: the start-up bench brings the inputs from 0 V and from VDD, in that order.
