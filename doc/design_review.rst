@@ -99,7 +99,8 @@ the covering run is later work, the item is on the pending list of the sign-off 
        the inputs drop 1.1 V. Cc pulls GP to about 1.3 V, M1 leaves saturation and the output is
        wrong for tens of microseconds, long after READY.
      - Breaks function
-     - The datasheet requires PD to stay high until both inputs have settled at their common mode.
+     - The README's operating rules require PD to stay high until both inputs have settled at their
+       common mode.
        A schematic transient at tt outside the configuration, with the logic as behavioural sources,
        reproduced the case (GP at 1.28 V 1 us after the inputs settle, 1.72 V after 17 us, VB
        2.30 V).

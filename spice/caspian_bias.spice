@@ -23,7 +23,7 @@ XPP   GP  PRECHARGE_N VB VDD sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=
 XPN   GN  PRECHARGE_N VB VDD sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ---- level shift, 1.2 V PRE to 2.5 V ------------------------------------------------
-* a ratioed stage, so it draws current only in power-down; the long pull-up keeps it near 1 uA
+* a ratioed stage, so it draws current only in power-down, through the weak long pull-up
 XLN   PRECHARGE_N PRE VSS VSS sg13_hv_nmos w=2u   l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XLP   PRECHARGE_N VSS VDD VDD sg13_hv_pmos w=0.3u l=20u   ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 

@@ -6,7 +6,7 @@
 .subckt caspian_mirror IBIAS ENLO ENHI SFP SFN VDD VSS
 
 * ---- reference, 25 uA --------------------------------------------------------
-* IBIAS sets the cascode gates; the rppd drop below it places the bottom devices' Vds near Vdsat + 50 mV
+* IBIAS sets the cascode gates; the rppd drop below it places the bottom devices' Vds near 150 mV
 XRLS  IBIAS BOTTOM VSS    rppd w=1u l=24u b=0
 XCR   BOTTOM IBIAS CASR VSS sg13_hv_nmos w=10.8u l=0.45u ng=2 ad=2.052p as=3.672p pd=11.56u ps=22.96u
 XBR   CASR BOTTOM SELR VSS  sg13_hv_nmos w=12u   l=0.5u  ng=1 ad=4.08p  as=4.08p  pd=24.68u ps=24.68u
@@ -31,7 +31,7 @@ XS9N  SELN9 ENHI VSS VSS    sg13_lv_nmos w=45u   l=0.13u ng=4  ad=8.55p  as=11.9
 
 * ---- power-down keepers -----------------------------------------------------------
 * With the legs off, M1 would lift SFP above VDDL and open the sampler's PMOS.
-* These conduct only while ENLO is low and park SFP near 0.6 V, so the held value stays.
+* These conduct only while ENLO is low and park SFP near 0.8 V, below VDDL, so the held value stays.
 XKP   VSS  ENLO SFP SFP     sg13_lv_pmos w=1u    l=1u    ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XKN   VSS  ENLO SFN SFN     sg13_lv_pmos w=1u    l=1u    ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
