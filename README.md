@@ -89,8 +89,8 @@ that made it. No layout exists yet, so no figure is extracted.
 | pd_hold (project) | at most 0.5 mV | 1.06 mV, unmet | ff_hot | powerdown |
 
 The model, logic and flow rows and the yield row are not built yet. CI (`bash .ci/run` in a
-clean clone with an empty HOME, on an 8-core machine) spent 629 s in `make check`, of which the
-sign-off run took about 10 minutes.
+clean clone with an empty HOME, on an 8-core machine) spent 677 s in `make check`, of which the
+spec check of the sign-off run took 667 s.
 
 ## 5. Sign-off
 
