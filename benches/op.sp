@@ -36,8 +36,8 @@ let gp_vb_mv = 1e3*max(abs(v(xdut.gp)-v(xdut.xbias.vb)), abs(v(xdut.gn)-v(xdut.x
 
 let sfp_v     = v(xdut.sfp)
 let sfn_v     = v(xdut.sfn)
-let dp_v      = v(xdut.dp)
-let vds_m1_v  = min(v(xdut.dp)-v(xdut.sfp), v(xdut.dn)-v(xdut.sfn))
+let dp_v      = v(xdut.xcore.dp)
+let vds_m1_v  = min(v(xdut.xcore.dp)-v(xdut.sfp), v(xdut.xcore.dn)-v(xdut.sfn))
 let vb_v      = v(xdut.xbias.vb)
 let trk_v     = v(xdut.trk)
 let trkb_v    = v(xdut.trkb)

@@ -10,8 +10,4 @@
 XM3P  VDD GP DP VSS sg13_hv_nmos w=200u l=0.45u ng=20 ad=41p as=38p pd=228.2u ps=207.6u
 XM3N  VDD GN DN VSS sg13_hv_nmos w=200u l=0.45u ng=20 ad=41p as=38p pd=228.2u ps=207.6u
 
-* ---- wire loads ------------------------------------------------------------------
-Xw1   GP  VSS cparasitic c=10f
-Xw2   GN  VSS cparasitic c=10f
-
 .ends caspian_boot

@@ -34,11 +34,8 @@ XS9N  SELN9 ENHI VSS VSS    sg13_lv_nmos w=45u   l=0.13u ng=4  ad=8.55p  as=11.9
 * These conduct only while ENLO is low and park SFP near 0.8 V, below VDDL, so the held value stays.
 XKP   VSS  ENLO SFP SFP     sg13_lv_pmos w=1u    l=1u    ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XKN   VSS  ENLO SFN SFN     sg13_lv_pmos w=1u    l=1u    ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-
-* ---- wire loads ------------------------------------------------------------------
-Xw1   SFP    VSS cparasitic c=20f
-Xw2   SFN    VSS cparasitic c=20f
-Xw3   IBIAS  VSS cparasitic c=30f
-Xw4   BOTTOM VSS cparasitic c=30f
+* With XSR open, IBIAS would rise to VDD and lift SELR past what XSR may hold. This
+* HV keeper takes the bench current while ENLO is low and parks IBIAS near 0.8 V.
+XKR   VSS  ENLO IBIAS IBIAS sg13_hv_pmos w=2u    l=0.5u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 
 .ends caspian_mirror

@@ -1,0 +1,39 @@
+* caspian-driver step: tracking-path error after a full-scale step
+
+.include spice/caspian_top.spice
+.include benches/rails.inc
+
+* ---- full-scale differential step at 1 us, -250 mV to +250 mV ----------------------
+* The tail decays with Rb Cc, so the record runs ten time constants past the step and
+* its end stands for the settled value.
+.param tstep  = 1u
+.param edge   = 1n
+.param record = 300u
+.param lsb    = {0.5/1024}
+
+VINP    SRCP  0     pwl(0 1.275 {tstep} 1.275 {tstep+edge} 1.525)
+VINN    SRCN  0     pwl(0 1.525 {tstep} 1.525 {tstep+edge} 1.275)
+RSRCP   SRCP  INP   500
+RSRCN   SRCN  INN   500
+
+* ---- clock held high, tracking ---------------------------------------------------
+VCLK    CLK_DRV 0   {vddl}
+RCLK    CLK_DRV CLK 100
+
+XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
+
+.tran 1n {tstep+record} 0 1u
+
+* ---- error against the end of the record, in LSB -----------------------------------
+.meas tran settled   find par('v(outp)-v(outn)') at={tstep+record}
+.meas tran at_100n   find par('v(outp)-v(outn)') at={tstep+100n}
+.meas tran at_1u     find par('v(outp)-v(outn)') at={tstep+1u}
+.meas tran at_10u    find par('v(outp)-v(outn)') at={tstep+10u}
+.meas tran at_100u   find par('v(outp)-v(outn)') at={tstep+100u}
+.meas tran tail_100n_lsb param='abs(at_100n-settled)/lsb'
+.meas tran tail_lsb      param='abs(at_1u-settled)/lsb'
+.meas tran tail_10u_lsb  param='abs(at_10u-settled)/lsb'
+.meas tran tail_100u_lsb param='abs(at_100u-settled)/lsb'
+.meas tran gain          param='settled/0.25'
+
+.end
