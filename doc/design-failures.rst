@@ -93,3 +93,64 @@ hold, removed most of it, so the cause is gate current of the thin-oxide devices
 node. The dummies stay, because they set the pedestal. The leak gives 0.1 mV over the 100 ns hold
 of the 5 MS/s mode and 0.01 mV over the 12.5 ns hold of the 40 MS/s mode. The row stays unmet on
 the pending list with its best figure of 1.06 mV.
+
+1.7 Step tail of the follower below the coupling corner
+-------------------------------------------------------
+
+The step bench (benches/step.sp) applies a full-scale differential step (-250 mV to +250 mV
+through 500 ohm per leg, 1 ns edge) to the tracking path with CLK held high and reads the error
+against the end of a 300 us record. With M1 at 200/0.45 um it left 17.9 LSB at tt and 18.9 LSB
+at ss_hot 1 us after the step, against the project row step_tail of 2 LSB. The cause is M1's
+own output conductance. Above the coupling corner DP moves with the input and the gain is set
+by gm and gmb alone. Below it DP is fixed, so the gain falls by about gds/(gm + gmb), and the
+difference decays with Rb Cc (28 us). The error 1 us after the step is therefore nearly the
+whole difference, and only M1's intrinsic gain can shrink it. Three attempts were run within the
+technique, each with ``signoff sim signoff/caspian.toml step`` (and ``ac``, ``thd``) on the
+schematic in the fast mode:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - M1 per side (um)
+     - step_tail, tt (LSB)
+     - bw_fast, tt (MHz)
+     - thd_fast, tt (dBc)
+     - Gate area per side (um2)
+   * - as first built
+     - 200 / 0.45
+     - 17.9
+     - 398
+     - -85.1
+     - 90
+   * - 1
+     - 400 / 0.9
+     - 7.5
+     - 298
+     - -84.9
+     - 360
+   * - 2
+     - 400 / 1.8
+     - 4.1
+     - 207
+     - -81.2
+     - 720
+   * - 3
+     - 800 / 1.8
+     - 4.0
+     - 161
+     - -85.4
+     - 1,440
+
+The tail falls about as 1/L and does not move with W. Reaching 2 LSB would take an L near
+3.6 um, and keeping gm at 500 uA there needs a width whose source junction and gate overlap
+already took bw_fast to 161 MHz at tt in attempt 3, so the worst corners would fall below the
+specification's 150 MHz. The row is out of reach within the technique and stays on the pending
+list with its figure.
+
+Attempt 1 also lowered SFP at ss_cold from 0.471 V to 0.450 V, where the transmission gate's
+Ron rises steeply (129 ohm at 0.35 V, 342 ohm at 0.55 V in the switch bench), and thd_fast at
+ss_cold went from -81.9 dBc to -73.1 dBc while SFP - SFN stayed at -83.3 dBc. A wider M1 lifts
+SFP again: 560/0.9 um gave -81.4 dBc at ss_cold and 8.4 LSB of tail. That size was kept, with
+bw_fast of 221 MHz at ss_hot and a tail of 8.5 LSB at ss_hot (schematic). The datasheet states
+the tail.
