@@ -5,10 +5,8 @@
 * ---- rails and bias ---------------------------------------------------------------
 VDD     VDD        0  {vdd}
 VDDL    VDDL       0  {vddl}
-IBIAS   VDD    IBIAS  25u
-* the source's compliance: with the reference off in power-down it saturates at VDD
-DIBIAS  IBIAS  VDD    compliance
-.model compliance d(is=1e-15 n=1)
+* the bias source saturates at VDD, as in rails.inc
+BIBIAS  VDD    IBIAS  i = 25u*tanh(v(VDD,IBIAS)/0.1)
 
 * ---- static pins: SPEED from the row, PD rising at 300 ns -------------------------
 .param tpd = 300n
@@ -38,5 +36,7 @@ XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 .meas tran held_end     find par('v(outp)-v(outn)') at=1.29u
 .meas tran pd_drift_mv  param='abs(held_end-held_start)*1e3'
 .meas tran sfp_pd_v     find v(xdut.sfp) at=1.29u
+
+.include benches/lvstress.inc
 
 .end

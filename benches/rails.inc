@@ -8,10 +8,9 @@ VDD     VDD        0  {vdd}
 VDDL    VDDL       0  {vddl}
 
 * ---- bias current, from a source tied to VDD -----------------------------------
-IBIAS   VDD    IBIAS  25u
-* the source's compliance: with the reference off in power-down it saturates at VDD
-DIBIAS  IBIAS  VDD    compliance
-.model compliance d(is=1e-15 n=1)
+* Its current falls to zero as IBIAS reaches VDD, as a real source's does, so IBIAS
+* can never rise above VDD when the reference is off.
+BIBIAS  VDD    IBIAS  i = 25u*tanh(v(VDD,IBIAS)/0.1)
 
 * ---- static pins, driven through 1 kohm -----------------------------------------
 VSPEED  SPEED_DRV  0  {speed*vddl}

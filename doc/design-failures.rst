@@ -93,3 +93,109 @@ hold, removed most of it, so the cause is gate current of the thin-oxide devices
 node. The dummies stay, because they set the pedestal. The leak gives 0.1 mV over the 100 ns hold
 of the 5 MS/s mode and 0.01 mV over the 12.5 ns hold of the 40 MS/s mode. The row stays unmet on
 the pending list with its best figure of 1.06 mV.
+
+1.7 Inputs above the common mode in power-down
+----------------------------------------------
+
+The pdlimit bench holds PD high and ramps both inputs from 1.4 V to VDD over 200 us, slowly enough
+that each instant stands for a DC input. With the inputs at VDD the highest follower-side node (SFP,
+SFN, OUTP or OUTN) reached 1.44 V at tt, 1.67 V at ff_cold and 1.72 V at ff_hot, across the sampler
+NMOS switches, their NMOS dummies and the keepers, whose other terminals sit at VSS. With the legs
+off, M1 still conducts from DP, which the precharged GP holds one Vgs of M3 below VB, so SFP follows
+the input about one threshold below it. At the slow corners DP stops SFP at 1.17 V (ss_cold) and
+1.23 V (ss_hot).
+
+No cheap mend was found. caspian_sampler sees no PD, because TRK and TRKB are the same in hold and
+in power-down, and a lower GP in power-down would undo the precharge of the bootstrap gates. An
+input limit of 1.9 V in power-down is taken instead. The highest follower-side node against the
+input is given in the following table (`signoff sim signoff/caspian.toml pdlimit --corner C`,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - At 1.9 V (V)
+     - At 2.0 V (V)
+     - At VDD (V)
+     - Input where it reaches 1.32 V (V)
+   * - tt
+     - 1.068
+     - 1.145
+     - 1.442
+     - 2.23
+   * - ss_cold
+     - 0.999
+     - 1.075
+     - 1.174
+     - never
+   * - ss_hot
+     - 1.071
+     - 1.144
+     - 1.231
+     - never
+   * - ff_cold
+     - 1.080
+     - 1.159
+     - 1.674
+     - 2.20
+   * - ff_hot
+     - 1.148
+     - 1.226
+     - 1.722
+     - 2.12
+
+At the limit the margin is 0.17 V at ff_hot, or 0.22 V of input. The start-up bench starts one of
+its runs from the limit and prints the highest follower-side node before release (follower_pd_v,
+1.149 V at ff_hot in `signoff sim signoff/caspian.toml startup --corner ff_hot --at speed=0,1`).
+
+1.8 Bootstrap gates off VB after release
+----------------------------------------
+
+The first start-up runs (tt, fast mode) released PD 1 us after the inputs had settled. The held
+differential output was within 0.1 mV of its settled value from the first sample, but GP stood 130
+mV from VB after release at tt with the inputs from 0 V, and 75 mV with the inputs from the limit.
+That offset decays with Rb Cc, so startup_cycles would have run to thousands of periods. While PD is
+high the precharge switches tie both coupling capacitors to VB, so the 1.46 V input step moves VB
+itself, which returns through the divider (about 18 kohm with 28 pF, 0.55 us). At release VB settles
+to its divider level at once, while GP keeps the offset.
+
+PD is now released 5 us after the inputs settle. GP is then within 0.053 mV of VB at release
+(ss_hot), dips 1.1 to 1.7 mV at tt when the legs start, and startup_cycles is 1 period at every
+corner in both modes (`signoff sim signoff/caspian.toml startup --corner C --at speed=0,1`,
+schematic). The wait becomes an operating rule.
+
+1.9 Start-up bench runs in ngspice
+----------------------------------
+
+The first start-up run stopped with timestep too small on the VDDL branch at the first rising clock
+edge (tt, fast mode), with a print step of 100 ps. A 10 ps print step clears it. After the control
+block, batch mode measured the last plot once more and the param measures of the stress lines failed
+with insertnumber errors, so the control block now ends with quit.
+
+1.10 LV stress at the fast corners
+----------------------------------
+
+The largest voltage across an sg13_lv device stays within 1.32 V at tt and the slow corners, but
+reaches 1.344 V (ff_cold) and 1.347 V (ff_hot) in the powerdown bench and 1.360 V (ff_cold) and
+1.346 V (ff_hot) in the start-up bench. Every excess falls on a logic edge. At the fast corners VDDL
+is 1.32 V, the row's own limit, so each LV device between the rails has no margin, and the Miller
+kick of a switching cell takes its output a few tens of mV past a rail: PRE 40 mV above VDDL as PD
+falls (sg13g2_buf_1 driving the gate of the level shift), track and TRKB 22 to 24 mV at each clock
+edge, ENLO and TRK 13 mV. The static part is the rail itself (1.320 V). The sequencing bench, with
+no edge on a powered cell, gives at most 0.873 V (ss_cold).
+
+Not mended. The kicks come from caspian_ctrl and from any CMOS edge on a 1.32 V rail, so no change
+in caspian_bias or caspian_sampler removes them. The rows lv_stress_v and lv_stress_startup_v stay
+unmet at ff_cold and ff_hot on the pending list. Runs: `signoff sim signoff/caspian.toml powerdown
+--corner C` and `signoff sim signoff/caspian.toml startup --corner C --at speed=0,1`, schematic.
+
+1.11 Bench bias source above VDD
+--------------------------------
+
+The diode of section 1.3 let IBIAS rise a diode drop above VDD once the reference was off, where a
+real source tied to VDD stops at VDD. The bench source is now a current of 25 uA times
+tanh(V(VDD, IBIAS) / 0.1 V), which falls to zero as IBIAS reaches VDD and is 25 uA wherever the
+reference conducts. The ac bench gave the same figures before and after at tt in both modes (bw_hz
+122.67 MHz and 275.54 MHz, boot_corner_hz 5764 Hz and 5767 Hz, `signoff sim signoff/caspian.toml
+ac --corner tt --at speed=0,1`, schematic).
