@@ -11,9 +11,11 @@ caspian-driver: review
 ===========
 
 The plan was reviewed before design work by reviewers with no part in it, who were given only the
-requirements and the plan. A second reading of the plan added cases 11 and 12. Each finding is listed
-below with its failing case, its severity, the fix taken and the test or run that covers it. Where
-the covering run is later work, the item is on the pending list of the sign-off configuration.
+requirements and the plan. A second reading of the plan added cases 11 and 12. The first landing
+was then re-run with variants (cases 13 to 16), and the plan for the core, the model and the logic
+was read against short simulations (cases 17 to 21). Each finding is listed below with its failing
+case, its severity, the fix taken and the test or run that covers it. Where the covering run is
+later work, the item is on the pending list of the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
