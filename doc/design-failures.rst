@@ -246,10 +246,42 @@ falls (sg13g2_buf_1 driving the gate of the level shift), track and TRKB 22 to 2
 edge, ENLO and TRK 13 mV. The static part is the rail itself (1.320 V). The sequencing bench, with
 no edge on a powered cell, gives at most 0.873 V (ss_cold).
 
-Not mended. The kicks come from caspian_ctrl and from any CMOS edge on a 1.32 V rail, so no change
-in caspian_bias or caspian_sampler removes them. The rows lv_stress_v and lv_stress_startup_v stay
-unmet at ff_cold and ff_hot on the pending list. Runs: `signoff sim signoff/caspian.toml powerdown
---corner C` and `signoff sim signoff/caspian.toml startup --corner C --at speed=0,1`, schematic.
+Three attempts were run on a copy of the ff_hot powerdown deck that signoff wrote (plain ngspice
+with the kit's start-up file, schematic), each changing caspian_ctrl's netlist or the PD edge in the
+copy only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - lv_stress_v at ff_hot (V)
+     - Largest device
+   * - as built
+     - none
+     - 1.347
+     - PRE's buffer, 27 mV below VSS as PD rises
+   * - 1
+     - PD edge of 2 ns in place of 100 ps, as an input filter would give
+     - 1.332
+     - TRKB's inverter
+   * - 2
+     - attempt 1 with 40 fF more on track and track_n
+     - 1.330
+     - TRKB's inverter
+   * - 3
+     - attempt 2 with TRKB driven by sg13g2_inv_8 in place of inv_16
+     - 1.330
+     - TRKB's inverter
+
+A slower PD removes the buffer's kick, but every cell still overshoots its own rail through its
+own gate-drain capacitance when its input switches, by about 1 % of the swing. At the fast
+corners VDDL is itself 1.32 V, so any edge on a powered cell passes the row, and the sampler's
+drivers need their 100 ps edges for the 12.5 ns tracking phase. The rows lv_stress_v and
+lv_stress_startup_v are out of reach at ff_cold and ff_hot by this analysis and stay unmet on the
+pending list with their figures, and none of the attempts was kept. The static stress is within
+the row at every corner. Runs: `signoff sim signoff/caspian.toml powerdown --corner C` and
+`signoff sim signoff/caspian.toml startup --corner C --at speed=0,1`, schematic.
 
 1.12 Bench bias source above VDD
 --------------------------------
