@@ -55,9 +55,12 @@ The pins of caspian_top are listed in the following table.
 ## 3. Operating rules
 
 - PD must be high until both rails are valid, and VDDL must not be absent while VDD is up.
-- PD must stay high until both inputs have settled at their 1.4 V common mode. If the inputs move
-  after PD falls, Cc carries the step onto the bootstrap gates, and the output is wrong until Rb Cc
-  (28 us) has recovered it.
+- PD must stay high for at least 5 us after both inputs have settled at their 1.4 V common mode.
+  If the inputs move after PD falls, Cc carries the step onto the bootstrap gates, and the output
+  is wrong until Rb Cc (28 us) has recovered it. The 5 us let the VB divider recover from the
+  input step that the precharge switches pass onto it.
+- While PD is high, INP and INN must stay at or below 1.9 V. Above it M1 lifts SFP and SFN past
+  the 1.32 V that the sg13_lv switches and keepers may hold (from 2.12 V of input at ff_hot).
 - Below the coupling corner (at most 10 kHz) the drain of M1 no longer follows the input, so static
   linearity is that of the plain follower.
 
