@@ -49,8 +49,9 @@ later work, the item is on the pending list of the sign-off configuration.
      - Breaks function
      - Precharge switches hold GP at VB while PD is high (built in caspian_bias). PD must stay high
        until both rails are valid. READY counts from PD release.
-     - Later work: the start-up bench and an Icarus case with PD high from time zero, both with
-       caspian_ready.
+     - Start-up bench (row startup_cycles): rails ramped with PD high, PD released, GP within
+       10 mV of VB and the held output within 1 LSB. The check that OUTP tracks when READY rises
+       and the Icarus case with PD high from time zero are later work with caspian_ready.
    * - 5
      - Flops and latches in a deck with CLK held high settle wherever the solver lands, so ENHI
        and the switches take random states.
@@ -69,13 +70,13 @@ later work, the item is on the pending list of the sign-off configuration.
        rail.
      - Breaks reliability
      - PMOS wells on the follower side. The supply sequence is stated in the datasheet.
-     - Later work: the sequencing bench (current into VDDL, target under 1 uA).
+     - Sequencing bench (row vddl_backfeed_ua, at most 1 uA) at every corner.
    * - 8
      - Below the coupling corner the drain of M1 is fixed, so a full-scale step leaves a tail of
        about 10 LSB that decays with Rb Cc.
      - Degrades video
      - M1 at a longer L for intrinsic gain, target 2 LSB. The tail is stated in the datasheet.
-     - Later work: the step bench (held error 100 ns to 100 us after a full-scale step).
+     - Step bench (row step_tail), which finding 13 measured.
    * - 9
      - Third-harmonic terms of the THD budget were added in power although they share a bin.
      - Degrades margin
@@ -106,4 +107,68 @@ later work, the item is on the pending list of the sign-off configuration.
        A schematic transient at tt outside the configuration, with the logic as behavioural sources,
        reproduced the case (GP at 1.28 V 1 us after the inputs settle, 1.72 V after 17 us, VB
        2.30 V).
-     - Later work: the start-up bench brings the inputs from 0 V and from VDD, in that order.
+     - Start-up bench, with the inputs from 0 V and from the 1.9 V power-down input limit
+       (finding 21).
+   * - 13
+     - A full-scale step leaves 18.5 LSB 100 ns after it and 17.9 LSB after 1 us (tt), because
+       below the coupling corner the gain falls by about gds/(gm + gmb) of M1 and the difference
+       decays with Rb Cc.
+     - Degrades video
+     - Three attempts at M1's length within the technique (design failures, section 1.7). M1 is
+       now 560/0.9 um, which halves the tail. 2 LSB would need an L near 3.6 um, which the
+       bandwidth row does not allow, so the row stays unmet on the pending list and the
+       datasheet will state the tail.
+     - Step bench (row step_tail, 1 us after the step, at most 2 LSB) at every corner, with the
+       tracking path and CLK held high (finding 19).
+   * - 14
+     - The thd bench with three fixtures shows that holding M1's Vds buys 12 dB at ss_cold over
+       a plain follower, while the AC coupling of the bootstrap gates adds at most 1.2 dB.
+     - No row fails
+     - A bootstrap comparison bench builds the three fixtures from the leaf blocks in the deck,
+       with no switch in the product.
+     - Bootstrap bench at the five corners (``make bootstrap-corners``) and its note.
+   * - 15
+     - THD at 18.5 MHz is -60.6 dBc at ss_hot, set by the transmission gate's Ron into 1 pF.
+     - No row fails
+     - THD near Nyquist is recorded per corner with SFP - SFN beside OUTP - OUTN. The
+       bootstrapped sampling switch is the remedy and later work.
+     - Bootstrap note (18.5 MHz column). The datasheet's THD curve is later work.
+   * - 16
+     - A hand-written netlister turns the mapped Verilog of caspian_ctrl into SPICE, where Yosys
+       and OpenROAD already write such netlists.
+     - Maintenance cost
+     - The logic's SPICE will come from the tools, with the port order set in the script.
+     - Later work with the flow of the logic.
+   * - 17
+     - When PD falls, GP lands 1.0 to 1.3 mV below VB, common to both sides, and a 1 mV bound
+       on GP would take 230 periods at tt.
+     - Blocks a row
+     - The start-up row judges OUTP - OUTN within 1 LSB and \|GP - VB\| within 10 mV.
+     - Start-up bench (row startup_cycles, at most 64 periods) in both modes at every corner.
+   * - 18
+     - Extraction multiplies the devices in every transient, and caspian_ready in the level that
+       every deck includes would bring finding 10 back.
+     - Costs CI time
+     - The core is drawn with few, wide fingers. caspian_ready will sit in caspian_top beside
+       the level that the tracking benches instantiate.
+     - The extracted thd run timed at tt (layout note) and CI's time in the README.
+   * - 19
+     - A step bench on held samples over 170 us would take about 19 minutes on the schematic.
+     - Costs CI time
+     - The step bench runs the tracking path with CLK held high and reads the settled value at
+       the end of a 300 us record.
+     - Step bench, about 1.3 s at tt on the schematic.
+   * - 20
+     - A circuit fault that moves the model cannot fail model_thd, because the model refits from
+       the same patched circuit.
+     - Blocks a fault check
+     - A project row with a real bound on a model prediction, which that fault aims at.
+     - Later work with the model.
+   * - 21
+     - In power-down the reference select switch saw 2.32 V (tt) to 2.50 V (ff_hot), and with
+       the inputs at VDD SFP and OUTP reached 1.44 to 1.72 V across sg13_lv devices.
+     - Breaks reliability
+     - An HV PMOS keeper parks IBIAS near 1.2 V in power-down. The inputs must stay at or below
+       1.9 V while PD is high. The bench bias source saturates at VDD. Edge kicks of the logic
+       at the fast corners stay unmet (design failures, section 1.11).
+     - Rows lv_stress_v, lv_stress_startup_v and lv_stress_sequencing_v at every corner.
