@@ -7,7 +7,12 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all setup logic chain check test signoff switch-corners op-corners clean
+empty  :=
+space  := $(empty) $(empty)
+commas  = $(subst $(space),$(comma),$(strip $(1)))
+comma  := ,
+
+.PHONY: all setup logic chain check test signoff switch-corners op-corners bootstrap-corners crossings clean
 
 all: chain
 
@@ -53,6 +58,31 @@ switch-corners op-corners: logic
 	  echo "== $${corner}"; \
 	  signoff sim signoff/caspian.toml $(@:-corners=) --corner $$corner || echo "FAILED at $${corner}"; \
 	done 2>&1 | tee build/sweeps/$@.txt
+
+# Every corner in one run, two simulations at a time. The summary line shortens
+# its list, so each run's THD figures are listed from its post log.
+bootstrap-corners: logic
+	@mkdir -p build/sweeps
+	@{ signoff sim signoff/caspian.toml bootstrap --corner $(call commas,$(CORNERS)) -j 2 \
+	    --out build/sweeps/bootstrap; status=$$?; \
+	  grep -H "thd_db\|fund_mv" build/sweeps/bootstrap/spec/bootstrap/*/post.log; \
+	  grep -H "mvpp" build/sweeps/bootstrap/spec/bootstrap/*/run.log; \
+	  exit $$status; } > build/sweeps/$@.txt 2>&1; \
+	status=$$?; cat build/sweeps/$@.txt; exit $$status
+
+# The shortest bench of each block at the corners of sweeps/crossings.toml, which
+# CI never reads. Every bench runs even after one fails, and the target then fails.
+CROSSING_RUNS := "ac --at speed=0,1" "op --at speed=0,1" "switch"
+
+crossings: logic
+	@mkdir -p build/sweeps
+	@{ status=0; \
+	  for run in $(CROSSING_RUNS); do \
+	    set -- $$run; echo "== $$1"; \
+	    signoff sim sweeps/crossings.toml $$run -j 2 --out build/sweeps/crossings/$$1 \
+	      || { echo "FAILED: $$1"; status=1; }; \
+	  done; exit $$status; } > build/sweeps/$@.txt 2>&1; \
+	status=$$?; cat build/sweeps/$@.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@
 # ============================================================================
 import argparse
 import math
+import re
 import sys
 
 import numpy as np
@@ -27,14 +28,19 @@ class PostError(MeasurementError):
 # Shared steps
 # ----------------------------------------------------------------------------
 
-def differential_transient(path, outp, outn):
-    """Time and v(outp) - v(outn) of the one transient plot in a raw file."""
+def transient_plot(path):
+    """The one transient plot in a raw file, with a time vector that runs forwards."""
     plot = rawfile.find_plot(rawfile.read(path), "time", is_complex=False)
     time = plot["time"]
-    difference = plot[outp] - plot[outn]
     if time.size < 2 or np.any(np.diff(time) < 0):
         raise PostError("time vector is too short or runs backwards")
-    return time, difference
+    return plot
+
+
+def differential_transient(path, outp, outn):
+    """Time and v(outp) - v(outn) of the one transient plot in a raw file."""
+    plot = transient_plot(path)
+    return plot["time"], plot[outp] - plot[outn]
 
 
 def resample(time, values, instants):
@@ -56,8 +62,8 @@ def largest_step(time, first, last):
 # Benches
 # ----------------------------------------------------------------------------
 
-def tone(args):
-    time, difference = differential_transient(args.raw, args.outp, args.outn)
+def coherent_distortion(time, difference, args):
+    """Distortion of the coherent record that args describe, resampled from the simulator's points."""
     rate = args.fin * args.points / args.cycles
     start = time[-1] - args.points / rate if args.settle is None else args.settle
     instants = start + np.arange(args.points) / rate
@@ -67,7 +73,12 @@ def tone(args):
     if 2 * np.pi * args.fin * step > MAX_STEP_PHASE:
         raise PostError(f"simulator step of {step:.3g} s is too coarse for a tone at {args.fin:.6g} Hz")
 
-    result = distortion(record, args.cycles)
+    return distortion(record, args.cycles)
+
+
+def tone(args):
+    time, difference = differential_transient(args.raw, args.outp, args.outn)
+    result = coherent_distortion(time, difference, args)
     figures = {
         "thd_db":  result.thd_db,
         "hd2_db":  result.harmonics[2],
@@ -77,6 +88,24 @@ def tone(args):
     }
     if args.bench == "mismatch":
         figures["offset_mv"] = result.offset * 1e3
+    return figures
+
+
+def tones(args):
+    names = [name for name, _, _ in args.pair]
+    if len(set(names)) != len(names):
+        raise PostError(f"pair names {', '.join(names)} are not all different")
+
+    plot = transient_plot(args.raw)
+    figures = {}
+    for name, outp, outn in args.pair:
+        result = coherent_distortion(plot["time"], plot[outp] - plot[outn], args)
+        figures |= {
+            f"{name}_thd_db":  result.thd_db,
+            f"{name}_hd2_db":  result.harmonics[2],
+            f"{name}_hd3_db":  result.harmonics[3],
+            f"{name}_fund_mv": result.fundamental * 1e3,
+        }
     return figures
 
 
@@ -133,6 +162,13 @@ def count(text):
     return value
 
 
+def pair(text):
+    match = re.fullmatch(r"(\w+)=([^,\s]+),([^,\s]+)", text)
+    if not match:
+        raise argparse.ArgumentTypeError(f"{text} is not NAME=POSITIVE,NEGATIVE")
+    return match.groups()
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m caspian.post",
                                   description="Print a bench's figures as 'name = number' lines.")
@@ -152,6 +188,16 @@ def parser():
         sub.add_argument("--points", type=count, required=True, help="points in the record")
         sub.add_argument("--fin", type=positive, required=True, help="tone frequency in Hz")
         sub.add_argument("--settle", type=float, help="record start in s (default: the end less one record)")
+
+    sub = benches.add_parser("tones", help="coherent-FFT THD of several differential pairs in one transient")
+    sub.set_defaults(measure=tones)
+    sub.add_argument("--raw", required=True, help="raw file that the deck wrote")
+    sub.add_argument("--pair", type=pair, action="append", required=True,
+                     help="NAME=POSITIVE,NEGATIVE, printed as NAME_thd_db and so on; repeat for each pair")
+    sub.add_argument("--cycles", type=count, required=True, help="signal cycles in the record")
+    sub.add_argument("--points", type=count, required=True, help="points in the record")
+    sub.add_argument("--fin", type=positive, required=True, help="tone frequency in Hz")
+    sub.add_argument("--settle", type=float, help="record start in s (default: the end less one record)")
 
     sub = bench("ac", ac, "bandwidth, gain and coupling corner from an .ac sweep")
     sub.add_argument("--inp", default="v(inp)")

@@ -126,6 +126,71 @@ def test_ngspice_tone(ngspice, capsys):
 
 
 # ----------------------------------------------------------------------------
+# tones
+# ----------------------------------------------------------------------------
+
+def pairs_file(path, drop=None):
+    """Two differential tones in one transient: 250 mV with HD3 at -60 dBc, 125 mV with HD2 at -70 dBc."""
+    time = grid(4.5e-6)
+    phase = 2 * np.pi * FIN * time
+    strong = 0.25 * np.sin(phase) + 0.25e-3 * np.sin(3 * phase + 0.2)
+    weak = 0.125 * np.sin(phase) + 0.125 * 10 ** -3.5 * np.sin(2 * phase + 0.2)
+    vectors = {"time": time,
+               "v(outp_a)": 1.4 + strong / 2, "v(outn_a)": 1.4 - strong / 2,
+               "v(sfp_b)": 0.6 + weak / 2, "v(sfn_b)": 0.6 - weak / 2}
+    vectors.pop(drop, None)
+    return write_raw(path, [("Transient Analysis", vectors)])
+
+
+TONES = ["tones", "--cycles", 17, "--points", 1024, "--fin", FIN,
+         "--pair", "a_out=v(outp_a),v(outn_a)", "--pair", "b_sf=v(sfp_b),v(sfn_b)"]
+
+
+def test_tones_known_levels_per_pair(tmp_path, capsys):
+    code, figures = run(capsys, *TONES, "--raw", pairs_file(tmp_path / "tones.raw"))
+    assert code == 0
+    assert set(figures) == {f"{name}_{figure}" for name in ("a_out", "b_sf")
+                            for figure in ("thd_db", "hd2_db", "hd3_db", "fund_mv")}
+    assert figures["a_out_fund_mv"] == pytest.approx(250.0, rel=1e-3)
+    assert figures["b_sf_fund_mv"] == pytest.approx(125.0, rel=1e-3)
+    assert figures["a_out_hd3_db"] == pytest.approx(-60.0, abs=0.1)
+    assert figures["a_out_thd_db"] == pytest.approx(-60.0, abs=0.1)
+    assert figures["b_sf_hd2_db"] == pytest.approx(-70.0, abs=0.1)
+    assert figures["b_sf_thd_db"] == pytest.approx(-70.0, abs=0.1)
+
+
+def test_tones_pair_order_keeps_names(tmp_path, capsys):
+    raw = pairs_file(tmp_path / "tones.raw")
+    swapped = ["tones", "--cycles", 17, "--points", 1024, "--fin", FIN,
+               "--pair", "b_sf=v(sfp_b),v(sfn_b)", "--pair", "a_out=v(outp_a),v(outn_a)"]
+    assert run(capsys, *TONES, "--raw", raw) == run(capsys, *swapped, "--raw", raw)
+
+
+@pytest.mark.parametrize("fault", ["missing", "truncated", "garbled", "duplicate"])
+def test_tones_refused(tmp_path, capsys, fault):
+    raw = tmp_path / "tones.raw"
+    pairs_file(raw, drop="v(sfn_b)" if fault == "missing" else None)
+    whole = raw.read_bytes()
+    if fault == "truncated":
+        raw.write_bytes(whole[:-100])
+    elif fault == "garbled":
+        raw.write_bytes(whole.replace(b"No. Points:", b"No. Points: many"))
+    arguments = [*TONES, "--raw", raw]
+    if fault == "duplicate":
+        arguments += ["--pair", "a_out=v(sfp_b),v(sfn_b)"]
+    assert run(capsys, *arguments) == (1, {})
+
+
+@pytest.mark.parametrize("text", ["a_out", "a_out=v(outp_a)", "a out=v(outp_a),v(outn_a)", "=v(outp_a),v(outn_a)"])
+def test_tones_malformed_pair_refused(tmp_path, capsys, text):
+    raw = pairs_file(tmp_path / "tones.raw")
+    with pytest.raises(SystemExit) as stop:
+        main(["tones", "--cycles", "17", "--points", "1024", "--fin", str(FIN), "--raw", str(raw), "--pair", text])
+    assert stop.value.code != 0
+    assert capsys.readouterr().out == ""
+
+
+# ----------------------------------------------------------------------------
 # ac
 # ----------------------------------------------------------------------------
 
