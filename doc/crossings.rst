@@ -236,6 +236,7 @@ switch_ron (at most 400 ohm over follower-side voltages of 0.25 to 0.90 V).
      - 1.61
 
 The largest Ron is 342 ohm at ss_cold_bcs. Ron is a DC figure of the MOS devices alone, which see
-the same process, VDDL and temperature there as at the sign-off corner ss_cold. The switch bench never uses {vdd}, and signoff runs
-such a deck only under a row that gives the reason, so sweeps/crossings.toml holds one stretch row
-with no bound for it (switch_ron_crossing). That row judges nothing.
+the same process, VDDL and temperature there as at the sign-off corner ss_cold. The switch bench
+never uses {vdd}, and signoff runs such a deck only under a row that gives the reason, so
+sweeps/crossings.toml holds one stretch row with no bound for it (switch_ron_crossing). That row
+judges nothing.
