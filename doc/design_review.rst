@@ -125,14 +125,18 @@ later work, the item is on the pending list of the sign-off configuration.
        a plain follower, while the AC coupling of the bootstrap gates adds at most 1.2 dB.
      - No row fails
      - A bootstrap comparison bench builds the three fixtures from the leaf blocks in the deck,
-       with no switch in the product.
+       with no switch in the product. With M1 now at 560/0.9 um (finding 13) the plain follower
+       is itself linear enough, and the stack and its coupling together change the output THD
+       by at most about 1 dB at any corner (schematic, ``make bootstrap-corners``). The datasheet
+       will say so.
      - Bootstrap bench at the five corners (``make bootstrap-corners``) and its note.
    * - 15
      - THD at 18.5 MHz is -60.6 dBc at ss_hot, set by the transmission gate's Ron into 1 pF.
      - No row fails
      - THD near Nyquist is recorded per corner with SFP - SFN beside OUTP - OUTN. The
        bootstrapped sampling switch is the remedy and later work.
-     - Bootstrap note (18.5 MHz column). The datasheet's THD curve is later work.
+     - Bootstrap note (18.5 MHz column: -60.8 dBc at ss_hot as built, schematic). The
+       datasheet's THD curve is later work.
    * - 16
      - A hand-written netlister turns the mapped Verilog of caspian_ctrl into SPICE, where Yosys
        and OpenROAD already write such netlists.
