@@ -29,7 +29,8 @@ The blocks are listed in the following table. Each is one subcircuit in its own 
 
 | Block | File | Contents |
 | --- | --- | --- |
-| caspian_sf | spice/caspian_sf.spice | M1p, M1n (sg13_hv_nmos 200/0.45 um) and edge dummies |
+| caspian_core | spice/caspian_core.spice, layout/caspian_core.py | the drawn core: caspian_sf, caspian_boot and caspian_mirror |
+| caspian_sf | spice/caspian_sf.spice | M1p, M1n (sg13_hv_nmos 560/0.9 um) and edge dummies |
 | caspian_boot | spice/caspian_boot.spice | M3p, M3n (sg13_hv_nmos 200/0.45 um) |
 | caspian_mirror | spice/caspian_mirror.spice | reference with rppd level shift, cascode, legs of weight 1 (ENLO) and 9 (ENHI), LV select switches, power-down keepers |
 | caspian_bias | spice/caspian_bias.spice | VB divider, Cc and Rb per side, HV precharge switches with their level shift |
@@ -113,9 +114,15 @@ On a fresh machine two commands do all the set-up, each from the project's root:
     make             # installs the Python packages, builds the logic and runs the chain at tt in both modes
     make check       # installs the Python packages, runs the tests and signoff on every configuration
 
-`make check` is the test command that CI runs. Longer sweeps are make targets whose output is kept
-under build/sweeps: `make switch-corners` and `make op-corners` run the switch and operating-point
-benches at all five corners.
+`make check` is the test command that CI runs. `make layout` draws the core into
+build/layout/caspian_core.gds, and both commands above run it first. Longer sweeps are make
+targets whose output is kept under build/sweeps, and none of them runs in CI:
+
+| Target | What it runs |
+| --- | --- |
+| `make switch-corners`, `make op-corners` | the switch and operating-point benches at the five corners |
+| `make bootstrap-corners` | the bootstrap comparison (three fixtures, 4.25 and 18.5 MHz) at the five corners |
+| `make crossings` | the shortest benches at the crossing corners of sweeps/crossings.toml |
 
 ## 7. Documents
 
@@ -123,3 +130,6 @@ benches at all five corners.
 - doc/switch-sizing.rst: the switch bench at the five corners and the chosen sizes.
 - doc/operating-point.rst: the operating-point bench at the five corners.
 - doc/design-failures.rst: design failures met so far, with cause and fix.
+- doc/bootstrap.rst: what the drain bootstrap buys at each corner, and THD near Nyquist.
+- doc/crossings.rst: the shortest benches at the crossing corners.
+- doc/layout.rst: the drawn core, its matching and its extracted figures.
