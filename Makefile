@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all setup logic chain check test signoff switch-corners op-corners clean
+.PHONY: all setup logic layout layout-png chain check test signoff switch-corners op-corners clean
 
 all: chain
 
@@ -28,8 +28,21 @@ build/.setup: pyproject.toml
 # ----------------------------------------------------------------------------
 logic: build/caspian_ctrl.spice
 
-chain: setup logic
+chain: setup logic layout
 	signoff sim signoff/caspian.toml chain --corner tt --at speed=0,1
+
+# ----------------------------------------------------------------------------
+# Layout of the drawn core and its picture
+# ----------------------------------------------------------------------------
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+
+layout: build/layout/caspian_core.gds
+
+build/layout/caspian_core.gds: layout/caspian_core.py
+	$(KLAYOUT) layout/caspian_core.py
+
+layout-png: build/layout/caspian_core.gds
+	$(KLAYOUT) layout/plot_layout.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -39,7 +52,7 @@ check: test signoff
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup logic
+signoff: setup logic layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

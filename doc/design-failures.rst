@@ -93,3 +93,27 @@ hold, removed most of it, so the cause is gate current of the thin-oxide devices
 node. The dummies stay, because they set the pedestal. The leak gives 0.1 mV over the 100 ns hold
 of the 5 MS/s mode and 0.01 mV over the 12.5 ns hold of the 40 MS/s mode. The row stays unmet on
 the pending list with its best figure of 1.06 mV.
+
+1.7 First core layouts failed three DRC rules
+---------------------------------------------
+
+The first drawn core passed LVS, but DRC in ``signoff run signoff/caspian_core.toml --only
+drc,lvs`` found 24 TGO.e markers along the tops of the thick-oxide rows and one NW.e1 marker at
+the well tap of XKR. The thick-oxide band of each row stopped 0.5 um below the next tap strip,
+while the PCells' own ThickGateOx reaches 0.52 um past the gate ends, so slivers of 0.02 um stood
+out between neighbouring islands. XKR's well enclosed its ntap by 0.4 um inside thick oxide,
+where 0.62 um is needed. The row clearance below each tap strip was raised from 1.0 to 1.2 um and
+the thick keeper's well margin was set to 0.62 um on every side. The next run found three NW.d
+markers, because XKR's well then lay 0.18 um from the diffusion of XSR. Every keeper now has
+1.5 um of space before its tap, and the same command reported no violation.
+
+1.8 Buses short of their trunks after the trunks moved
+------------------------------------------------------
+
+The Metal3 trunks first stood in a channel left of the ring. Moving them over the right of the
+array, where the cascode row leaves room, cut the area from 14,249 to 10,745 um2, but LVS then
+found 38 nets in the layout against 22 in the schematic, and DRC found 160 V2.c1 markers at Via2
+cuts with no Metal2 around them. Each Metal2 bus had been extended only leftwards to reach its
+trunk. Every bus now spans its strips and its trunk, whichever side the trunk is on, and
+``signoff run signoff/caspian_core.toml --only drc,lvs,pex`` matched 27 devices and 11 ports with
+no DRC violation.
