@@ -292,3 +292,27 @@ tanh(V(VDD, IBIAS) / 0.1 V), which falls to zero as IBIAS reaches VDD and is 25 
 reference conducts. The ac bench gave the same figures before and after at tt in both modes (bw_hz
 122.67 MHz and 275.54 MHz, boot_corner_hz 5764 Hz and 5767 Hz, `signoff sim signoff/caspian.toml
 ac --corner tt --at speed=0,1`, schematic).
+
+1.13 First core layouts failed three DRC rules
+---------------------------------------------
+
+The first drawn core passed LVS, but DRC in ``signoff run signoff/caspian_core.toml --only
+drc,lvs`` found 24 TGO.e markers along the tops of the thick-oxide rows and one NW.e1 marker at
+the well tap of XKR. The thick-oxide band of each row stopped 0.5 um below the next tap strip,
+while the PCells' own ThickGateOx reaches 0.52 um past the gate ends, so slivers of 0.02 um stood
+out between neighbouring islands. XKR's well enclosed its ntap by 0.4 um inside thick oxide,
+where 0.62 um is needed. The row clearance below each tap strip was raised from 1.0 to 1.2 um and
+the thick keeper's well margin was set to 0.62 um on every side. The next run found three NW.d
+markers, because XKR's well then lay 0.18 um from the diffusion of XSR. Every keeper now has
+1.5 um of space before its tap, and the same command reported no violation.
+
+1.14 Buses short of their trunks after the trunks moved
+------------------------------------------------------
+
+The Metal3 trunks first stood in a channel left of the ring. Moving them over the right of the
+array, where the cascode row leaves room, cut the area from 14,249 to 10,745 um2, but LVS then
+found 38 nets in the layout against 22 in the schematic, and DRC found 160 V2.c1 markers at Via2
+cuts with no Metal2 around them. Each Metal2 bus had been extended only leftwards to reach its
+trunk. Every bus now spans its strips and its trunk, whichever side the trunk is on, and
+``signoff run signoff/caspian_core.toml --only drc,lvs,pex`` matched 27 devices and 11 ports with
+no DRC violation.
