@@ -35,7 +35,7 @@ XS9N  SELN9 ENHI VSS VSS    sg13_lv_nmos w=45u   l=0.13u ng=2  ad=8.55p  as=11.9
 XKP   VSS  ENLO SFP SFP     sg13_lv_pmos w=1u    l=1u    ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XKN   VSS  ENLO SFN SFN     sg13_lv_pmos w=1u    l=1u    ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 * With XSR open, IBIAS would rise to VDD and lift SELR past what XSR may hold. This
-* HV keeper takes the bench current while ENLO is low and parks IBIAS near 0.8 V.
+* HV keeper takes the bench current while ENLO is low and parks IBIAS near 1.2 V.
 XKR   VSS  ENLO IBIAS IBIAS sg13_hv_pmos w=2u    l=0.5u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 
 * ---- edge dummies ------------------------------------------------------------------
