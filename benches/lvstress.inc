@@ -23,11 +23,24 @@
 .meas tran lv_xmrn_v  max par('max(max(v(outp),v(vddl)),v(xdut.sfn)) - min(min(v(outp),v(vddl)),v(xdut.sfn))')
 
 * ---- mirror select switches -------------------------------------------------------
-.meas tran lv_xsr_v   max par('max(max(v(xdut.xcore.xmirror.selr),v(xdut.enlo)),0) - min(min(v(xdut.xcore.xmirror.selr),v(xdut.enlo)),0)')
-.meas tran lv_xs1p_v  max par('max(max(v(xdut.xcore.xmirror.selp1),v(xdut.enlo)),0) - min(min(v(xdut.xcore.xmirror.selp1),v(xdut.enlo)),0)')
-.meas tran lv_xs9p_v  max par('max(max(v(xdut.xcore.xmirror.selp9),v(xdut.enhi)),0) - min(min(v(xdut.xcore.xmirror.selp9),v(xdut.enhi)),0)')
-.meas tran lv_xs1n_v  max par('max(max(v(xdut.xcore.xmirror.seln1),v(xdut.enlo)),0) - min(min(v(xdut.xcore.xmirror.seln1),v(xdut.enlo)),0)')
-.meas tran lv_xs9n_v  max par('max(max(v(xdut.xcore.xmirror.seln9),v(xdut.enhi)),0) - min(min(v(xdut.xcore.xmirror.seln9),v(xdut.enhi)),0)')
+* The mirror's inner nets are xmirror.selr and so on in the schematic and xmirror_selr
+* once the core is extracted. Each name is tied to ground through 1 Tohm, so the name
+* that the netlist lacks reads 0 V in place of floating, and the real net is not loaded.
+RNAME0A xdut.xcore.xmirror.selr 0 1e12
+RNAME0B xdut.xcore.xmirror_selr 0 1e12
+RNAME1A xdut.xcore.xmirror.selp1 0 1e12
+RNAME1B xdut.xcore.xmirror_selp1 0 1e12
+RNAME2A xdut.xcore.xmirror.selp9 0 1e12
+RNAME2B xdut.xcore.xmirror_selp9 0 1e12
+RNAME3A xdut.xcore.xmirror.seln1 0 1e12
+RNAME3B xdut.xcore.xmirror_seln1 0 1e12
+RNAME4A xdut.xcore.xmirror.seln9 0 1e12
+RNAME4B xdut.xcore.xmirror_seln9 0 1e12
+.meas tran lv_xsr_v   max par('max(max(max(v(xdut.xcore.xmirror.selr),v(xdut.xcore.xmirror_selr)),v(xdut.enlo)),0) - min(min(max(v(xdut.xcore.xmirror.selr),v(xdut.xcore.xmirror_selr)),v(xdut.enlo)),0)')
+.meas tran lv_xs1p_v  max par('max(max(max(v(xdut.xcore.xmirror.selp1),v(xdut.xcore.xmirror_selp1)),v(xdut.enlo)),0) - min(min(max(v(xdut.xcore.xmirror.selp1),v(xdut.xcore.xmirror_selp1)),v(xdut.enlo)),0)')
+.meas tran lv_xs9p_v  max par('max(max(max(v(xdut.xcore.xmirror.selp9),v(xdut.xcore.xmirror_selp9)),v(xdut.enhi)),0) - min(min(max(v(xdut.xcore.xmirror.selp9),v(xdut.xcore.xmirror_selp9)),v(xdut.enhi)),0)')
+.meas tran lv_xs1n_v  max par('max(max(max(v(xdut.xcore.xmirror.seln1),v(xdut.xcore.xmirror_seln1)),v(xdut.enlo)),0) - min(min(max(v(xdut.xcore.xmirror.seln1),v(xdut.xcore.xmirror_seln1)),v(xdut.enlo)),0)')
+.meas tran lv_xs9n_v  max par('max(max(max(v(xdut.xcore.xmirror.seln9),v(xdut.xcore.xmirror_seln9)),v(xdut.enhi)),0) - min(min(max(v(xdut.xcore.xmirror.seln9),v(xdut.xcore.xmirror_seln9)),v(xdut.enhi)),0)')
 
 * ---- mirror power-down keepers ------------------------------------------------------
 .meas tran lv_xkp_v   max par('max(max(v(xdut.sfp),v(xdut.enlo)),0) - min(min(v(xdut.sfp),v(xdut.enlo)),0)')

@@ -316,3 +316,16 @@ cuts with no Metal2 around them. Each Metal2 bus had been extended only leftward
 trunk. Every bus now spans its strips and its trunk, whichever side the trunk is on, and
 ``signoff run signoff/caspian_core.toml --only drc,lvs,pex`` matched 27 devices and 11 ports with
 no DRC violation.
+
+1.15 Stress probes floated on the extracted core
+------------------------------------------------
+
+The first sign-off run with the extracted core gave no value from the powerdown, start-up and
+sequencing benches at any corner. The operating point failed with a singular matrix at
+xdut.xcore.xmirror.selp1. Signoff names a net inside a subcircuit of the drawn cell xmirror_selp1
+once the cell is extracted, so the stress measures of the select switches named a net that no
+device touched, and ngspice made it a floating node. Each of the five select-switch nets is now
+probed under both names, each name tied to ground through 1 Tohm, and the larger reading is
+taken. The name that the netlist lacks reads 0 V, which every one of those stress measures
+already includes as VSS. ``signoff sim signoff/caspian.toml powerdown --corner tt`` gave
+lv_stress_v of 1.243 V extracted and 1.246 V with ``--schematic``.
