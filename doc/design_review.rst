@@ -155,7 +155,9 @@ later work, the item is on the pending list of the sign-off configuration.
      - Costs CI time
      - The core is drawn with few, wide fingers. caspian_ready will sit in caspian_top beside
        the level that the tracking benches instantiate.
-     - The extracted thd run timed at tt (layout note) and CI's time in the README.
+     - The extracted thd run at tt took 34.5 s against 20.8 s on the schematic (1.7 times, with
+       71 devices in the core against 27), so the fingers stay as drawn (layout note). CI's time
+       is in the README.
    * - 19
      - A step bench on held samples over 170 us would take about 19 minutes on the schematic.
      - Costs CI time
