@@ -67,45 +67,59 @@ The pins of caspian_top are listed in the following table.
 
 ## 4. Results
 
-The rows of the specification and of the project were run by `signoff run signoff/caspian.toml`
-on the schematic, with estimated wire loads, at the five corners (tt; ss_cold and ss_hot at
-2.25 V, 1.08 V with wcs passives; ff_cold and ff_hot at 2.75 V, 1.32 V with bcs passives; cold
--20 C, hot 85 C). The worst figure of each row is given in the following table, with the bench
-that made it. No layout exists yet, so no figure is extracted.
+The rows were run at the five corners (tt; ss_cold and ss_hot at 2.25 V, 1.08 V with wcs
+passives; ff_cold and ff_hot at 2.75 V, 1.32 V with bcs passives; cold -20 C, hot 85 C). The
+extracted column comes from `signoff run signoff/caspian.toml`, which simulates the core
+(caspian_sf, caspian_boot, caspian_mirror) from its extracted layout and caspian_bias,
+caspian_sampler and caspian_ctrl from their SPICE with estimated wire loads. The schematic column
+comes from `signoff sim signoff/caspian.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--schematic` on the same sources. The worst figure of each row is given in the following table,
+with the corner of the extracted figure and the bench that made it.
 
-| Row | Limit | Worst (schematic) | Where | Bench |
-| --- | --- | --- | --- | --- |
-| bw_fast | at least 150 MHz | 283 MHz | ss_hot | ac |
-| bw_low | at least 20 MHz | 108 MHz | ss_hot | ac |
-| boot_corner | at most 10 kHz | 7.20 kHz | ff_cold | ac |
-| thd_fast | at most -60 dBc | -72.6 dBc | ss_hot | thd |
-| thd_mismatch | at most -60 dBc | -78.5 dBc | ss_cold, sample 18 of 30 | mismatch |
-| offset_sigma | at most 4 mV | 2.26 mV | ss_cold, 30 samples | mismatch |
-| noise | at most 200 uVrms | 99 uVrms (an estimate from .noise) | ff_hot | noise |
-| power_fast | at most 3.8 mW | 2.60 mW | tt | power |
-| power_low (stretch) | at most 0.5 mW | 0.359 mW | tt | power |
-| function_tt | at least 56 dB | 75.2 dB | tt, fast mode | chain |
-| function | at least 56 dB | 70.9 dB | ss_hot, fast mode | chain |
-| switch_ron (project) | at most 400 ohm | 342 ohm | ss_cold | switch |
-| op_gate_bias (project) | at most 10 mV | 0.14 uV | ff_hot | op |
-| hold_step (project) | at most 0.24 mV | 0.035 mV | ff_hot | holdstep |
-| pd_trk (project) | at most 0.1 V | 36 uV | ss_hot | powerdown |
-| pd_hold (project) | at most 0.5 mV | 1.06 mV, unmet | ff_hot | powerdown |
+| Row | Limit | Worst, schematic | Worst, extracted core | Where | Bench |
+| --- | --- | --- | --- | --- | --- |
+| bw_fast | at least 150 MHz | 217 MHz | 215 MHz | ss_hot | ac |
+| bw_low | at least 20 MHz | 94.5 MHz | 91.8 MHz | ss_hot | ac |
+| boot_corner | at most 10 kHz | 7.16 kHz | 7.13 kHz | ff_cold | ac |
+| thd_fast | at most -60 dBc | -73.2 dBc | -73.2 dBc | ss_hot | thd |
+| thd_mismatch | at most -60 dBc | -77.2 dBc | -77.8 dBc | ss_cold, worst of 30 samples | mismatch |
+| offset_sigma | at most 4 mV | 0.85 mV | 0.56 mV | ss_cold, 30 samples | mismatch |
+| noise | at most 200 uVrms | 98.8 uVrms | 92.5 uVrms | ss_hot (an estimate from .noise) | noise |
+| power_fast | at most 3.8 mW | 2.48 mW | 2.48 mW | tt | power |
+| power_low (stretch) | at most 0.5 mW | 0.348 mW | 0.348 mW | tt | power |
+| function_tt | at least 56 dB | 80.1 dB | 85.0 dB | tt, fast mode | chain |
+| function | at least 56 dB | 71.9 dB | 71.8 dB | ss_hot, fast mode | chain |
+| switch_ron (project) | at most 400 ohm | 342 ohm | 342 ohm | ss_cold | switch |
+| op_gate_bias (project) | at most 10 mV | 0.12 uV | 0.15 uV | ff_hot | op |
+| hold_step (project) | at most 0.24 mV | 0.034 mV | 0.034 mV | ff_hot | holdstep |
+| pd_trk (project) | at most 0.1 V | 19 uV | 19 uV | ss_hot | powerdown |
+| pd_hold (project) | at most 0.5 mV | 1.12 mV, unmet | 1.11 mV, unmet | ff_hot | powerdown |
+| lv_stress_v (project) | at most 1.32 V | 1.347 V, unmet | 1.347 V, unmet | ff_hot | powerdown |
+| step_tail (project) | at most 2 LSB | 8.4 LSB, unmet | 8.4 LSB, unmet | ss_hot | step |
+| startup_cycles (project) | at most 64 periods | 2 periods | 1 period | every corner | startup |
+| lv_stress_startup_v (project) | at most 1.32 V | 1.360 V, unmet | 1.360 V, unmet | ff_cold | startup |
+| vddl_backfeed_ua (project) | at most 1 uA | 0.0039 uA | 0.0039 uA | ff_hot | sequencing |
+| lv_stress_sequencing_v (project) | at most 1.32 V | 0.873 V | 0.891 V | ss_cold | sequencing |
 
-The model, logic and flow rows and the yield row are not built yet. CI (`bash .ci/run` in a
-clean clone with an empty HOME, on an 8-core machine) spent 677 s in `make check`, of which the
-spec check of the sign-off run took 667 s.
+The drawn core alone is judged by `signoff run signoff/caspian_core.toml`: zero DRC errors, an
+LVS match, and bw_fast of the extracted core into caspian_bias and caspian_sampler of at least
+215 MHz (ss_hot). The unmet project rows are explained in doc/design-failures.rst, and the
+lv_stress rows fail only at the fast corners, where VDDL is itself 1.32 V and logic edges pass
+it by tens of mV. The model, logic and flow rows and the yield row are not built yet.
+CI_TIME_LINE
 
 ## 5. Sign-off
 
 The project needs `signoff`, which judges what the project has built against the locked rows in
-signoff/caspian.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+signoff/caspian.limits.toml (the whole IP, kind models) and signoff/caspian_core.limits.toml (the
+drawn core, kind analog). Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every item that failed is listed in signoff/pending, which CI prints. The
-current verdict is SIGNOFF OPEN.
+current verdicts are SIGNOFF OPEN for caspian and SIGNOFF PASS for caspian_core.
 
-The project also needs the IHP SG13G2 kit under PDK_ROOT, ngspice, Yosys with read_slang, and
-Python 3.11 with numpy and pytest. The specification names numpy and scipy for the model; the
-measurement code uses numpy only, and scipy is not needed until the model exists.
+The project also needs the IHP SG13G2 kit under PDK_ROOT, ngspice, Yosys with read_slang, KLayout,
+Magic and Netgen, and Python 3.11 with numpy and pytest. The specification names numpy and scipy
+for the model; the measurement code uses numpy only, and scipy is not needed until the model
+exists.
 
 ## 6. Set-up and use
 
