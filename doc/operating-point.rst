@@ -159,8 +159,8 @@ input bootstraps in operation, so it is an upper bound on the load that the foll
 Below about 50 MHz the same reading rises toward 1.6 pF in the fast mode, because the mirror's
 bias nodes sit behind a few kilohm and are seen through the devices' overlap there (the design
 failures note, section 1.5), so the bench does not read it there. With M1 at 560/0.9 um the
-reading is 1.18 to 1.20 pF in the fast mode, most of it M1's gate-source capacitance, and so says
-little of the load that the follower drives. The bandwidth rows, which carry the real load, are
+reading is 1.18 to 1.20 pF in the fast mode, against 0.39 pF with M1 at 200/0.45 um, so it
+grew with M1's gate area and says little of the load that the follower drives. The bandwidth rows, which carry the real load, are
 met with margin (section 4 of the README).
 
 The Vds of M1 is lowest at the slow corners (0.56 V), where VB follows the 2.25 V rail down and
