@@ -106,7 +106,8 @@ LVS match, and bw_fast of the extracted core into caspian_bias and caspian_sampl
 215 MHz (ss_hot). The unmet project rows are explained in doc/design-failures.rst, and the
 lv_stress rows fail only at the fast corners, where VDDL is itself 1.32 V and logic edges pass
 it by tens of mV. The model, logic and flow rows and the yield row are not built yet.
-CI_TIME_LINE
+CI (`bash .ci/run` in a clean clone with an empty HOME, on an 8-core machine) spent 540 s in
+`make check`, of which the spec check of the caspian sign-off run took 520 s.
 
 ## 5. Sign-off
 
