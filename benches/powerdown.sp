@@ -37,6 +37,11 @@ XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 .meas tran pd_drift_mv  param='abs(held_end-held_start)*1e3'
 .meas tran sfp_pd_v     find v(xdut.sfp) at=1.29u
 
+* ---- power in power-down, both rails, bias source included -----------------------
+.meas tran idd_pd       avg i(VDD)  from=1.1u to=1.3u
+.meas tran iddl_pd      avg i(VDDL) from=1.1u to=1.3u
+.meas tran pd_power_uw  param='-(idd_pd*vdd + iddl_pd*vddl)*1e6'
+
 .include benches/lvstress.inc
 
 .end
