@@ -12,7 +12,7 @@ space  := $(empty) $(empty)
 commas  = $(subst $(space),$(comma),$(strip $(1)))
 comma  := ,
 
-.PHONY: all setup logic layout layout-png chain check test signoff switch-corners op-corners bootstrap-corners crossings clean
+.PHONY: all setup logic layout layout-png flow chain check test signoff switch-corners op-corners bootstrap-corners crossings clean
 
 all: chain
 
@@ -48,6 +48,12 @@ build/layout/caspian_core.gds: layout/caspian_core.py
 
 layout-png: build/layout/caspian_core.gds
 	$(KLAYOUT) layout/plot_layout.py
+
+# ----------------------------------------------------------------------------
+# Logic through the stock OpenROAD flow, into build/flow
+# ----------------------------------------------------------------------------
+flow:
+	flow/run.sh
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
