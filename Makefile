@@ -12,7 +12,7 @@ space  := $(empty) $(empty)
 commas  = $(subst $(space),$(comma),$(strip $(1)))
 comma  := ,
 
-.PHONY: all setup logic layout layout-png flow chain check test signoff switch-corners op-corners bootstrap-corners crossings clean
+.PHONY: all setup logic layout layout-png flow plots chain check test signoff switch-corners op-corners bootstrap-corners crossings clean
 
 all: chain
 
@@ -26,6 +26,11 @@ setup: build/.setup
 build/.setup: pyproject.toml
 	mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy pytest
+	touch $@
+
+# matplotlib serves the datasheet plots alone
+build/.setup-plots: build/.setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir matplotlib
 	touch $@
 
 # ----------------------------------------------------------------------------
@@ -54,6 +59,12 @@ layout-png: build/layout/caspian_core.gds
 # ----------------------------------------------------------------------------
 flow:
 	flow/run.sh
+
+# ----------------------------------------------------------------------------
+# Datasheet plots from signoff sim runs, into doc/
+# ----------------------------------------------------------------------------
+plots: build/.setup-plots logic layout
+	$(PYTHON) plots/make_plots.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

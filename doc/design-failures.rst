@@ -329,3 +329,28 @@ probed under both names, each name tied to ground through 1 Tohm, and the larger
 taken. The name that the netlist lacks reads 0 V, which every one of those stress measures
 already includes as VSS. ``signoff sim signoff/caspian.toml powerdown --corner tt`` gave
 lv_stress_v of 1.243 V extracted and 1.246 V with ``--schematic``.
+
+1.16 Clock tree builder crashed on the switch drivers' clock
+-----------------------------------------------------------
+
+The first run of the logic through the OpenROAD flow stopped at clock tree synthesis with a
+segmentation fault in TritonCTS, after it had counted one macro sink and twelve register sinks on
+CLK. The macro sink was the NAND gate of caspian_ctrl, whose input A sits on the same net as the
+registers of caspian_ready. The fault stayed when a buffer was placed ahead of both blocks, and it
+went away once the NAND gate was cut from the net in a test session. The flow's top now feeds
+caspian_ready through a buffer of its own (u_clock), the tree is named by that buffer's net
+(-clk_nets ready_clock), and the buffer is kept with set_dont_touch, because the floorplan's
+timing repair had removed it. A dont_touch on the hand-sized cells of caspian_ctrl was tried as
+well, but the timing-driven placement then stopped with RSZ-3006 on ENLO, so those cells stay
+free. ``flow/run.sh`` then routed the logic in 48 s and kept every cell size of caspian_ctrl.
+
+1.17 Router check found shorts after extraction
+-----------------------------------------------
+
+The first route check, run in the final report after OpenRCX, found 171 markers (42 shorts, 108
+minimum areas, 20 spacings and one NS Metal), while the detailed router had reported none. The
+same check on 6_final.odb in a session of its own found none, and moving one cell by 0.96 um in
+such a session gave 7 markers, so the check itself works. Extraction reshapes the wires in the
+database, and the router's check then reads them wrongly. The route and antenna checks now run
+before extraction (PRE_FINAL_REPORT_TCL), and ``signoff sim signoff/caspian.toml flow --corner tt``
+reported route_violations = 0.

@@ -1,0 +1,33 @@
+* caspian-driver thdsweep: 0.5 Vppd at fin_mhz MHz through the tracking path
+
+.include spice/caspian_top.spice
+.include benches/rails.inc
+
+* ---- coherent record of 1024 points, 0.5 us settling -------------------------------
+* fin_mhz comes from the command line and must be odd. The record lasts 1 us, or
+* 3 us at 1 MHz to hold the three cycles that the FFT needs, so the cycle count is
+* odd and shares no factor with the 1024 points.
+.param fin    = {fin_mhz*1e6}
+.param settle = 0.5u
+.param record = {max(1u, 3/fin)}
+
+* ---- differential input, 500 ohm per leg ---------------------------------------
+VINP    SRCP  0     dc 1.4 sin(1.4  0.125 {fin})
+VINN    SRCN  0     dc 1.4 sin(1.4 -0.125 {fin})
+RSRCP   SRCP  INP   500
+RSRCN   SRCN  INN   500
+
+* ---- clock held high, tracking ---------------------------------------------------
+VCLK    CLK_DRV 0   {vddl}
+RCLK    CLK_DRV CLK 100
+
+XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
+
+.tran 50p {settle+record} 0 50p
+
+.control
+run
+write thdsweep.raw v(outp) v(outn)
+.endc
+
+.end
