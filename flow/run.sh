@@ -23,7 +23,7 @@ unset MAKEFLAGS MFLAGS MAKELEVEL
 started=$(date +%s)
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$PWD/$work" \
      > "$work/flow.log" 2>&1; then
-  tail -n 30 "$work/flow.log"
+  tail -n 30 "$work/flow.log" | sed "s/^/flow.log: /"
   echo "flow failed, see $work/flow.log"
   exit 1
 fi
