@@ -25,7 +25,7 @@ setup: build/.setup
 
 build/.setup: pyproject.toml
 	mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir numpy scipy pytest
 	touch $@
 
 # ----------------------------------------------------------------------------

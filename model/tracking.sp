@@ -1,0 +1,22 @@
+* ============================================================================
+* tracking.sp
+* Tracking-path THD run of the model bench
+* ============================================================================
+* The bench sets fin, settle and record and includes the rails and dut.inc.
+
+* ---- differential input, 500 ohm per leg ---------------------------------------
+VINP    SRCP  0     dc 1.4 sin(1.4  0.125 {fin})
+VINN    SRCN  0     dc 1.4 sin(1.4 -0.125 {fin})
+RSRCP   SRCP  INP   500
+RSRCN   SRCN  INN   500
+
+* ---- clock held high, tracking ---------------------------------------------------
+VCLK    CLK_DRV 0   {vddl}
+RCLK    CLK_DRV CLK 100
+
+.tran 50p {settle+record} 0 50p
+
+.control
+run
+write tracking.raw v(outp) v(outn)
+.endc
