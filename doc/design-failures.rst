@@ -329,3 +329,25 @@ probed under both names, each name tied to ground through 1 Tohm, and the larger
 taken. The name that the netlist lacks reads 0 V, which every one of those stress measures
 already includes as VSS. ``signoff sim signoff/caspian.toml powerdown --corner tt`` gave
 lv_stress_v of 1.243 V extracted and 1.246 V with ``--schematic``.
+
+1.16 Model bench wrote no noise spectrum
+----------------------------------------
+
+The first runs of the model bench (model/bench.py, its coupling deck) wrote no spectrum from the
+second of its two .noise analyses, and the log showed only a warning that the vector was not
+available. ngspice numbers all plots of a run in one sequence, so the spectra of the second
+analysis were not in the plot named noise1. The deck now steps back from the integrated plot that
+.noise leaves current to the spectra before it writes them, and the bench fails on any such
+warning in an ngspice log. ``signoff sim signoff/caspian.toml model --corner tt`` then wrote
+both spectra.
+
+1.17 Model noise low against the noise bench
+--------------------------------------------
+
+The model first gave 67.2 uVrms of fast-mode output noise from 1 kHz to 1 GHz at tt, where the
+noise bench gives 83.4 uVrms (``signoff sim signoff/caspian.toml noise --corner tt``). The model
+had read the follower's noise density at SFP - SFN with ideal sources on INP and INN. The noise
+bench's output density was 5 % above the model's at 10 MHz and 34 % above it at 300 MHz, where
+the 500 ohm source no longer holds the follower gates. The model's fixture now drives the
+inputs through noiseless 500 ohm resistors, as the noise bench does, and the model gave
+87.7 uVrms at tt (``signoff sim signoff/caspian.toml model --corner tt``).

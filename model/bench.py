@@ -396,6 +396,7 @@ def predict(setting, couple, sweeps, switch, transistor):
                                    PARTS, SEED)
     figures["yield_pct"] = spread.yield_pct
     figures["worst_thd_db"] = float(np.max(spread.thd_db))
+    figures["thd_sigma_db"] = float(np.std(spread.thd_db, ddof=1))
     figures["offset_sigma_mv"] = spread.offset_sigma * 1e3
     return figures
 
