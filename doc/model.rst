@@ -206,7 +206,7 @@ It prints the figures in the following table, among others. The rows model_thd (
    * - yield_pct, worst_thd_db, thd_sigma_db, offset_sigma_mv
      - section 2.7
 
-A corner takes 34 to 51 s of CPU as the bench reports it (35 to 44 s at tt, in two sets of
+A corner takes 34 to 57 s of CPU as the bench reports it (35 to 57 s at tt, in several runs of
 ``signoff sim signoff/caspian.toml model --corner C`` on a machine shared with other work), and
 the tracking run takes most of it.
 

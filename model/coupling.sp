@@ -2,8 +2,8 @@
 * coupling.sp
 * Coupling, follower noise and node capacitances of the model
 * ============================================================================
-* The bench sets vcm, ibias and rsource. Three separate fixtures share the rails, so one
-* .ac run serves them all.
+* The bench sets vcm, ibias and rsource. Three separate fixtures share the
+* rails, so one .ac run serves them all.
 
 * ---- rails and static levels ------------------------------------------------------
 VDD     VDD     0  {vdd}
@@ -38,10 +38,6 @@ VOUTPC  OUTPC   0  dc 0.5 ac 1
 VOUTNC  OUTNC   0  dc 0.5
 XSAMPC  SFPC SFPC HOLD HOLDB OUTPC OUTNC VDDL 0    caspian_sampler
 
-VSFPE   SFPE    0  dc 0.5
-IOUTPE  0       OUTPE  dc 0 ac 1
-XSAMPE  SFPE SFPE TRK TRKB OUTPE SFPE VDDL 0    caspian_sampler
-
 .control
 foreach mode fast low
   op
@@ -49,14 +45,13 @@ foreach mode fast low
   alter vsfpd  dc = $&level
   alter vsfnd  dc = $&level
   alter vsfpc  dc = $&level
-  alter vsfpe  dc = $&level
   alter voutpc dc = $&level
   alter voutnc dc = $&level
   op
   write coupling_op_{$mode}.raw v(sfpa) v(sfna) v(gpa) v(gna)
 
   ac dec 20 10 10g
-  write coupling_ac_{$mode}.raw v(inpa) v(inna) v(gpa) v(gna) v(sfpa) v(sfna) i(vinpa) i(vsfpd) i(voutpc) v(outpe)
+  write coupling_ac_{$mode}.raw v(inpa) v(inna) v(gpa) v(gna) v(sfpa) v(sfna) i(vinpa) i(vsfpd) i(voutpc)
 
   noise v(sfpa,sfna) vinpa dec 20 1k 10g
   * the noise analysis leaves its integrated plot current, after the spectra

@@ -3,8 +3,8 @@
 * Static transfer sweeps of the follower stack
 * ============================================================================
 * The bench sets vcm, ibias, alpha_fast, alpha_low, shift, inject_fast and
-* inject_low. GP and GN follow the
-* input with the coupling's measured ratio, as they do above the coupling corner.
+* inject_low. GP and GN follow the input with the coupling's measured ratio, as
+* they do above the coupling corner.
 
 * ---- rails and static levels ------------------------------------------------------
 VDD     VDD     0  {vdd}
