@@ -354,3 +354,25 @@ such a session gave 7 markers, so the check itself works. Extraction reshapes th
 database, and the router's check then reads them wrongly. The route and antenna checks now run
 before extraction (PRE_FINAL_REPORT_TCL), and ``signoff sim signoff/caspian.toml flow --corner tt``
 reported route_violations = 0.
+
+1.18 Model bench wrote no noise spectrum
+----------------------------------------
+
+The first runs of the model bench (model/bench.py, its coupling deck) wrote no spectrum from the
+second of its two .noise analyses, and the log showed only a warning that the vector was not
+available. ngspice numbers all plots of a run in one sequence, so the spectra of the second
+analysis were not in the plot named noise1. The deck now steps back from the integrated plot that
+.noise leaves current to the spectra before it writes them, and the bench fails on any such
+warning in an ngspice log. ``signoff sim signoff/caspian.toml model --corner tt`` then wrote
+both spectra.
+
+1.19 Model noise low against the noise bench
+--------------------------------------------
+
+The model first gave 67.2 uVrms of fast-mode output noise from 1 kHz to 1 GHz at tt, where the
+noise bench gives 83.4 uVrms (``signoff sim signoff/caspian.toml noise --corner tt``). The model
+had read the follower's noise density at SFP - SFN with ideal sources on INP and INN. The noise
+bench's output density was 5 % above the model's at 10 MHz and 34 % above it at 300 MHz, where
+the 500 ohm source no longer holds the follower gates. The model's fixture now drives the
+inputs through noiseless 500 ohm resistors, as the noise bench does, and the model gave
+87.7 uVrms at tt (``signoff sim signoff/caspian.toml model --corner tt``).
