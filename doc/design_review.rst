@@ -81,7 +81,8 @@ later work, the item is on the pending list of the sign-off configuration.
      - Third-harmonic terms of the THD budget were added in power although they share a bin.
      - Degrades margin
      - HD3 budgeted in amplitude: follower -76, switch -74, mirror -80 dBc, HD2 residue -72 dBc.
-     - thd_fast at every corner. The model's per-block terms are later work.
+     - thd_fast at every corner. The model bench prints the follower's own term (thd_follower_db)
+       beside the whole path's THD at every corner.
    * - 10
      - The whole synthesised logic in every tracking transient makes the mismatch run the CI
        bottleneck.
@@ -169,7 +170,8 @@ later work, the item is on the pending list of the sign-off configuration.
        the same patched circuit.
      - Blocks a fault check
      - A project row with a real bound on a model prediction, which that fault aims at.
-     - Later work with the model.
+     - Row model_thd_pred (the model's fast-mode THD at most -60 dBc at every corner) and the
+       fault sampler_pmos_quarter (the OUTP switch PMOS at 11 um), which it catches at ss_hot.
    * - 21
      - In power-down the reference select switch saw 2.32 V (tt) to 2.50 V (ff_hot), and with
        the inputs at VDD SFP and OUTP reached 1.44 to 1.72 V across sg13_lv devices.

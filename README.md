@@ -118,9 +118,8 @@ SIGNOFF OPEN means that every item that failed is listed in signoff/pending, whi
 current verdicts are SIGNOFF OPEN for caspian and SIGNOFF PASS for caspian_core.
 
 The project also needs the IHP SG13G2 kit under PDK_ROOT, ngspice, Yosys with read_slang, KLayout,
-Magic and Netgen, and Python 3.11 with numpy and pytest. The specification names numpy and scipy
-for the model; the measurement code uses numpy only, and scipy is not needed until the model
-exists.
+Magic and Netgen, Icarus Verilog, OpenROAD with the stock OpenROAD-flow-scripts under FLOW_HOME,
+and Python 3.11 with numpy, scipy and pytest (matplotlib for `make plots` only).
 
 ## 6. Set-up and use
 
