@@ -31,8 +31,6 @@ build/.setup: pyproject.toml
 # ----------------------------------------------------------------------------
 # Main job: the whole chain at typical, both modes
 # ----------------------------------------------------------------------------
-logic: build/caspian_ctrl.spice
-
 chain: setup logic layout
 	signoff sim signoff/caspian.toml chain --corner tt --at speed=0,1
 

@@ -1,6 +1,6 @@
 * caspian-driver ac: tracking bandwidth and bootstrap coupling corner
 
-.include spice/caspian_top.spice
+.include spice/caspian_buffer.spice
 .include benches/rails.inc
 
 * ---- differential input, 500 ohm per leg ---------------------------------------
@@ -13,7 +13,7 @@ RSRCN   SRCN  INN   500
 VCLK    CLK_DRV 0   {vddl}
 RCLK    CLK_DRV CLK 100
 
-XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
+XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
 
 .control
 ac dec 40 10 10g

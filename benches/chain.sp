@@ -1,33 +1,53 @@
-* caspian-driver chain: 7 cycles in 64 held samples through both modes
+* caspian-driver chain: 7 cycles in 64 held samples through both modes, after READY
 
+.include spice/caspian_buffer.spice
 .include spice/caspian_top.spice
-.include benches/rails.inc
 
 * ---- clock: 40 MS/s fast, 5 MS/s low power -------------------------------------
-.param fclk   = {speed > 0.5 ? 40e6 : 5e6}
-.param fin    = {fclk*7/64}
-.param settle = 0.5u
-.param record = {64/fclk}
-.param edge   = 100p
-.param tmax   = {speed > 0.5 ? 50p : 200p}
+* PD falls a quarter period after the fourth rising clock edge, READY rises on the
+* 67th edge after that (71 periods), and the record starts one period later.
+.param fclk     = {speed > 0.5 ? 40e6 : 5e6}
+.param fin      = {fclk*7/64}
+.param trelease = {4.25/fclk}
+.param settle   = {72/fclk}
+.param record   = {64/fclk}
+.param edge     = 100p
+.param tmax     = {speed > 0.5 ? 50p : 200p}
 
-* ---- differential input, 500 ohm per leg ---------------------------------------
-VINP    SRCP  0     dc 1.4 sin(1.4  0.125 {fin})
-VINN    SRCN  0     dc 1.4 sin(1.4 -0.125 {fin})
+* ---- rails and bias ---------------------------------------------------------------
+VDD     VDD        0  {vdd}
+VDDL    VDDL       0  {vddl}
+* the bias source saturates at VDD, as in rails.inc
+BIBIAS  VDD    IBIAS  i = 25u*tanh(v(VDD,IBIAS)/0.1)
+
+* ---- static pins: SPEED from the row, PD high until release -------------------------
+VSPEED  SPEED_DRV  0  {speed*vddl}
+RSPEED  SPEED_DRV  SPEED  1k
+VPD     PD_DRV     0  pwl(0 {vddl} {trelease} {vddl} {trelease+edge} 0)
+RPD     PD_DRV     PD     1k
+
+* ---- differential input from release, 500 ohm per leg ----------------------------
+* The tone starts at its zero crossing as PD falls, so Cc holds the same charge as it
+* does with the input at its common mode.
+VINP    SRCP  0     dc 1.4 sin(1.4  0.125 {fin} {trelease})
+VINN    SRCN  0     dc 1.4 sin(1.4 -0.125 {fin} {trelease})
 RSRCP   SRCP  INP   500
 RSRCN   SRCN  INN   500
 
-* ---- sample clock: tracking while high, the first hold at settle + T/2 ------------
-VCLK    CLK_DRV 0   pulse({vddl} 0 {settle+0.5/fclk} {edge} {edge} {0.5/fclk-edge} {1/fclk})
+* ---- sample clock: tracking while high, rising edges on whole periods -------------
+VCLK    CLK_DRV 0   pulse({vddl} 0 {0.5/fclk} {edge} {edge} {0.5/fclk-edge} {1/fclk})
 RCLK    CLK_DRV CLK 100
 
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 
 .tran {tmax} {settle+record+1/fclk} 0 {tmax}
 
+* ---- READY at the start of the record --------------------------------------------
+.meas tran ready_v find v(ready) at={settle}
+
 .control
 run
-write chain.raw v(outp) v(outn) v(clk)
+write chain.raw v(outp) v(outn) v(clk) v(ready)
 .endc
 
 .end

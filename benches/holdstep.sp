@@ -1,6 +1,6 @@
 * caspian-driver holdstep: full-scale input step while the sample is held
 
-.include spice/caspian_top.spice
+.include spice/caspian_buffer.spice
 .include benches/rails.inc
 
 * ---- timing: hold from 200 ns, step at 250 ns, read 20 ns after it ----------------
@@ -18,7 +18,7 @@ RSRCN   SRCN  INN   500
 VCLK    CLK_DRV 0   pwl(0 {vddl} {thold} {vddl} {thold+100p} 0)
 RCLK    CLK_DRV CLK 100
 
-XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
+XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
 
 .tran 20p {tstep+30n} 0 20p
 

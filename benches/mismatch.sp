@@ -1,6 +1,6 @@
 * caspian-driver mismatch: short coherent THD record and output offset
 
-.include spice/caspian_top.spice
+.include spice/caspian_buffer.spice
 .include benches/rails.inc
 
 * ---- 7 cycles in 256 points at 4 MHz, 0.3 us settling ---------------------------
@@ -18,7 +18,7 @@ RSRCN   SRCN  INN   500
 VCLK    CLK_DRV 0   {vddl}
 RCLK    CLK_DRV CLK 100
 
-XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
+XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
 
 .tran 50p {settle+record} 0 50p
 

@@ -1,6 +1,6 @@
 * caspian-driver noise: tracking path held open, 1 kHz to 1 GHz
 
-.include spice/caspian_top.spice
+.include spice/caspian_buffer.spice
 .include benches/rails.inc
 
 * ---- differential input, noiseless 500 ohm per leg ------------------------------
@@ -13,7 +13,7 @@ RSRCN   SRCN  INN   500 noisy=0
 VCLK    CLK_DRV 0   {vddl}
 RCLK    CLK_DRV CLK 100 noisy=0
 
-XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
+XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
 
 .control
 noise v(outp,outn) VINP dec 20 1k 1g

@@ -1,6 +1,6 @@
 * caspian-driver op: node voltages, logic levels and SFP capacitance
 
-.include spice/caspian_top.spice
+.include spice/caspian_buffer.spice
 .include benches/rails.inc
 
 * ---- input at its common mode, 500 ohm per leg ----------------------------------
@@ -13,7 +13,7 @@ RSRCN   SRCN  INN   500
 VCLK    CLK_DRV 0   {vddl}
 RCLK    CLK_DRV CLK 100
 
-XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
+XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
 
 * ---- test current into SFP, zero at the operating point ----------------------------
 IPROBE  0     XDUT.SFP  dc 0 ac 1

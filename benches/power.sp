@@ -1,13 +1,28 @@
-* caspian-driver power: both rails with the sample clock running
+* caspian-driver power: both rails with the sample clock running, after READY
 
+.include spice/caspian_buffer.spice
 .include spice/caspian_top.spice
-.include benches/rails.inc
 
 * ---- clock: 40 MS/s fast, 5 MS/s low power -------------------------------------
-.param fclk   = {speed > 0.5 ? 40e6 : 5e6}
-.param settle = 0.5u
-.param record = {16/fclk}
-.param edge   = 100p
+* PD falls a quarter period after the fourth rising clock edge, READY rises on the
+* 67th edge after that (71 periods), and the record starts one period later.
+.param fclk     = {speed > 0.5 ? 40e6 : 5e6}
+.param trelease = {4.25/fclk}
+.param settle   = {72/fclk}
+.param record   = {16/fclk}
+.param edge     = 100p
+
+* ---- rails and bias ---------------------------------------------------------------
+VDD     VDD        0  {vdd}
+VDDL    VDDL       0  {vddl}
+* the bias source saturates at VDD, as in rails.inc
+BIBIAS  VDD    IBIAS  i = 25u*tanh(v(VDD,IBIAS)/0.1)
+
+* ---- static pins: SPEED from the row, PD high until release -------------------------
+VSPEED  SPEED_DRV  0  {speed*vddl}
+RSPEED  SPEED_DRV  SPEED  1k
+VPD     PD_DRV     0  pwl(0 {vddl} {trelease} {vddl} {trelease+edge} 0)
+RPD     PD_DRV     PD     1k
 
 * ---- input at its common mode, 500 ohm per leg ----------------------------------
 VINP    SRCP  0     dc 1.4
@@ -23,9 +38,9 @@ XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 
 .tran 100p {settle+record} 0 100p
 
+.meas tran ready_v  find v(ready) at={settle}
 .meas tran idd      avg i(VDD)  from={settle} to={settle+record}
 .meas tran iddl     avg i(VDDL) from={settle} to={settle+record}
 .meas tran power_mw param='-(idd*vdd + iddl*vddl)*1e3'
-
 
 .end

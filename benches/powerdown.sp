@@ -1,6 +1,6 @@
 * caspian-driver powerdown: PD asserted while CLK is held high
 
-.include spice/caspian_top.spice
+.include spice/caspian_buffer.spice
 
 * ---- rails and bias ---------------------------------------------------------------
 VDD     VDD        0  {vdd}
@@ -14,7 +14,6 @@ VSPEED  SPEED_DRV  0  {speed*vddl}
 RSPEED  SPEED_DRV  SPEED  1k
 VPD     PD_DRV     0  pwl(0 0 {tpd} 0 {tpd+100p} {vddl})
 RPD     PD_DRV     PD     1k
-RREADY  READY      0  10meg
 
 * ---- differential input at 1 MHz, 500 ohm per leg ----------------------------------
 VINP    SRCP  0     dc 1.4 sin(1.4  0.125 1e6)
@@ -26,7 +25,7 @@ RSRCN   SRCN  INN   500
 VCLK    CLK_DRV 0   {vddl}
 RCLK    CLK_DRV CLK 100
 
-XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
+XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
 
 .tran 50p 1.3u 0 50p
 
@@ -37,6 +36,7 @@ XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 .meas tran pd_drift_mv  param='abs(held_end-held_start)*1e3'
 .meas tran sfp_pd_v     find v(xdut.sfp) at=1.29u
 
+.include benches/probes_buffer.inc
 .include benches/lvstress.inc
 
 .end

@@ -17,6 +17,3 @@ VSPEED  SPEED_DRV  0  {speed*vddl}
 RSPEED  SPEED_DRV  SPEED  1k
 VPD     PD_DRV     0  0
 RPD     PD_DRV     PD     1k
-
-* ---- READY has no driver yet, so a leakage path keeps it defined ---------------
-RREADY  READY      0  10meg

@@ -1,5 +1,6 @@
 * caspian-driver sequencing: VDD up while VDDL is absent
 
+.include spice/caspian_buffer.spice
 .include spice/caspian_top.spice
 
 * ---- timing: VDD ramps, then the current into VDDL is read ----------------------
@@ -24,7 +25,6 @@ VPD     PD_DRV     0  0
 RPD     PD_DRV     PD     1k
 VCLK    CLK_DRV    0  0
 RCLK    CLK_DRV    CLK    100
-RREADY  READY      0  10meg
 
 * ---- inputs at the common mode, 500 ohm per leg ---------------------------------------
 VINP    SRCP  0     dc 1.4
@@ -43,9 +43,10 @@ XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 .meas tran ramp_max  max i(VDDL) from=0 to={tramp}
 .meas tran ramp_min  min i(VDDL) from=0 to={tramp}
 .meas tran vddl_ramp_ua param='max(abs(ramp_max),abs(ramp_min))*1e6'
-.meas tran sfp_v     find v(xdut.sfp) at={tstop-1n}
+.meas tran sfp_v     find v(xdut.xbuffer.sfp) at={tstop-1n}
 .meas tran outp_v    find v(outp) at={tstop-1n}
 
+.include benches/probes_top.inc
 .include benches/lvstress.inc
 
 .end

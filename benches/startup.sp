@@ -1,5 +1,6 @@
-* caspian-driver startup: rails up with PD high, then PD released
+* caspian-driver startup: rails up with PD high, then PD released until READY
 
+.include spice/caspian_buffer.spice
 .include spice/caspian_top.spice
 
 * ============================================================================
@@ -48,6 +49,7 @@
 .csparam samples = {samples}
 .csparam tstop   = {tstop}
 .csparam lsb     = {0.5/1024}
+.csparam vhalf   = {0.5*vddl}
 
 * ============================================================================
 * Stimulus
@@ -64,7 +66,6 @@ BIBIAS  VDD    IBIAS  i = 25u*tanh(v(VDD,IBIAS)/0.1)
 
 VSPEED  SPEED_DRV  0  pwl(0 {speed_first} {tramp} {speed*vddl})
 RSPEED  SPEED_DRV  SPEED  1k
-RREADY  READY      0  10meg
 
 * ---- inputs: start level with the rails, then the settled level, 500 ohm per leg ------
 VINP    SRCP  0  pwl(0 {inp_first} {tramp} {inp_start} {tin} {inp_start} {tin+tmove} {vinp})
@@ -79,8 +80,9 @@ RCLK    CLK_DRV CLK 100
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 
 * ---- highest follower-side node while PD is high --------------------------------------
-.meas tran follower_pd_v max par('max(max(v(xdut.sfp),v(outp)),max(v(xdut.sfn),v(outn)))') from=0 to={tpd}
+.meas tran follower_pd_v max par('max(max(v(xdut.xbuffer.sfp),v(outp)),max(v(xdut.xbuffer.sfn),v(outn)))') from=0 to={tpd}
 
+.include benches/probes_top.inc
 .include benches/lvstress.inc
 
 * ============================================================================
@@ -103,12 +105,18 @@ let gate_pd   = 0
 let done      = 0
 let tref      = 8.5*period
 let tmax      = period/10
+let tready    = 0
+let rose      = 0
+let ready_at  = 0
+let worst     = 0
+let error     = 0
 
 * A 10 ps print step keeps the first clock edge from stopping the run with
 * timestep too small.
 
 * ---- settled held value, from the operating point with PD low --------------------
 * Eight periods after the operating point carry the pedestal of a settled sample.
+* caspian_ready starts this run from an undefined state, and nothing here reads it.
 alterparam steady = 1
 reset
 tran 10p $&tref 0 $&tmax
@@ -116,7 +124,7 @@ let outdiff = v(outp) - v(outn)
 let instant = 7.9*period
 meas tran held find outdiff at=$&instant > /dev/null
 let settled = held
-let gatevec = larger(abs(v(xdut.gp) - v(xdut.xbias.vb)), abs(v(xdut.gn) - v(xdut.xbias.vb)))
+let gatevec = larger(abs(v(xdut.xbuffer.gp) - v(xdut.xbuffer.xbias.vb)), abs(v(xdut.xbuffer.gn) - v(xdut.xbuffer.xbias.vb)))
 meas tran gate find gatevec at=$&instant > /dev/null
 let gate_end = gate
 alterparam steady = 0
@@ -127,7 +135,7 @@ foreach start 0 1
   reset
   tran 10p $&tstop 0 $&tmax
   let outdiff = v(outp) - v(outn)
-  let gatevec = larger(abs(v(xdut.gp) - v(xdut.xbias.vb)), abs(v(xdut.gn) - v(xdut.xbias.vb)))
+  let gatevec = larger(abs(v(xdut.xbuffer.gp) - v(xdut.xbuffer.xbias.vb)), abs(v(xdut.xbuffer.gn) - v(xdut.xbuffer.xbias.vb)))
   meas tran gate_pd find gatevec at=$&tpd > /dev/null
   let release = larger(release, gate_pd)
 
@@ -148,6 +156,26 @@ foreach start 0 1
     let index = index + 1
   end
   let done = lastbad + 1
+
+  * READY must rise once, and every sample held after it must be within band of the
+  * settled value. A run in which READY stays low leaves the error unprinted.
+  let tready = 2*tstop
+  meas tran tready when v(ready)=$&vhalf rise=1 > /dev/null
+  if tready lt tstop
+    let rose = rose + 1
+    let ready_at = larger(ready_at, (tready - tpd)/period)
+    let index = 1
+    while index le samples
+      let instant = tclk + (4 + index)*period - 0.1*period
+      if instant gt tready
+        let held = 1e9
+        meas tran held find outdiff at=$&instant > /dev/null
+        let error = abs(held - settled)/lsb
+        let worst = larger(worst, error)
+      end
+      let index = index + 1
+    end
+  end
   if $start eq 0
     echo "cycles_from_zero = $&done"
   else
@@ -164,6 +192,12 @@ echo "held_settled_mv = $&held_settled_mv"
 echo "gate_settled_mv = $&gate_settled_mv"
 echo "gate_release_mv = $&gate_release_mv"
 echo "cycles = $&cycles"
+if rose eq 2
+  echo "ready_periods = $&ready_at"
+  echo "ready_error_lsb = $&worst"
+else
+  echo "ready_rose = $&rose"
+end
 
 * Without quit, batch mode measures the last plot again and the param measures fail.
 quit

@@ -329,3 +329,31 @@ probed under both names, each name tied to ground through 1 Tohm, and the larger
 taken. The name that the netlist lacks reads 0 V, which every one of those stress measures
 already includes as VSS. ``signoff sim signoff/caspian.toml powerdown --corner tt`` gave
 lv_stress_v of 1.243 V extracted and 1.246 V with ``--schematic``.
+
+1.16 Start-up flag stayed unknown when PD was high from time zero
+-----------------------------------------------------------------
+
+The Icarus reset test holds PD high from time zero, as a pin tied high at power-up, and parks CLK
+at 0, at 1 and at X, one copy of the logic for each. The first caspian_ready model left READY at X
+after PD fell in all three copies, 480 unknown output samples (every sample of READY after the
+release) when the test was compiled and run on that model as ``bash tb/run.sh`` does. Its
+registers were cleared on ``posedge PD``, and a PD that is already high at time zero gives no
+edge, so they stayed X until a clock edge came with PD high, which a parked clock never gives. The
+counter's restart term then read X and kept the count at X. PD now reaches the flops through an
+``always_comb`` assignment, which runs once at time zero and so gives them their clearing edge. It
+is a plain wire in the netlist. The same command then gave no unknown output.
+
+1.17 READY rose a clock earlier in the low-power mode
+-----------------------------------------------------
+
+The self-checking Icarus bench found READY high after the 66th rising clock edge after PD fell in
+the low-power mode and after the 67th in the fast mode (4 failures, the bench run on the first
+model as ``bash tb/run.sh`` runs it). The PD
+release synchroniser and the SPEED synchroniser are cleared together and deliver on the same edge,
+so the counter stored the cleared SPEED value as the current mode, and in the fast mode the pin's
+real level arrived one edge later as a mode change that restarted the count. A third flop now
+follows the release synchroniser, so the count starts once the SPEED synchroniser holds the pin's
+level. READY rises on the 67th rising edge after PD falls in either mode, and on the 67th after a
+mode change, and the same command gave no failure. The start-up bench reads 66.75 periods from
+the PD edge to READY in the fast mode and 66.78 in the low-power mode at tt
+(``signoff sim signoff/caspian.toml startup --corner tt``, schematic logic with the extracted core).

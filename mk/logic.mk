@@ -1,30 +1,30 @@
 # ============================================================================
 # logic.mk
-# Synthesis and SPICE netlist of caspian_ctrl
+# Synthesis and SPICE netlists of the logic blocks
 # ============================================================================
 # Included by the project's Makefile, or run alone from the project's root:
-#   make -f mk/logic.mk build/caspian_ctrl.spice
+#   make -f mk/logic.mk logic
 
 logic_saved_goal := $(.DEFAULT_GOAL)
 
-PYTHON ?= python3
-YOSYS  ?= yosys
+YOSYS ?= yosys
 
-# Yosys gives no guarantee of port order, so the subcircuit's order is set here
-CTRL_PORTS := CLK SPEED PD TRK TRKB ENLO ENHI PRE
+# Estimated wire load on each inner net of a block
+LOGIC_WIRE := 2f
 
-# Estimated wire load on each inner net of the block
-CTRL_WIRE  := 2f
+LOGIC_BLOCKS := caspian_ctrl caspian_ready
 
-# ---- Synthesis ----
-build/caspian_ctrl.v: rtl/caspian_ctrl.sv synth/caspian_ctrl.tcl
+.PHONY: logic
+
+logic: $(LOGIC_BLOCKS:%=build/%.spice)
+
+# ---- Synthesis and SPICE ----
+# One Yosys run writes the mapped Verilog and the subcircuit, in the port
+# order that the block's script sets.
+build/%.spice: rtl/%.sv synth/%.tcl synth/logic.tcl
 	mkdir -p build
-	rm -f $@
-	$(YOSYS) -q -l build/caspian_ctrl.yosys.log -c synth/caspian_ctrl.tcl
-
-# ---- SPICE ----
-build/caspian_ctrl.spice: build/caspian_ctrl.v caspian/netlist.py
-	$(PYTHON) -m caspian.netlist $< $@ --ports "$(CTRL_PORTS)" --wire $(CTRL_WIRE)
+	rm -f $@ build/$*.v
+	WIRE_LOAD=$(LOGIC_WIRE) $(YOSYS) -q -l build/$*.yosys.log -c synth/$*.tcl
 
 # Leave the including Makefile's default goal alone
 .DEFAULT_GOAL := $(logic_saved_goal)

@@ -13,7 +13,9 @@ module caspian_ready #(
 
     localparam int WIDTH = $clog2(SETTLE + 1);
 
+    logic             clear;
     logic             release_meta;
+    logic             release_sync;
     logic             released;
     logic             speed_meta;
     logic             speed_sync;
@@ -21,22 +23,31 @@ module caspian_ready #(
     logic [WIDTH-1:0] count;
     logic             settled;
 
+    // ---- Clear ----
+    // PD reaches the flops through always_comb, which runs once at time zero,
+    // so a PD that is already high then still gives them a reset edge in
+    // simulation. It is a plain wire in the netlist.
+    always_comb clear = PD;
+
     // ---- PD release ----
-    // PD clears every register at once; its fall reaches the counter only
-    // after two clock edges.
-    always_ff @(posedge CLK or posedge PD) begin
-        if (PD) begin
+    // PD clears every register at once. Its fall passes two synchroniser
+    // stages and one more flop, so the count starts only after the SPEED
+    // synchroniser, cleared at the same time, holds the pin's level.
+    always_ff @(posedge CLK or posedge clear) begin
+        if (clear) begin
             release_meta <= 1'b0;
+            release_sync <= 1'b0;
             released     <= 1'b0;
         end else begin
             release_meta <= 1'b1;
-            released     <= release_meta;
+            release_sync <= release_meta;
+            released     <= release_sync;
         end
     end
 
     // ---- SPEED synchroniser ----
-    always_ff @(posedge CLK or posedge PD) begin
-        if (PD) begin
+    always_ff @(posedge CLK or posedge clear) begin
+        if (clear) begin
             speed_meta <= 1'b0;
             speed_sync <= 1'b0;
         end else begin
@@ -48,8 +59,8 @@ module caspian_ready #(
     // ---- Settle counter ----
     // A mode change restarts the count from the cycle that the synchroniser
     // delivers it.
-    always_ff @(posedge CLK or posedge PD) begin
-        if (PD) begin
+    always_ff @(posedge CLK or posedge clear) begin
+        if (clear) begin
             speed_seen <= 1'b0;
             count      <= '0;
         end else if (!released || speed_sync != speed_seen) begin

@@ -5,23 +5,12 @@
 
 .subckt caspian_top INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL VSS
 
-* ---- logic ---------------------------------------------------------------------
-* READY has no driver until the start-up logic exists
-Xctrl     CLK SPEED PD TRK TRKB ENLO ENHI PRE VDDL VSS caspian_ctrl
+Xbuffer   INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL VSS caspian_buffer
+Xready    CLK SPEED PD READY VDDL VSS                     caspian_ready
 
-* ---- follower stack ------------------------------------------------------------
-Xbias     INP INN GP GN PRE VDD VSS                    caspian_bias
-Xcore     INP INN GP GN IBIAS ENLO ENHI SFP SFN VDD VSS caspian_core
-
-* ---- wire loads between the core and the schematic blocks ------------------------
-* The core's own wiring comes from its extraction.
-Xw1       SFP   VSS  cparasitic c=10f
-Xw2       SFN   VSS  cparasitic c=10f
-Xw3       GP    VSS  cparasitic c=5f
-Xw4       GN    VSS  cparasitic c=5f
-Xw5       IBIAS VSS  cparasitic c=10f
-
-* ---- samplers ------------------------------------------------------------------
-Xsampler  SFP SFN TRK TRKB OUTP OUTN VDDL VSS          caspian_sampler
+* ---- wire loads of the pins that reach caspian_ready -------------------------------
+Xw1       CLK   VSS  cparasitic c=5f
+Xw2       SPEED VSS  cparasitic c=5f
+Xw3       PD    VSS  cparasitic c=5f
 
 .ends caspian_top

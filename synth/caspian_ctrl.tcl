@@ -2,38 +2,28 @@
 # caspian_ctrl.tcl
 # Yosys synthesis of caspian_ctrl to sg13g2 cells
 # ============================================================================
-set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-set liberty  [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
-set output   build/caspian_ctrl.v
+source [file join [file dirname [info script]] logic.tcl]
+
+set top   caspian_ctrl
+set ports {CLK SPEED PD TRK TRKB ENLO ENHI PRE}
 
 # ---- Read ----
-yosys read_liberty -lib $liberty
-yosys read_slang rtl/caspian_ctrl.sv
-yosys hierarchy -check -top caspian_ctrl
+read_block $top
 
 # ---- No storage ----
-yosys proc
-yosys flatten
 yosys select -assert-none {t:$*ff*} {t:$*dlatch*} {t:$sr*} {t:$*mem*}
 
 # ---- Map ----
-yosys opt
-yosys techmap
-yosys opt
-yosys abc -liberty $liberty
-yosys opt_clean -purge
-
-# A port joined to another port by an assign has no SPICE form, so it gets a
-# buffer. Constants get tie cells.
-yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
-yosys insbuf -buf sg13g2_buf_1 A X
-yosys opt_clean -purge
+map_block
 
 # ---- Checks ----
-yosys check -assert -mapped
-yosys select -assert-none {t:$*}
 yosys select -assert-none t:sg13g2_*df* t:sg13g2_dlh* t:sg13g2_dll* t:sg13g2_*lgcp* t:sg13g2_sighold
-yosys tee -o build/caspian_ctrl.stat stat -liberty $liberty
+# the switch drivers keep their hand-picked cells
+foreach {driver cell} {u_gate sg13g2_nand2_2 u_trk sg13g2_inv_8 u_split sg13g2_inv_8 u_trkb sg13g2_inv_16} {
+    yosys select -assert-count 1 $top/$driver $top/t:$cell %i
+}
+yosys tee -o build/$top.stat stat -liberty $liberty
 
 # ---- Write ----
-yosys write_verilog -noattr -noexpr $output
+yosys write_verilog -noattr -noexpr build/$top.v
+write_block_spice $top $ports $::env(WIRE_LOAD) build/$top.spice
