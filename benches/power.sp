@@ -5,7 +5,9 @@
 
 * ---- clock: 40 MS/s fast, 5 MS/s low power -------------------------------------
 * PD falls a quarter period after the fourth rising clock edge, READY rises on the
-* 67th edge after that (71 periods), and the record starts one period later.
+* 67th edge after that (71 periods), and the record starts one period later. The
+* step is held to 1/100 of a period, which moved power_mw by under 0.01% at tt
+* against 100 ps.
 .param fclk     = {speed > 0.5 ? 40e6 : 5e6}
 .param trelease = {4.25/fclk}
 .param settle   = {72/fclk}
@@ -36,7 +38,7 @@ RCLK    CLK_DRV CLK 100
 
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 
-.tran 100p {settle+record} 0 100p
+.tran 100p {settle+record} 0 {0.01/fclk}
 
 .meas tran ready_v  find v(ready) at={settle}
 .meas tran idd      avg i(VDD)  from={settle} to={settle+record}

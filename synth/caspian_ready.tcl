@@ -16,7 +16,8 @@ map_block
 # ---- Checks ----
 # Every register is a kit flop with an asynchronous clear, and nothing else
 # stores.
-yosys select -assert-none t:sg13g2_dlh* t:sg13g2_dll* t:sg13g2_*lgcp* t:sg13g2_sighold t:sg13g2_sdf*
+yosys select -assert-none t:sg13g2_dlh* t:sg13g2_dll* t:sg13g2_*lgcp* t:sg13g2_sighold
+yosys select -assert-none t:sg13g2_*df* t:sg13g2_dfrbp* %d
 yosys select -assert-min 1 t:sg13g2_dfrbp*
 yosys tee -o build/$top.stat stat -liberty $liberty
 
