@@ -37,7 +37,22 @@ Blv_seln1     lv_seln1     0  v=max(v(xdut.xbuffer.xcore.xmirror.seln1),v(xdut.x
 Blv_seln9     lv_seln9     0  v=max(v(xdut.xbuffer.xcore.xmirror.seln9),v(xdut.xbuffer.xcore.xmirror_seln9))
 
 * ---- caspian_ready ----------------------------------------------------------------
-* Its pins and registers, whose names come from the RTL, against VDDL and ground
-Blv_ready_hi  lv_ready_hi  0  v=max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(clk),v(speed)),v(pd)),v(ready)),v(xdut.xready.release_meta)),v(xdut.xready.release_sync)),v(xdut.xready.released)),v(xdut.xready.speed_meta)),v(xdut.xready.speed_sync)),v(xdut.xready.speed_seen)),v(xdut.xready.count_0)),v(xdut.xready.count_1)),v(xdut.xready.count_2)),v(xdut.xready.count_3)),v(xdut.xready.count_4)),v(xdut.xready.count_5)),v(xdut.xready.count_6)),v(vddl))
-Blv_ready_lo  lv_ready_lo  0  v=min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(v(clk),v(speed)),v(pd)),v(ready)),v(xdut.xready.release_meta)),v(xdut.xready.release_sync)),v(xdut.xready.released)),v(xdut.xready.speed_meta)),v(xdut.xready.speed_sync)),v(xdut.xready.speed_seen)),v(xdut.xready.count_0)),v(xdut.xready.count_1)),v(xdut.xready.count_2)),v(xdut.xready.count_3)),v(xdut.xready.count_4)),v(xdut.xready.count_5)),v(xdut.xready.count_6)),0)
-.meas tran lv_ready_v max par('v(lv_ready_hi) - v(lv_ready_lo)')
+* Each register and pin against the clock and the rails. The register names come
+* from the RTL, so a renamed register fails its measure, which voids the run.
+.meas tran lv_ready_release_meta_v  max par('max(max(v(xdut.xready.release_meta),v(clk)),max(v(vddl),0)) - min(min(v(xdut.xready.release_meta),v(clk)),min(v(vddl),0))')
+.meas tran lv_ready_release_sync_v  max par('max(max(v(xdut.xready.release_sync),v(clk)),max(v(vddl),0)) - min(min(v(xdut.xready.release_sync),v(clk)),min(v(vddl),0))')
+.meas tran lv_ready_released_v      max par('max(max(v(xdut.xready.released),v(clk)),max(v(vddl),0)) - min(min(v(xdut.xready.released),v(clk)),min(v(vddl),0))')
+.meas tran lv_ready_speed_meta_v    max par('max(max(v(xdut.xready.speed_meta),v(clk)),max(v(vddl),0)) - min(min(v(xdut.xready.speed_meta),v(clk)),min(v(vddl),0))')
+.meas tran lv_ready_speed_sync_v    max par('max(max(v(xdut.xready.speed_sync),v(clk)),max(v(vddl),0)) - min(min(v(xdut.xready.speed_sync),v(clk)),min(v(vddl),0))')
+.meas tran lv_ready_speed_seen_v    max par('max(max(v(xdut.xready.speed_seen),v(clk)),max(v(vddl),0)) - min(min(v(xdut.xready.speed_seen),v(clk)),min(v(vddl),0))')
+.meas tran lv_ready_count_0_v       max par('max(max(v(xdut.xready.count_0),v(clk)),max(v(vddl),0)) - min(min(v(xdut.xready.count_0),v(clk)),min(v(vddl),0))')
+.meas tran lv_ready_count_1_v       max par('max(max(v(xdut.xready.count_1),v(clk)),max(v(vddl),0)) - min(min(v(xdut.xready.count_1),v(clk)),min(v(vddl),0))')
+.meas tran lv_ready_count_2_v       max par('max(max(v(xdut.xready.count_2),v(clk)),max(v(vddl),0)) - min(min(v(xdut.xready.count_2),v(clk)),min(v(vddl),0))')
+.meas tran lv_ready_count_3_v       max par('max(max(v(xdut.xready.count_3),v(clk)),max(v(vddl),0)) - min(min(v(xdut.xready.count_3),v(clk)),min(v(vddl),0))')
+.meas tran lv_ready_count_4_v       max par('max(max(v(xdut.xready.count_4),v(clk)),max(v(vddl),0)) - min(min(v(xdut.xready.count_4),v(clk)),min(v(vddl),0))')
+.meas tran lv_ready_count_5_v       max par('max(max(v(xdut.xready.count_5),v(clk)),max(v(vddl),0)) - min(min(v(xdut.xready.count_5),v(clk)),min(v(vddl),0))')
+.meas tran lv_ready_count_6_v       max par('max(max(v(xdut.xready.count_6),v(clk)),max(v(vddl),0)) - min(min(v(xdut.xready.count_6),v(clk)),min(v(vddl),0))')
+.meas tran lv_ready_ready_v         max par('max(max(v(ready),v(clk)),max(v(vddl),0)) - min(min(v(ready),v(clk)),min(v(vddl),0))')
+.meas tran lv_ready_pd_v            max par('max(max(v(pd),v(clk)),max(v(vddl),0)) - min(min(v(pd),v(clk)),min(v(vddl),0))')
+.meas tran lv_ready_speed_v         max par('max(max(v(speed),v(clk)),max(v(vddl),0)) - min(min(v(speed),v(clk)),min(v(vddl),0))')
+.meas tran lv_ready_v param='max(max(max(max(lv_ready_release_meta_v,lv_ready_release_sync_v),max(lv_ready_released_v,lv_ready_speed_meta_v)),max(max(lv_ready_speed_sync_v,lv_ready_speed_seen_v),max(lv_ready_count_0_v,lv_ready_count_1_v))),max(max(max(lv_ready_count_2_v,lv_ready_count_3_v),max(lv_ready_count_4_v,lv_ready_count_5_v)),max(max(lv_ready_count_6_v,lv_ready_ready_v),max(lv_ready_pd_v,lv_ready_speed_v))))'

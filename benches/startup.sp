@@ -112,7 +112,12 @@ let worst     = 0
 let error     = 0
 
 * A 10 ps print step keeps the first clock edge from stopping the run with
-* timestep too small.
+* timestep too small. With caspian_ready in, a 20 ns step limit in the low-power
+* mode stopped it the same way at later clock edges (ss_cold), so no step is
+* longer than 5 ns.
+if tmax gt 5e-9
+  let tmax = 5e-9
+end
 
 * ---- settled held value, from the operating point with PD low --------------------
 * Eight periods after the operating point carry the pedestal of a settled sample.
