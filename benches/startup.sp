@@ -60,6 +60,9 @@ VDD     VDD        0  pwl(0 {rail_first} {tramp} {vdd})
 VDDL    VDDL       0  pwl(0 {low_first} {tramp} {vddl})
 VPD     PD_DRV     0  pwl(0 0 {tramp} {pd_level} {tpd} {pd_level} {tpd+edge} 0)
 RPD     PD_DRV     PD     1k
+* PD's route from the SAR. With the gates alone on it, PD was so stiff a node that
+* ngspice stopped at clock edges with timestep too small (ss_cold, low-power mode).
+XWPD    PD         0      cparasitic c=50f
 
 * the bias source saturates at VDD, as in rails.inc
 BIBIAS  VDD    IBIAS  i = 25u*tanh(v(VDD,IBIAS)/0.1)
@@ -112,9 +115,9 @@ let worst     = 0
 let error     = 0
 
 * A 10 ps print step keeps the first clock edge from stopping the run with
-* timestep too small. With caspian_ready in, a 20 ns step limit in the low-power
-* mode stopped it the same way at later clock edges (ss_cold), so no step is
-* longer than 5 ns.
+* timestep too small. With caspian_ready in, the low-power mode stopped the same
+* way at later clock edges (ss_cold), so no step is longer than 5 ns, and PD
+* carries its route's capacitance.
 if tmax gt 5e-9
   let tmax = 5e-9
 end
