@@ -357,3 +357,17 @@ level. READY rises on the 67th rising edge after PD falls in either mode, and on
 mode change, and the same command gave no failure. The start-up bench reads 66.75 periods from
 the PD edge to READY in the fast mode and 66.78 in the low-power mode at tt
 (``signoff sim signoff/caspian.toml startup --corner tt``, schematic logic with the extracted core).
+
+1.18 Start-up bench stopped at clock edges once caspian_ready was in
+--------------------------------------------------------------------
+
+With caspian_top in the start-up bench, the low-power run at ss_cold stopped with "timestep too
+small, trouble with node pd" at a rising clock edge after PD had fallen (15.55 us in the run from
+0 V, and 8.95 us in a later run), so startup_cycles, startup_ready and lv_stress_startup_v had no
+value there. PD is driven through 1 kohm and carried only gate load and a 5 fF wire estimate,
+which made it a very stiff node next to the switching flops. Raising ngspice's iteration limit
+(itl4=100) did not help. The step is now held to 5 ns in the low-power mode, and PD carries 50 fF
+for its route from the SAR. ``signoff sim signoff/caspian.toml startup --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` then gave every figure at every corner in both modes, with
+READY 66.75 to 66.80 periods after the PD edge and at most 0.0036 LSB of error in the samples held
+after it (schematic logic, extracted core).
