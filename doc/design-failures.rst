@@ -354,8 +354,8 @@ so the counter stored the cleared SPEED value as the current mode, and in the fa
 real level arrived one edge later as a mode change that restarted the count. A third flop now
 follows the release synchroniser, so the count starts once the SPEED synchroniser holds the pin's
 level. READY rises on the 67th rising edge after PD falls in either mode, and on the 67th after a
-mode change, and the same command gave no failure. The start-up bench reads 66.75 periods from
-the PD edge to READY in the fast mode and 66.78 in the low-power mode at tt
+mode change, and the same command gave no failure. The start-up bench reads 66.78 periods from
+the PD edge to READY in the fast mode and 66.75 in the low-power mode at tt
 (``signoff sim signoff/caspian.toml startup --corner tt``, schematic logic with the extracted core).
 
 1.18 Start-up bench stopped at clock edges once caspian_ready was in
