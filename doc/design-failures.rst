@@ -376,3 +376,45 @@ bench's output density was 5 % above the model's at 10 MHz and 34 % above it at 
 the 500 ohm source no longer holds the follower gates. The model's fixture now drives the
 inputs through noiseless 500 ohm resistors, as the noise bench does, and the model gave
 87.7 uVrms at tt (``signoff sim signoff/caspian.toml model --corner tt``).
+
+1.20 Start-up flag stayed unknown when PD was high from time zero
+-----------------------------------------------------------------
+
+The Icarus reset test holds PD high from time zero, as a pin tied high at power-up, and parks CLK
+at 0, at 1 and at X, one copy of the logic for each. The first caspian_ready model left READY at X
+after PD fell in all three copies, 480 unknown output samples (every sample of READY after the
+release) when the test was compiled and run on that model as ``bash tb/run.sh`` does. Its
+registers were cleared on ``posedge PD``, and a PD that is already high at time zero gives no
+edge, so they stayed X until a clock edge came with PD high, which a parked clock never gives. The
+counter's restart term then read X and kept the count at X. PD now reaches the flops through an
+``always_comb`` assignment, which runs once at time zero and so gives them their clearing edge. It
+is a plain wire in the netlist. The same command then gave no unknown output.
+
+1.21 READY rose a clock earlier in the low-power mode
+-----------------------------------------------------
+
+The self-checking Icarus bench found READY high after the 66th rising clock edge after PD fell in
+the low-power mode and after the 67th in the fast mode (4 failures, the bench run on the first
+model as ``bash tb/run.sh`` runs it). The PD
+release synchroniser and the SPEED synchroniser are cleared together and deliver on the same edge,
+so the counter stored the cleared SPEED value as the current mode, and in the fast mode the pin's
+real level arrived one edge later as a mode change that restarted the count. A third flop now
+follows the release synchroniser, so the count starts once the SPEED synchroniser holds the pin's
+level. READY rises on the 67th rising edge after PD falls in either mode, and on the 67th after a
+mode change, and the same command gave no failure. The start-up bench reads 66.78 periods from
+the PD edge to READY in the fast mode and 66.75 in the low-power mode at tt
+(``signoff sim signoff/caspian.toml startup --corner tt``, schematic logic with the extracted core).
+
+1.22 Start-up bench stopped at clock edges once caspian_ready was in
+--------------------------------------------------------------------
+
+With caspian_top in the start-up bench, the low-power run at ss_cold stopped with "timestep too
+small, trouble with node pd" at a rising clock edge after PD had fallen (15.55 us in the run from
+0 V, and 8.95 us in a later run), so startup_cycles, startup_ready and lv_stress_startup_v had no
+value there. PD is driven through 1 kohm and carried only gate load and a 5 fF wire estimate,
+which made it a very stiff node next to the switching flops. Raising ngspice's iteration limit
+(itl4=100) did not help. The step is now held to 5 ns in the low-power mode, and PD carries 50 fF
+for its route from the SAR. ``signoff sim signoff/caspian.toml startup --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` then gave every figure at every corner in both modes, with
+READY 66.75 to 66.80 periods after the PD edge and at most 0.0036 LSB of error in the samples held
+after it (schematic logic, extracted core).

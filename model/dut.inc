@@ -2,6 +2,6 @@
 * dut.inc
 * The IP as the model's tracking runs instantiate it
 * ============================================================================
-.include spice/caspian_top.spice
+.include spice/caspian_buffer.spice
 
-XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
+XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
