@@ -50,21 +50,23 @@ later work, the item is on the pending list of the sign-off configuration.
      - Precharge switches hold GP at VB while PD is high (built in caspian_bias). PD must stay high
        until both rails are valid. READY counts from PD release.
      - Start-up bench (row startup_cycles): rails ramped with PD high, PD released, GP within
-       10 mV of VB and the held output within 1 LSB. The check that OUTP tracks when READY rises
-       and the Icarus case with PD high from time zero are later work with caspian_ready.
+       10 mV of VB and the held output within 1 LSB; row startup_ready, the held output within
+       1 LSB once READY rises. The Icarus reset test (row logic_reset) holds PD high from time
+       zero with CLK at 0, 1 and X.
    * - 5
      - Flops and latches in a deck with CLK held high settle wherever the solver lands, so ENHI
        and the switches take random states.
      - Blocks rows
-     - caspian_ctrl is combinational. Only READY will be sequential, in caspian_ready.
+     - caspian_ctrl is combinational. Only READY is sequential, in caspian_ready, whose flops
+       PD clears.
      - Operating-point bench, which prints no figure on a wrong logic level or on V(GP) - V(VB)
        of 10 mV or more (row op_gate_bias).
    * - 6
      - A clock gate that keeps its enable while CLK is high leaves TRK high after PD.
      - Breaks function
      - TRK = CLK and not PD, with no storage.
-     - Power-down transient (row pd_trk) with CLK held high. The Icarus case with CLK at 0, 1 and X
-       is later work with the logic bench.
+     - Power-down transient (row pd_trk) with CLK held high, and the Icarus logic bench (row
+       logic_bench) with PD asserted while CLK is 0, 1 and X.
    * - 7
      - With VDD up and VDDL absent, switch PMOS junctions with wells on VDDL back-power the 1.2 V
        rail.
@@ -136,14 +138,15 @@ later work, the item is on the pending list of the sign-off configuration.
      - No row fails
      - THD near Nyquist is recorded per corner with SFP - SFN beside OUTP - OUTN. The
        bootstrapped sampling switch is the remedy and later work.
-     - Bootstrap note (18.5 MHz column: -60.8 dBc at ss_hot as built, schematic). The
-       datasheet's THD curve is later work.
+     - Bootstrap note (18.5 MHz column: -60.8 dBc at ss_hot as built, schematic) and the
+       datasheet's THD curve from 1 to 19 MHz (``make plots``).
    * - 16
      - A hand-written netlister turns the mapped Verilog of caspian_ctrl into SPICE, where Yosys
        and OpenROAD already write such netlists.
      - Maintenance cost
-     - The logic's SPICE will come from the tools, with the port order set in the script.
-     - Later work with the flow of the logic.
+     - caspian/netlist.py is retired. Yosys's write_spice writes the SPICE of caspian_ctrl and
+       caspian_ready, with the port order set in the synthesis script.
+     - ``make logic``, and every bench that carries the logic.
    * - 17
      - When PD falls, GP lands 1.0 to 1.3 mV below VB, common to both sides, and a 1 mV bound
        on GP would take 230 periods at tt.
@@ -154,8 +157,8 @@ later work, the item is on the pending list of the sign-off configuration.
      - Extraction multiplies the devices in every transient, and caspian_ready in the level that
        every deck includes would bring finding 10 back.
      - Costs CI time
-     - The core is drawn with few, wide fingers. caspian_ready will sit in caspian_top beside
-       the level that the tracking benches instantiate.
+     - The core is drawn with few, wide fingers. caspian_ready sits in caspian_top beside
+       caspian_buffer, which the tracking benches instantiate.
      - The extracted thd run at tt took 34.5 s against 20.8 s on the schematic (1.7 times, with
        71 devices in the core against 27), so the fingers stay as drawn (layout note). CI's time
        is in the README.
