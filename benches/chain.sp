@@ -48,6 +48,8 @@ XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 .meas tran ready_v find v(ready) at={settle}
 
 .control
+* only the written vectors are kept, because the whole IP has about 1,000 nodes
+save v(outp) v(outn) v(clk) v(ready)
 run
 write chain.raw v(outp) v(outn) v(clk) v(ready)
 .endc

@@ -40,6 +40,9 @@ XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 
 .tran 100p {settle+record} 0 {0.01/fclk}
 
+* only what the measures read is kept, because the whole IP has about 1,000 nodes
+.save v(ready) i(VDD) i(VDDL)
+
 .meas tran ready_v  find v(ready) at={settle}
 .meas tran idd      avg i(VDD)  from={settle} to={settle+record}
 .meas tran iddl     avg i(VDDL) from={settle} to={settle+record}

@@ -23,6 +23,7 @@ from the 2.5 V analog rail on sg13_hv devices, the switches and logic from the S
  INN: the same, mirrored (M1n, M3n, GN, DN, SFN, OUTN)
 
  CLK, SPEED, PD -- caspian_ctrl -- TRK, TRKB, ENLO, ENHI, PRE
+ CLK, SPEED, PD -- caspian_ready -- READY
 ```
 
 The blocks are listed in the following table. Each is one subcircuit in its own file.
@@ -36,7 +37,12 @@ The blocks are listed in the following table. Each is one subcircuit in its own 
 | caspian_bias | spice/caspian_bias.spice | VB divider, Cc and Rb per side, HV precharge switches with their level shift |
 | caspian_sampler | spice/caspian_sampler.spice | transmission gates with wells on the follower side, charge dummies, well replicas, 1 pF loads |
 | caspian_ctrl | rtl/caspian_ctrl.sv | combinational decode and switch drivers, synthesised to sg13g2 cells |
-| caspian_top | spice/caspian_top.spice | the whole IP, included by the benches |
+| caspian_ready | rtl/caspian_ready.sv | PD release and SPEED synchronisers, 64-cycle settle counter, synthesised to sg13g2 cells |
+| caspian_buffer | spice/caspian_buffer.spice | everything but caspian_ready, instantiated by the tracking benches |
+| caspian_top | spice/caspian_top.spice | caspian_buffer and caspian_ready, the whole IP |
+
+Yosys synthesises both logic blocks (synth/) and writes their SPICE with write_spice, and
+flow/run.sh takes them through the stock OpenROAD flow at the slow and fast corners.
 
 ## 2. Pins
 
@@ -50,7 +56,7 @@ The pins of caspian_top are listed in the following table.
 | SPEED | input | high for the 40 MS/s fast mode, low for the 5 MS/s low-power mode (static) |
 | PD | input | high powers the IP down and opens the switches at once (static) |
 | OUTP, OUTN | output | sampled outputs on 1 pF each |
-| READY | output | not driven yet; the start-up logic is still to be built |
+| READY | output | high 64 clock periods after PD falls or SPEED changes, low at once on either |
 | VDD, VDDL, VSS | supply | 2.5 V follower rail, 1.2 V switch and logic rail, ground |
 
 ## 3. Operating rules
@@ -137,12 +143,16 @@ targets whose output is kept under build/sweeps, and none of them runs in CI:
 | `make switch-corners`, `make op-corners` | the switch and operating-point benches at the five corners |
 | `make bootstrap-corners` | the bootstrap comparison (three fixtures, 4.25 and 18.5 MHz) at the five corners |
 | `make crossings` | the shortest benches at the crossing corners of sweeps/crossings.toml |
+| `make flow` | the logic through the stock OpenROAD flow, into build/flow |
+| `make plots` | the datasheet's plots (doc/*.png) from their own `signoff sim` runs |
 
 ## 7. Documents
 
 - doc/design_review.rst: review findings and the runs that cover them.
 - doc/switch-sizing.rst: the switch bench at the five corners and the chosen sizes.
 - doc/operating-point.rst: the operating-point bench at the five corners.
+- doc/datasheet.rst: the datasheet of both modes.
+- doc/model.rst: the Python model, its parameters and its agreement with the transistors.
 - doc/design-failures.rst: design failures met so far, with cause and fix.
 - doc/bootstrap.rst: what the drain bootstrap buys at each corner, and THD near Nyquist.
 - doc/crossings.rst: the shortest benches at the crossing corners.
