@@ -75,45 +75,62 @@ The pins of caspian_top are listed in the following table.
 
 The rows were run at the five corners (tt; ss_cold and ss_hot at 2.25 V, 1.08 V with wcs
 passives; ff_cold and ff_hot at 2.75 V, 1.32 V with bcs passives; cold -20 C, hot 85 C). The
-extracted column comes from `signoff run signoff/caspian.toml`, which simulates the core
-(caspian_sf, caspian_boot, caspian_mirror) from its extracted layout and caspian_bias,
-caspian_sampler and caspian_ctrl from their SPICE with estimated wire loads. The schematic column
-comes from `signoff sim signoff/caspian.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
---schematic` on the same sources. The worst figure of each row is given in the following table,
-with the corner of the extracted figure and the bench that made it.
+extracted column is the last CI run of `signoff run signoff/caspian.toml`, which simulates the
+core (caspian_sf, caspian_boot, caspian_mirror) from its extracted layout and caspian_bias,
+caspian_sampler and the logic from their SPICE with estimated wire loads. The model column is the
+model bench of the same run (its worst over the corners). The schematic column comes from
+`signoff sim signoff/caspian.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`
+on the design before caspian_ready joined the IP, so the power, chain and start-up benches then
+ran without the start-up logic. The worst figure of each row is given in the following table,
+with the corner of the extracted figure.
 
-| Row | Limit | Worst, schematic | Worst, extracted core | Where | Bench |
-| --- | --- | --- | --- | --- | --- |
-| bw_fast | at least 150 MHz | 217 MHz | 215 MHz | ss_hot | ac |
-| bw_low | at least 20 MHz | 94.5 MHz | 91.8 MHz | ss_hot | ac |
-| boot_corner | at most 10 kHz | 7.16 kHz | 7.13 kHz | ff_cold | ac |
-| thd_fast | at most -60 dBc | -73.2 dBc | -73.2 dBc | ss_hot | thd |
-| thd_mismatch | at most -60 dBc | -77.2 dBc | -77.8 dBc | ss_cold, worst of 30 samples | mismatch |
-| offset_sigma | at most 4 mV | 0.85 mV | 0.56 mV | ss_cold, 30 samples | mismatch |
-| noise | at most 200 uVrms | 98.8 uVrms | 92.5 uVrms | ss_hot (an estimate from .noise) | noise |
-| power_fast | at most 3.8 mW | 2.48 mW | 2.48 mW | tt | power |
-| power_low (stretch) | at most 0.5 mW | 0.348 mW | 0.348 mW | tt | power |
-| function_tt | at least 56 dB | 80.1 dB | 85.0 dB | tt, fast mode | chain |
-| function | at least 56 dB | 71.9 dB | 71.8 dB | ss_hot, fast mode | chain |
-| switch_ron (project) | at most 400 ohm | 342 ohm | 342 ohm | ss_cold | switch |
-| op_gate_bias (project) | at most 10 mV | 0.12 uV | 0.15 uV | ff_hot | op |
-| hold_step (project) | at most 0.24 mV | 0.034 mV | 0.034 mV | ff_hot | holdstep |
-| pd_trk (project) | at most 0.1 V | 19 uV | 19 uV | ss_hot | powerdown |
-| pd_hold (project) | at most 0.5 mV | 1.12 mV, unmet | 1.11 mV, unmet | ff_hot | powerdown |
-| lv_stress_v (project) | at most 1.32 V | 1.347 V, unmet | 1.347 V, unmet | ff_hot | powerdown |
-| step_tail (project) | at most 2 LSB | 8.4 LSB, unmet | 8.4 LSB, unmet | ss_hot | step |
-| startup_cycles (project) | at most 64 periods | 2 periods | 1 period | every corner | startup |
-| lv_stress_startup_v (project) | at most 1.32 V | 1.360 V, unmet | 1.360 V, unmet | ff_cold | startup |
-| vddl_backfeed_ua (project) | at most 1 uA | 0.0039 uA | 0.0039 uA | ff_hot | sequencing |
-| lv_stress_sequencing_v (project) | at most 1.32 V | 0.873 V | 0.891 V | ss_cold | sequencing |
+| Row | Limit | Worst, schematic | Worst, extracted core | Model | Where | Bench |
+| --- | --- | --- | --- | --- | --- | --- |
+| bw_fast | at least 150 MHz | 217 MHz | 215 MHz | 205 MHz | ss_hot | ac |
+| bw_low | at least 20 MHz | 94.5 MHz | 91.8 MHz | 96 MHz | ss_hot | ac |
+| boot_corner | at most 10 kHz | 7.16 kHz | 7.13 kHz | 7.13 kHz | ff_cold | ac |
+| thd_fast | at most -60 dBc | -73.2 dBc | -73.2 dBc | -73.1 dBc | ss_hot | thd |
+| thd_mismatch | at most -60 dBc | -77.2 dBc | -77.8 dBc | -78.2 dBc | ss_cold, worst of 30 samples | mismatch |
+| offset_sigma | at most 4 mV | 0.85 mV | 0.56 mV | 0.64 mV | ss_cold, 30 samples | mismatch |
+| noise | at most 200 uVrms | 98.8 uVrms | 92.5 uVrms | 98 uVrms | ss_hot (an estimate from .noise) | noise |
+| power_fast | at most 3.8 mW | 2.48 mW | 2.49 mW | | tt | power |
+| power_low (stretch) | at most 0.5 mW | 0.348 mW | 0.349 mW | | tt | power |
+| function_tt | at least 56 dB | 80.1 dB | 84.8 dB | 63.5 dB (SNDR with noise) | tt, fast mode | chain |
+| function | at least 56 dB | 71.9 dB | 71.8 dB | 62.6 dB (SNDR with noise) | ss_hot, fast mode | chain |
+| model_thd | at most 2 dB | | 0.87 dB | | ss_cold | model |
+| yield (stretch) | at least 99 % | | | 100 % | ss_cold | model |
+| logic_bench | 0 failures | | 0 (RTL) | | | logic |
+| logic_reset | 0 unknown outputs | | 0 (RTL) | | | logic |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | | 0.519 ns, 0.385 ns (routed) | | slow Liberty | flow |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | | 0.795 ns, 0.099 ns (routed) | | fast Liberty | flow |
+| flow_violations | 0 | | 0 (routed) | | | flow |
+| model_thd_pred (project) | at most -60 dBc | | | -73.1 dBc | ss_hot | model |
+| switch_ron (project) | at most 400 ohm | 342 ohm | 342 ohm | | ss_cold | switch |
+| op_gate_bias (project) | at most 10 mV | 0.12 uV | 0.15 uV | | ff_hot | op |
+| hold_step (project) | at most 0.24 mV | 0.034 mV | 0.034 mV | | ff_hot | holdstep |
+| pd_trk (project) | at most 0.1 V | 19 uV | 19 uV | | ss_hot | powerdown |
+| pd_hold (project) | at most 0.5 mV | 1.12 mV, unmet | 1.11 mV, unmet | | ff_hot | powerdown |
+| lv_stress_v (project) | at most 1.32 V | 1.347 V, unmet | 1.347 V, unmet | | ff_hot | powerdown |
+| step_tail (project) | at most 2 LSB | 8.4 LSB, unmet | 8.4 LSB, unmet | 8.5 LSB | ss_hot | step |
+| startup_cycles (project) | at most 64 periods | 2 periods | 1 period | | every corner | startup |
+| startup_ready (project) | at most 1 LSB | | 0.0036 LSB | | ss_cold | startup |
+| lv_stress_startup_v (project) | at most 1.32 V | 1.360 V, unmet | 1.363 V, unmet | | ff_hot | startup |
+| vddl_backfeed_ua (project) | at most 1 uA | 0.0039 uA | 0.0039 uA | | ff_hot | sequencing |
+| lv_stress_sequencing_v (project) | at most 1.32 V | 0.873 V | 0.891 V | | ss_cold | sequencing |
 
 The drawn core alone is judged by `signoff run signoff/caspian_core.toml`: zero DRC errors, an
 LVS match, and bw_fast of the extracted core into caspian_bias and caspian_sampler of at least
-215 MHz (ss_hot). The unmet project rows are explained in doc/design-failures.rst, and the
-lv_stress rows fail only at the fast corners, where VDDL is itself 1.32 V and logic edges pass
-it by tens of mV. The model, logic and flow rows and the yield row are not built yet.
-CI (`bash .ci/run` in a clean clone with an empty HOME, on an 8-core machine) spent 540 s in
-`make check`, of which the spec check of the caspian sign-off run took 520 s.
+215 MHz (ss_hot). The unmet project rows are explained in doc/design-failures.rst, each with three
+recorded attempts, and the lv_stress rows fail only at the fast corners, where VDDL is itself
+1.32 V and logic edges pass it by tens of mV. The planted faults (Rb short by a digit, the
+sampler PMOS at a quarter width, a dropped release stage in caspian_ready, a dummy wired as an M1
+finger in the layout) are each caught.
+
+CI (`bash .ci/run` in a clean clone with an empty HOME, on an 8-core machine) spent 3,499 s in
+`make check`, of which the spec check of the caspian sign-off run took 3,086 s. That is about
+twice the 30 minutes that CI aims at. The chain and start-up benches carry caspian_ready's
+transistors, as they must, and each of their runs took 9 to 20 CPU minutes with eight running at
+once, against about 4 minutes alone. CI has not been run on a 2-core machine.
 
 ## 5. Sign-off
 
