@@ -1,0 +1,590 @@
+.. ============================================================================
+.. datasheet.rst
+.. Datasheet of the caspian-driver input buffer
+.. ============================================================================
+
+==========================
+caspian-driver: datasheet
+==========================
+
+1. Description
+==============
+
+caspian-driver is the differential input buffer of a shared 10-bit SAR ADC in an image-sensor
+readout chip, on IHP SG13G2. Each side is an NMOS source follower (M1, 560/0.9 um) whose drain is
+driven by a second NMOS follower (M3). The gate of M3 is coupled from the same input by a 14 pF
+cap_cmim onto its own bias VB through 2 Mohm of rppd, so the drain of M1 follows the input and
+its Vds stays constant above the coupling corner. M1 sinks its current into a wide-swing cascode
+mirror whose legs the SPEED pin selects (500 uA per side in the fast mode, 50 uA in the
+low-power mode). A CMOS transmission gate samples each follower output onto a 1 pF cap_cmim load,
+tracking while CLK is high. The follower stack runs from the 2.5 V rail on sg13_hv devices, and
+the switches and logic from the SAR's 1.2 V rail on sg13_lv devices and sg13g2 standard cells.
+
+The two modes are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - SPEED
+     - Sample rate
+     - Current per side
+   * - Fast
+     - high
+     - 40 MS/s
+     - 500 uA
+   * - Low power
+     - low
+     - 5 MS/s
+     - 50 uA
+
+Full scale is 0.5 Vppd differential, so one LSB of the 10-bit converter is 0.488 mV.
+
+2. Pins
+=======
+
+The pins of caspian_top are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - INP, INN
+     - input
+     - column signal, 1.4 V common mode, 0.5 Vppd differential full scale
+   * - IBIAS
+     - input
+     - 25 uA sunk from a source tied to VDD
+   * - CLK
+     - input
+     - sample clock on the 1.2 V rail, tracking while high
+   * - SPEED
+     - input
+     - static, high for the fast mode
+   * - PD
+     - input
+     - static, high powers the IP down and opens the switches at once
+   * - OUTP, OUTN
+     - output
+     - sampled outputs, 1 pF each
+   * - READY
+     - output
+     - high 64 clock periods after PD falls or SPEED changes, low at once on either
+   * - VDD, VDDL, VSS
+     - supply
+     - 2.5 V follower rail, 1.2 V switch and logic rail, ground
+
+3. Operating rules
+==================
+
+The supplies and PD must be sequenced as follows.
+
+1. PD is held high while the rails come up, and until both are valid. VDDL must not be absent
+   while VDD is up. With VDDL at 0 V and VDD up, the current into VDDL stays below 1 uA
+   (sequencing bench), but the logic outputs are undefined.
+2. While PD is high, INP and INN must stay at or below 1.9 V. Above that M1 lifts the follower
+   outputs past the 1.32 V that the sg13_lv switches and keepers may hold. The limit was found
+   with the pdlimit bench on the schematic, where 1.32 V is first reached at 2.12 V of input
+   (ff_hot).
+3. PD must stay high for at least 5 us after both inputs have settled at their 1.4 V common mode.
+   While PD is high the precharge switches hold the bootstrap gates at VB, and the input step
+   that they pass onto VB must decay first.
+4. After PD falls, the output is valid when READY rises. If the inputs move after PD falls, Cc
+   carries the step onto the bootstrap gates and the output is wrong until Rb Cc (28 us) has
+   recovered it.
+
+Below the coupling corner the drain of M1 no longer follows the input, so static linearity is
+that of the plain follower (section 5).
+
+4. Specification and results
+============================
+
+Every row was run at the five corners of the sign-off configuration, which are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - VDDL (V)
+     - Temperature (C)
+     - rppd and cap_cmim
+   * - tt
+     - typical
+     - 2.5
+     - 1.2
+     - 27
+     - typical
+   * - ss_cold
+     - slow
+     - 2.25
+     - 1.08
+     - -20
+     - wcs
+   * - ss_hot
+     - slow
+     - 2.25
+     - 1.08
+     - 85
+     - wcs
+   * - ff_cold
+     - fast
+     - 2.75
+     - 1.32
+     - -20
+     - bcs
+   * - ff_hot
+     - fast
+     - 2.75
+     - 1.32
+     - 85
+     - bcs
+
+The worst figure of each row of the specification is given in the following table. The
+extracted column is from ``signoff run signoff/caspian.toml`` in CI, which simulates caspian_core
+from its extracted layout and caspian_bias, caspian_sampler and the logic from their SPICE with
+estimated wire loads. The schematic column is from ``signoff sim signoff/caspian.toml BENCH
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`` on the core as drawn before caspian_ready
+joined the IP. The model column is from the model bench in the same CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst, schematic
+     - Worst, extracted core
+     - Model
+     - Corner
+   * - bw_fast
+     - at least 150 MHz
+     - 217 MHz
+     - 215 MHz
+     - 205 MHz
+     - ss_hot
+   * - bw_low
+     - at least 20 MHz
+     - 94.5 MHz
+     - 91.8 MHz
+     - 96 MHz
+     - ss_hot
+   * - boot_corner
+     - at most 10 kHz
+     - 7.16 kHz
+     - 7.13 kHz
+     - 7.13 kHz
+     - ff_cold
+   * - thd_fast
+     - at most -60 dBc
+     - -73.2 dBc
+     - -73.2 dBc
+     - -73.1 dBc
+     - ss_hot
+   * - thd_mismatch
+     - at most -60 dBc
+     - -77.2 dBc
+     - -77.8 dBc
+     - -78.2 dBc
+     - ss_cold, worst of 30 samples
+   * - offset_sigma
+     - at most 4 mV
+     - 0.85 mV
+     - 0.56 mV
+     - 0.64 mV
+     - ss_cold, 30 samples
+   * - noise (an estimate from .noise)
+     - at most 200 uVrms
+     - 98.8 uVrms
+     - 92.5 uVrms
+     - 98 uVrms
+     - ss_hot
+   * - power_fast
+     - at most 3.8 mW
+     - 2.48 mW
+     - 2.49 mW
+     -
+     - tt
+   * - power_low (stretch)
+     - at most 0.5 mW
+     - 0.348 mW
+     - 0.349 mW
+     -
+     - tt
+   * - function_tt
+     - at least 56 dB
+     - 80.1 dB
+     - 84.8 dB
+     - 63.5 dB (SNDR with noise)
+     - tt, fast mode
+   * - function
+     - at least 56 dB
+     - 71.9 dB
+     - 71.8 dB
+     - 62.6 dB (SNDR with noise)
+     - ss_hot, fast mode
+   * - model_thd
+     - at most 2 dB
+     -
+     - 0.87 dB against the model
+     -
+     - ss_cold
+   * - yield (stretch)
+     - at least 99 %
+     -
+     -
+     - 100 %
+     - ss_cold
+
+The mismatch rows come from 30 fixed-seed samples at ss_cold, the corner that the specification
+names. No sample missed the THD row: the worst sample gave -77.8 dBc (sample 8), and the model's 2,000
+parts at the same corner gave -78.2 dBc at worst.
+
+The project's own rows are listed in the following table, from the same CI run (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst, extracted core
+     - Corner
+   * - switch_ron
+     - at most 400 ohm
+     - 342 ohm
+     - ss_cold
+   * - op_gate_bias
+     - at most 10 mV
+     - 0.15 uV
+     - ff_hot
+   * - hold_step
+     - at most 0.24 mV
+     - 0.034 mV
+     - ff_hot
+   * - pd_trk
+     - at most 0.1 V
+     - 19 uV
+     - ss_hot
+   * - pd_hold
+     - at most 0.5 mV
+     - 1.11 mV, unmet
+     - ff_hot
+   * - lv_stress_v
+     - at most 1.32 V
+     - 1.347 V, unmet
+     - ff_hot
+   * - step_tail
+     - at most 2 LSB
+     - 8.4 LSB, unmet
+     - ss_hot
+   * - startup_cycles
+     - at most 64 periods
+     - 1 period
+     - every corner
+   * - startup_ready
+     - at most 1 LSB
+     - 0.0036 LSB
+     - ss_cold
+   * - lv_stress_startup_v
+     - at most 1.32 V
+     - 1.363 V, unmet
+     - ff_hot
+   * - vddl_backfeed_ua
+     - at most 1 uA
+     - 0.0039 uA
+     - ff_hot
+   * - lv_stress_sequencing_v
+     - at most 1.32 V
+     - 0.891 V
+     - ss_cold
+   * - model_thd_pred
+     - at most -60 dBc
+     - -73.1 dBc (model)
+     - ss_hot
+
+Four project rows are unmet and listed as open items in section 11.
+
+5. Linearity and the bootstrap
+==============================
+
+The figures of both modes at each corner are given in the following table, from the same CI run
+(extracted core, fast mode unless stated).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Fast-mode bandwidth (MHz)
+     - 263
+     - 225
+     - 215
+     - 293
+     - 273
+   * - Low-power bandwidth (MHz)
+     - 112
+     - 100
+     - 92
+     - 132
+     - 112
+   * - Low-frequency gain (dB)
+     - -1.85
+     - -1.88
+     - -1.99
+     - -1.73
+     - -1.83
+   * - Coupling corner (kHz)
+     - 5.74
+     - 4.78
+     - 4.69
+     - 7.13
+     - 6.98
+   * - THD at 4.25 MHz (dBc)
+     - -85.7
+     - -79.5
+     - -73.2
+     - -90.8
+     - -88.4
+   * - Noise, 1 kHz to 1 GHz (uVrms)
+     - 83
+     - 75
+     - 93
+     - 78
+     - 92
+   * - SINAD, fast mode (dB)
+     - 84.8
+     - 83.1
+     - 71.8
+     - 86.7
+     - 94.2
+   * - SINAD, low-power mode (dB)
+     - 98.4
+     - 77.8
+     - 80.6
+     - 85.0
+     - 92.2
+
+THD of the tracking output against input frequency is shown below (``make plots``, extracted
+core). At 19 MHz the ss_hot corner reaches -60.7 dBc, and the rise of about 20 dB per decade
+above 5 MHz is the transmission gate's Ron into the 1 pF load. The bootstrapped sampling switch
+is the remedy.
+
+.. image:: thd_frequency.png
+
+What each part of the technique buys was measured with three fixtures built in the testbench
+from the leaf blocks (``make bootstrap-corners``, schematic). With M1 at 560/0.9 um the plain
+follower (M1's drains on VDD) is already as linear as the bootstrapped one at 4.25 MHz, and the
+stack and the AC coupling of the bootstrap gates together move the output THD by at most about
+1 dB at any corner. At the follower output alone the coupling buys 0.5 to 3 dB. At ss_hot the
+output THD is 11 dB above that of the follower outputs, so the switch sets it. The bootstrap
+note gives the whole table.
+
+Below the coupling corner (at most 7.2 kHz, section 4) the drain of M1 no longer follows the
+input, so static linearity is that of the plain follower.
+
+6. Step response
+================
+
+Below the coupling corner the follower's gain falls by about gds/(gm + gmb) of M1, because DP no
+longer follows the input. After a full-scale step the output first settles at the bootstrapped
+gain and then drifts to the lower one with Rb Cc (28 us typical). The error against the settled
+value is given in the following table (step bench in the same CI run, extracted core, fast mode,
+tracking path with CLK held high).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error after the step (LSB)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 100 ns
+     - 7.5
+     - 8.6
+     - 8.7
+     - 7.1
+     - 6.9
+   * - 1 us
+     - 7.2
+     - 8.4
+     - 8.4
+     - 6.8
+     - 6.7
+   * - 10 us
+     - 5.3
+     - 6.4
+     - 6.5
+     - 4.6
+     - 4.5
+   * - 100 us
+     - 0.21
+     - 0.44
+     - 0.47
+     - 0.08
+     - 0.09
+
+A bright edge therefore shifts the samples of the next 100 us by up to 8.4 LSB, and
+the project row of 2 LSB at 1 us is unmet (design failures note, section 1.7). The waveform is
+shown below (``make plots``, extracted core).
+
+.. image:: step_tail.png
+
+7. Bandwidth
+============
+
+The ac response of both modes at tt is shown below (``make plots``, extracted core). The -3 dB
+points are 263 MHz in the fast mode and 112 MHz in the low-power mode, and section 5 gives them
+at every corner.
+
+.. image:: ac_response.png
+
+8. Noise
+========
+
+ngspice has no periodic noise analysis, so the noise is an estimate from .noise on the tracking
+path with the switch held on, 1 kHz to 1 GHz, with noiseless source resistors. It is at most
+93 uVrms differential (section 5). The model adds the sampled kT/C of both loads and predicts
+the sampler's SNDR (section 10).
+
+9. Power
+========
+
+Power of both rails with the sample clock running, the 25 uA bias source included, is given in
+the following table (power and powerdown benches in the same CI run, extracted core). The
+specification gives power at tt only, so the power bench runs there alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Power
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Fast mode (mW)
+     - 2.49
+     - -
+     - -
+     - -
+     - -
+   * - Low-power mode (mW)
+     - 0.349
+     - -
+     - -
+     - -
+     - -
+   * - Power-down (uW)
+     - 118
+     - 89
+     - 97
+     - 150
+     - 161
+
+In power-down the 25 uA bias source (through the keeper XKR), the VB divider and the precharge
+level shift stay powered, so that the bootstrap gates are held at VB for a fast start.
+
+10. Model
+=========
+
+The Python model states the follower's transfer, the switch's Ron into the load, the output pole,
+the noise and the coupling as equations, with every parameter fitted from block runs that its
+bench makes at the same corner (model note). Its figures beside the transistors are given in the
+following table (model bench in the same CI run; the transistor THD is the extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - THD, model (dBc)
+     - -85.3
+     - -80.3
+     - -73.1
+     - -90.6
+     - -88.5
+   * - THD, transistors (dBc)
+     - -85.7
+     - -79.5
+     - -73.2
+     - -90.8
+     - -88.4
+   * - Difference (dB)
+     - 0.39
+     - 0.87
+     - 0.18
+     - 0.20
+     - 0.05
+   * - SNDR, fast mode (dB)
+     - 63.5
+     - 64.6
+     - 62.9
+     - 63.7
+     - 62.6
+   * - SNDR, low-power mode (dB)
+     - 66.7
+     - 66.7
+     - 65.9
+     - 67.3
+     - 65.9
+   * - Step tail at 1 us (LSB)
+     - 7.4
+     - 8.5
+     - 8.5
+     - 7.0
+     - 6.9
+   * - Yield (%)
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
+
+11. Layout and open items
+=========================
+
+The core (M1p, M1n, M3p, M3n and the mirror) is drawn by layout/caspian_core.py in 10,745 um2
+(52.97 x 202.86 um), with M1p and M1n common-centroid between edge dummies, M3p and M3n sharing
+their drains, and the mirror legs interdigitated between sides with dummies. It passes the kit's
+DRC with zero errors and matches its schematic in LVS (``signoff run
+signoff/caspian_core.toml``). The sampling capacitors, the bias network and the logic stay
+schematic. The layout note gives the floorplan and the matching.
+
+.. image:: caspian_core_layout.png
+   :height: 500
+
+The rows that are not met are listed in the following table, each with its best figure. Each has
+three recorded attempts in the design failures note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst (extracted core)
+     - Cause
+   * - step_tail
+     - at most 2 LSB
+     - 8.4 LSB (ss_hot)
+     - M1's own output conductance below the coupling corner; 2 LSB needs an L near 3.6 um
+   * - pd_hold
+     - at most 0.5 mV
+     - 1.11 mV (ff_hot)
+     - gate current of the thin-oxide charge dummies into the held node at the fast corners
+   * - lv_stress_v, lv_stress_startup_v
+     - at most 1.32 V
+     - 1.347 V and 1.363 V (ff_hot)
+     - VDDL is itself 1.32 V at the fast corners, and logic edges pass it by tens of mV
