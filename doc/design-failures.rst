@@ -418,3 +418,14 @@ for its route from the SAR. ``signoff sim signoff/caspian.toml startup --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` then gave every figure at every corner in both modes, with
 READY 66.75 to 66.80 periods after the PD edge and at most 0.0036 LSB of error in the samples held
 after it (schematic logic, extracted core).
+
+1.23 Chain runs slowed by every stored node
+-------------------------------------------
+
+The first CI run with caspian_ready in the chain and power benches was stopped after each chain
+run had used 17 CPU minutes and about 1 GB of memory. Neither deck chose what to keep, so ngspice
+stored every node of the whole IP, about 1,000 with the logic's transistors, at every time point.
+The chain deck now saves only the vectors that it writes, and the power deck only those that its
+measures read, which brought each run to about 67 MB. The next clean-clone CI run passed, with
+each chain run taking 9 to 20 CPU minutes while eight ran at once, against about 4 minutes alone
+(``signoff sim signoff/caspian.toml chain --corner tt``), so CI took 3,499 s in ``make check``.
