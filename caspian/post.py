@@ -226,9 +226,14 @@ def main(argv=None):
         print(f"caspian.post {args.bench}: {error}", file=sys.stderr)
         return 1
 
+    return print_figures(f"caspian.post {args.bench}", figures)
+
+
+def print_figures(source, figures):
+    """Print 'name = number' lines, or nothing and 1 when a figure is not finite."""
     broken = [name for name, value in figures.items() if not math.isfinite(value)]
     if broken:
-        print(f"caspian.post {args.bench}: {', '.join(broken)} not finite", file=sys.stderr)
+        print(f"{source}: {', '.join(broken)} not finite", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -2,7 +2,6 @@
 # bench.py
 # Model bench: block runs, model figures, transistor THD
 # ============================================================================
-import math
 import os
 import re
 import resource
@@ -16,7 +15,7 @@ import numpy as np
 from caspian import rawfile
 from caspian.acsweep import highpass_corner
 from caspian.errors import MeasurementError
-from caspian.post import coherent_distortion
+from caspian.post import coherent_distortion, print_figures
 from model import caspian_model as model
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -409,12 +408,8 @@ def main():
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    broken = [name for name, value in figures.items() if not math.isfinite(value)]
-    if broken:
-        print(f"model bench: {', '.join(broken)} not finite", file=sys.stderr)
+    if print_figures("model bench", figures):
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
 
     # CPU time of this process and every simulation, for the record
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
