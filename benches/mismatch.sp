@@ -8,6 +8,11 @@
 .param settle = 0.3u
 .param record = {7/fin}
 
+* The record is resampled linearly from the simulator's points, and a 1 ns step
+* moved the worst sample by 0.2 dB. 500 ps moved it by 0.001 dB against 50 ps
+* (step sweep, doc/ci-time.rst).
+.param tmax   = 500p
+
 * ---- differential input, 500 ohm per leg ---------------------------------------
 VINP    SRCP  0     dc 1.4 sin(1.4  0.125 {fin})
 VINN    SRCN  0     dc 1.4 sin(1.4 -0.125 {fin})
@@ -20,7 +25,7 @@ RCLK    CLK_DRV CLK 100
 
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
 
-.tran 50p {settle+record} 0 50p
+.tran {tmax} {settle+record} 0 {tmax}
 
 .control
 run

@@ -5,14 +5,16 @@
 
 * ---- clock: 40 MS/s fast, 5 MS/s low power -------------------------------------
 * PD falls a quarter period after the fourth rising clock edge, READY rises on the
-* 67th edge after that (71 periods), and the record starts one period later. The
-* step is held to 1/100 of a period, which moved power_mw by under 0.01% at tt
-* against 100 ps.
+* 67th edge after that (71 periods), and the record starts one period later. A
+* step of 1/10 of a period moved power_mw by under 0.01 % at tt against 1/100 in
+* both modes (step sweep, doc/ci-time.rst). The logic's edges, not the step limit,
+* set most of the run's time.
 .param fclk     = {speed > 0.5 ? 40e6 : 5e6}
 .param trelease = {4.25/fclk}
 .param settle   = {72/fclk}
 .param record   = {16/fclk}
 .param edge     = 100p
+.param tmax     = {0.1/fclk}
 
 * ---- rails and bias ---------------------------------------------------------------
 VDD     VDD        0  {vdd}
@@ -38,7 +40,7 @@ RCLK    CLK_DRV CLK 100
 
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 
-.tran 100p {settle+record} 0 {0.01/fclk}
+.tran 100p {settle+record} 0 {tmax}
 
 * only what the measures read is kept, because the whole IP has about 1,000 nodes
 .save v(ready) i(VDD) i(VDDL)

@@ -10,6 +10,8 @@
 .param edge   = 1n
 .param record = 300u
 .param lsb    = {0.5/1024}
+* 1 us moved tail_lsb by under 0.001 LSB against 50 ns (step sweep, doc/ci-time.rst)
+.param tmax   = 1u
 
 VINP    SRCP  0     pwl(0 1.275 {tstep} 1.275 {tstep+edge} 1.525)
 VINN    SRCN  0     pwl(0 1.525 {tstep} 1.525 {tstep+edge} 1.275)
@@ -22,7 +24,7 @@ RCLK    CLK_DRV CLK 100
 
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
 
-.tran 1n {tstep+record} 0 1u
+.tran 1n {tstep+record} 0 {tmax}
 
 * ---- error against the end of the record, in LSB -----------------------------------
 .meas tran settled   find par('v(outp)-v(outn)') at={tstep+record}

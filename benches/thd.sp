@@ -8,6 +8,11 @@
 .param settle = 0.5u
 .param record = {17/fin}
 
+* The record is resampled linearly from the simulator's points. 1 ns moved thd_db
+* by 0.004 dB (tt) and 0.002 dB (ss_hot) against 50 ps, but 500 ps keeps the
+* resampling error under -90 dBc at every corner (step sweep, doc/ci-time.rst).
+.param tmax   = 500p
+
 * ---- differential input, 500 ohm per leg ---------------------------------------
 VINP    SRCP  0     dc 1.4 sin(1.4  0.125 {fin})
 VINN    SRCN  0     dc 1.4 sin(1.4 -0.125 {fin})
@@ -20,7 +25,7 @@ RCLK    CLK_DRV CLK 100
 
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
 
-.tran 50p {settle+record} 0 50p
+.tran {tmax} {settle+record} 0 {tmax}
 
 .control
 run

@@ -14,7 +14,8 @@ RSRCN   SRCN  INN   500
 VCLK    CLK_DRV 0   {vddl}
 RCLK    CLK_DRV CLK 100
 
-.tran 50p {settle+record} 0 50p
+* the thd bench's step, chosen from its sweep
+.tran 500p {settle+record} 0 500p
 
 .control
 run
