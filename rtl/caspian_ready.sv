@@ -14,68 +14,70 @@ module caspian_ready #(
     localparam int WIDTH = $clog2(SETTLE + 1);
 
     logic             clear;
-    logic             release_meta;
-    logic             release_sync;
-    logic             released;
+    logic             restart;
     logic             speed_meta;
     logic             speed_sync;
     logic             speed_seen;
+    logic             speed_new;
+    logic             release_meta;
+    logic             release_sync;
+    logic             released;
     logic [WIDTH-1:0] count;
-    logic             settled;
 
-    // ---- Clear ----
+    // ---- Clears ----
     // PD reaches the flops through always_comb, which runs once at time zero,
     // so a PD that is already high then still gives them a reset edge in
-    // simulation. It is a plain wire in the netlist.
+    // simulation. Both are plain gates in the netlist.
     always_comb clear = PD;
 
-    // ---- PD release ----
-    // PD clears every register at once. Its fall passes two synchroniser
-    // stages and one more flop, so the count starts only after the SPEED
-    // synchroniser, cleared at the same time, holds the pin's level.
-    always_ff @(posedge CLK or posedge clear) begin
-        if (clear) begin
-            release_meta <= 1'b0;
-            release_sync <= 1'b0;
-            released     <= 1'b0;
-        end else begin
-            release_meta <= 1'b1;
-            release_sync <= release_meta;
-            released     <= release_sync;
-        end
-    end
+    // Any SPEED level other than the mode being counted restarts the count at
+    // once, and stays latched in the release chain after SPEED returns.
+    always_comb restart = PD | (SPEED != speed_sync);
 
     // ---- SPEED synchroniser ----
     always_ff @(posedge CLK or posedge clear) begin
         if (clear) begin
             speed_meta <= 1'b0;
             speed_sync <= 1'b0;
+            speed_seen <= 1'b0;
         end else begin
             speed_meta <= SPEED;
             speed_sync <= speed_meta;
-        end
-    end
-
-    // ---- Settle counter ----
-    // A mode change restarts the count from the cycle that the synchroniser
-    // delivers it.
-    always_ff @(posedge CLK or posedge clear) begin
-        if (clear) begin
-            speed_seen <= 1'b0;
-            count      <= '0;
-        end else if (!released || speed_sync != speed_seen) begin
             speed_seen <= speed_sync;
-            count      <= '0;
-        end else if (!settled) begin
-            count      <= count + 1'b1;
         end
     end
 
-    assign settled = (count == WIDTH'(SETTLE));
+    assign speed_new = (speed_sync != speed_seen);
 
-    // ---- Flag ----
-    // SPEED is compared before its synchroniser, so READY falls at once on a
-    // mode change, as it does on PD.
-    assign READY = settled & ~PD & (SPEED == speed_seen);
+    // ---- Release chain ----
+    // When SPEED returns by itself, the restart ends at any time and the
+    // chain synchronises its end through three stages. When the synchroniser
+    // delivers the new mode, the restart ends on a clock edge, so the next
+    // edge loads the whole chain and READY comes as many edges after the
+    // change as after PD.
+    always_ff @(posedge CLK or posedge restart) begin
+        if (restart) begin
+            release_meta <= 1'b0;
+            release_sync <= 1'b0;
+            released     <= 1'b0;
+        end else begin
+            release_meta <= 1'b1;
+            release_sync <= release_meta | speed_new;
+            released     <= release_sync | speed_new;
+        end
+    end
+
+    // ---- Settle counter and flag ----
+    // READY is a register, cleared with the count, so it falls at once on PD
+    // or on a SPEED change and never glitches on the edge that restarts it.
+    always_ff @(posedge CLK or negedge released) begin
+        if (!released) begin
+            count <= '0;
+            READY <= 1'b0;
+        end else if (!READY) begin
+            count <= count + 1'b1;
+            READY <= (count == WIDTH'(SETTLE - 1));
+        end
+    end
 
 endmodule

@@ -33,12 +33,15 @@ module caspian_reset_tb;
     end
 
     // ---- Every output of every lane, one sample ----
+    // Once PD is low, TRK and TRKB are CLK itself, so they are judged only
+    // in lanes whose clock is known.
     task automatic sample(input string phase);
         logic [5:0] outputs;
         for (int lane = 0; lane < LANES; lane++) begin
             outputs = {TRK[lane], TRKB[lane], ENLO[lane], ENHI[lane], PRE[lane], READY[lane]};
             samples++;
             for (int bit_index = 0; bit_index < 6; bit_index++) begin
+                if (bit_index >= 4 && PD === 1'b0 && $isunknown(CLK[lane])) continue;
                 if ($isunknown(outputs[bit_index])) begin
                     unknown++;
                     $display("UNKNOWN %0t ns, %s, CLK parked at %b: TRK TRKB ENLO ENHI PRE READY = %b",
@@ -56,10 +59,13 @@ module caspian_reset_tb;
         end
 
         // ---- release with every input known, through READY and past it ----
+        // One sample falls between PD release and the first clock edge.
         SPEED = 1'b0;
         #(PERIOD / 4);
         PD = 1'b0;
-        #(PERIOD / 4);
+        #(PERIOD / 8);
+        sample("released, before the first edge");
+        #(PERIOD / 8);
         running = 1'b1;
         repeat (80) begin
             clock = 1'b1;
