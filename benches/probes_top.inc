@@ -38,7 +38,8 @@ Blv_seln9     lv_seln9     0  v=max(v(xdut.xbuffer.xcore.xmirror.seln9),v(xdut.x
 
 * ---- caspian_ready ----------------------------------------------------------------
 * Each register and pin against the clock and the rails. The register names come
-* from the RTL, so a renamed register fails its measure, which voids the run.
+* from the RTL, so a renamed register fails its measure, which voids the run. The
+* READY register drives the pin, so lv_ready_ready_v measures both.
 .meas tran lv_ready_release_meta_v  max par('max(max(v(xdut.xready.release_meta),v(clk)),max(v(vddl),0)) - min(min(v(xdut.xready.release_meta),v(clk)),min(v(vddl),0))')
 .meas tran lv_ready_release_sync_v  max par('max(max(v(xdut.xready.release_sync),v(clk)),max(v(vddl),0)) - min(min(v(xdut.xready.release_sync),v(clk)),min(v(vddl),0))')
 .meas tran lv_ready_released_v      max par('max(max(v(xdut.xready.released),v(clk)),max(v(vddl),0)) - min(min(v(xdut.xready.released),v(clk)),min(v(vddl),0))')
