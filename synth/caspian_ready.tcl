@@ -19,6 +19,11 @@ map_block
 yosys select -assert-none t:sg13g2_dlh* t:sg13g2_dll* t:sg13g2_*lgcp* t:sg13g2_sighold
 yosys select -assert-none t:sg13g2_*df* t:sg13g2_dfrbp* %d
 yosys select -assert-min 1 t:sg13g2_dfrbp*
+
+# READY is the Q of one flop and nothing else drives it, so no gate can
+# glitch it when the count restarts.
+yosys select -assert-count 1 w:READY %ci1 w:READY %d
+yosys select -assert-count 1 w:READY %ci1:+\[Q\] w:READY %d t:sg13g2_dfrbp* %i
 yosys tee -o build/$top.stat stat -liberty $liberty
 
 # ---- Write ----
