@@ -175,13 +175,14 @@ module caspian_logic_tb;
             begin
                 #(start);
                 SPEED = ~SPEED;
+                last_change = $realtime;
                 #0.01;
                 expect_bit({phase, ": READY at once"}, READY, 1'b0);
                 if (width > 0) begin
                     #(width - 0.01);
                     SPEED = ~SPEED;
+                    last_change = $realtime;
                 end
-                last_change = $realtime;
                 changing = 1'b0;
             end
             begin
