@@ -429,3 +429,40 @@ The chain deck now saves only the vectors that it writes, and the power deck onl
 measures read, which brought each run to about 67 MB. The next clean-clone CI run passed, with
 each chain run taking 9 to 20 CPU minutes while eight ran at once, against about 4 minutes alone
 (``signoff sim signoff/caspian.toml chain --corner tt``), so CI took 3,499 s in ``make check``.
+
+1.24 READY came back without a count after a SPEED pulse
+--------------------------------------------------------
+
+The logic bench's new SPEED cases failed 329 checks on the first caspian_ready, compiled and run
+as ``bash tb/run.sh`` does. A SPEED pulse of 9 ns or of 2 us with CLK parked low or high left
+READY high again as soon as SPEED returned, and so did every pulse on a running clock that the
+synchroniser missed. The count restarted only when the synchronised SPEED differed from the mode
+last seen, and READY compared the pin with that mode, so a change that the synchroniser never
+delivered left the count at 64. Any SPEED level other than the synchronised mode now clears the
+release chain at once, and the chain holds the restart after SPEED returns. READY is a register
+cleared with the count, so no gate can glitch it on the edge that restarts the count. When the
+synchroniser delivers a held change, the restart ends on a clock edge and the next edge loads
+the whole chain, so READY rises on the 67th rising edge after PD falls, after a held SPEED change
+and after the last change of any SPEED pulse. ``signoff sim signoff/caspian.toml logic --corner
+tt`` then gave failures = 0 in 14,101 checks. With the synthesised logic, the start-up bench read
+READY 66.76 periods after the PD edge (``signoff sim signoff/caspian.toml startup --corner tt
+--at speed=1``, schematic logic with the extracted core).
+
+1.25 Reset test read an unknown clock through TRK
+-------------------------------------------------
+
+The reset test's new sample between PD release and the first clock edge counted 2 unknown
+outputs, TRK and TRKB of the copy whose clock is parked at X. Once PD is low both are CLK gated
+by PD (the architecture, section 5), so they copy the unknown clock, and nothing in the logic is
+left unset. The test now judges TRK and TRKB only in copies whose clock is known once PD is low,
+and every output while PD is high. The same run then gave unknown_outputs = 0.
+
+1.26 Bound from PD to READY had no path to time
+-----------------------------------------------
+
+In the first flow run with READY from a register, the report listed no path to READY under the
+20 ns bound from SPEED and PD, so that bound timed nothing. READY now falls through the clears of
+released and of READY itself, and OpenSTA leaves clear arcs out of timing by default. The report
+script now enables them before it reports. ``signoff sim signoff/caspian.toml flow --corner tt``
+then timed PD to READY at 2.53 ns with the slow Liberty and 1.01 ns with the fast one, and every
+flow figure stayed as before.

@@ -6,6 +6,11 @@
 # route section is already in the report.
 set report [file join $::env(REPORTS_DIR) caspian_flow.rpt]
 
+# READY falls on PD and SPEED through the clears of two registers. OpenSTA
+# leaves clear arcs out by default, so the bound from SPEED and PD to READY
+# would have no path to time.
+set ::sta_preset_clear_arcs_enabled 1
+
 proc section {report title} {
   set out [open $report a]
   puts $out "== $title"
