@@ -166,3 +166,50 @@ periods at tt. Its figures are given in the following table.
 
 The bench takes 1/10 of a period. The logic's edges force short steps whatever the limit, so the
 gain is about a quarter of the run.
+
+1.5 chain
+---------
+
+The chain's step was swept on a copy of the bench with caspian_buffer alone, whose held samples
+do not depend on caspian_ready. The copy ran the same stimulus and record, and the same post
+script read it. The figures are given in the following table (sinad_db in dB, seconds a run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit (of a period)
+     - tt, fast
+     - tt, low power
+     - ss_hot, fast
+     - ss_hot, low power
+     - Seconds, ss_hot fast
+   * - 1/200
+     - 85.119
+     - 98.446
+     - 71.781
+     - 80.898
+     - 64
+   * - 1/100
+     - 84.780
+     - 98.727
+     - 71.807
+     - 80.890
+     - 45
+   * - 1/50
+     - 85.171
+     - 98.399
+     - 71.837
+     - 80.889
+     - 38
+   * - 1/25
+     - 84.874
+     - 98.579
+     - 71.828
+     - 80.886
+     - 34
+
+At ss_hot, the worst corner of the function rows, 1/25 of a period moved sinad_db by 0.05 dB
+(fast) and 0.01 dB (low power) against 1/200. At tt the figure lies 29 to 43 dB above the row and
+scatters by up to 0.35 dB between neighbouring steps with no trend, the finest step included, so
+it cannot resolve 0.1 dB there. The bench takes 1/25 of a period. The same copy ran in 34 to 75 s
+against about 4 minutes for the bench with caspian_ready's transistors.
