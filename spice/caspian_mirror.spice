@@ -18,16 +18,16 @@ XCP   SFP  IBIAS CASP VSS   sg13_hv_nmos w=216u  l=0.45u ng=4  ad=41.04p as=73.4
 * weight 1 (ENLO) and 9 (ENHI), unit 50 uA at twice the reference's width
 XB1P  CASP BOTTOM SELP1 VSS sg13_hv_nmos w=24u   l=0.5u  ng=1  ad=8.16p  as=8.16p  pd=48.68u  ps=48.68u
 XB9P  CASP BOTTOM SELP9 VSS sg13_hv_nmos w=216u  l=0.5u  ng=9  ad=73.44p as=73.44p pd=438.12u ps=438.12u
-* select switches: about 7 mV drop at the unit current
+* select switches: about 7 mV drop at the unit current; XS9 in eight fingers for the strips' current
 XS1P  SELP1 ENLO VSS VSS    sg13_lv_nmos w=5u    l=0.13u ng=1  ad=1.7p   as=0.95p  pd=10.68u  ps=5.38u
-XS9P  SELP9 ENHI VSS VSS    sg13_lv_nmos w=45u   l=0.13u ng=2  ad=8.55p  as=11.925p pd=45.76u ps=68.56u
+XS9P  SELP9 ENHI VSS VSS    sg13_lv_nmos w=45u   l=0.13u ng=8  ad=8.55p  as=9.394p pd=48.04u ps=53.965u
 
 * ---- leg n ------------------------------------------------------------------------
 XCN   SFN  IBIAS CASN VSS   sg13_hv_nmos w=216u  l=0.45u ng=4  ad=41.04p as=73.44p pd=217.52u ps=434.72u
 XB1N  CASN BOTTOM SELN1 VSS sg13_hv_nmos w=24u   l=0.5u  ng=1  ad=8.16p  as=8.16p  pd=48.68u  ps=48.68u
 XB9N  CASN BOTTOM SELN9 VSS sg13_hv_nmos w=216u  l=0.5u  ng=9  ad=73.44p as=73.44p pd=438.12u ps=438.12u
 XS1N  SELN1 ENLO VSS VSS    sg13_lv_nmos w=5u    l=0.13u ng=1  ad=1.7p   as=0.95p  pd=10.68u  ps=5.38u
-XS9N  SELN9 ENHI VSS VSS    sg13_lv_nmos w=45u   l=0.13u ng=2  ad=8.55p  as=11.925p pd=45.76u ps=68.56u
+XS9N  SELN9 ENHI VSS VSS    sg13_lv_nmos w=45u   l=0.13u ng=8  ad=8.55p  as=9.394p pd=48.04u ps=53.965u
 
 * ---- power-down keepers -----------------------------------------------------------
 * With the legs off, M1 would lift SFP above VDDL and open the sampler's PMOS.
