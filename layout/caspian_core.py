@@ -115,10 +115,10 @@ ROWS = [{"devices": ROW_S, "height": 22.5, "thick": False, "side": "below", "gat
         {"devices": ROW_G, "height": 35.0, "thick": True, "side": "above", "gates": [["INP", "GP"], ["INN", "GN"]],
          "over": ["VDD", "DP", "DN", "SFP", "SFN"]}]
 
-# Metal3 trunks from the right edge leftwards: the bootstrap nets over M3, the inputs left
-# of it, and SFP and SFN each between BOTTOM and its own side's cascode node
-TRUNKS = ["GP", "DP", "VDD", "DN", "GN", "IBIAS", "CASR", "INP", "INN", "CASP", "SFP", "BOTTOM", "SFN",
-          "CASN", "SELP9", "SELN9", "SELP1", "SELN1", "SELR"]
+# Metal3 trunks from the right edge leftwards: the bootstrap nets over M3, then the outputs in
+# mirror image, each between BOTTOM and its own side's cascode node with its own input beyond
+TRUNKS = ["GP", "DP", "VDD", "DN", "GN", "IBIAS", "CASR", "INP", "CASP", "SFP", "BOTTOM", "SFN", "CASN",
+          "INN", "SELP9", "SELN9", "SELP1", "SELN1", "SELR"]
 LABELS = ["INP", "INN", "GP", "GN", "IBIAS", "ENLO", "ENHI", "SFP", "SFN", "VDD", "DP", "DN"]
 
 # ----------------------------------------------------------------------------
