@@ -429,3 +429,41 @@ The chain deck now saves only the vectors that it writes, and the power deck onl
 measures read, which brought each run to about 67 MB. The next clean-clone CI run passed, with
 each chain run taking 9 to 20 CPU minutes while eight ran at once, against about 4 minutes alone
 (``signoff sim signoff/caspian.toml chain --corner tt``), so CI took 3,499 s in ``make check``.
+
+1.24 Row F beyond the substrate tap distance
+--------------------------------------------
+
+The design review (finding 26) found N+ active of the 70 um follower fingers 20 to 24 um from the
+nearest ptap, although DRC passed. The layout script's new check, run on the GDS of that drawing,
+gave 23.86 um and about 245 um2 beyond 20 um. The kit's deck flags LU.b only for islands lying
+wholly outside the distance, and the ring's sides lie more than 20 um from the centre of the
+array, so there only the tap strips above and below the row can reach. M1p and M1n are now drawn
+in 16 fingers of 35 um, M3p and M3n in 8 fingers of 25 um with end dummies, in two halves of row F
+about a tap strip across its middle, and each half has its gate buses on its outer side, two nets
+a track. The script stops without writing the GDS if any N+ point lies beyond 20 um. ``make
+layout`` printed 19.60 um, and ``signoff run signoff/caspian_core.toml -j 2`` ended SIGNOFF PASS
+(figures from the drawing and the extracted core).
+
+1.25 Metal1 of the core above its current density
+-------------------------------------------------
+
+The design review (finding 25) found XS9's centre VSS strip at 1.57 mA/um and the DP, DN and
+select-switch strips at 0.8 mA/um in the fast mode, against the kit's 1 mA/um for Metal1 and the
+project's half of it. XS9 was drawn in two fingers of 22.5 um a side, so its centre strip carried
+both sides' weight-9 current, and the cascode and bootstrap strips were 0.26 um wide. XS9 is now
+drawn in eight fingers of 5.625 um a side with 0.30 um strips, the cascode and bootstrap strips
+are 0.40 um wide, and the cascode row's SFP and SFN buses cross its drain strips near their
+middle. The script computes every strip, bus, trunk and via group from its drawn widths and the
+op bench's drain currents at ss_hot, and stops if one exceeds half the kit's figure. ``make
+layout`` printed 0.361 mA/um on Metal1, 0.617 on Metal2, 0.600 on Metal3 and 0.060 mA a cut on
+Via1 and Via2.
+
+1.26 Substrate cut off from VSS after the port moved to its bus
+---------------------------------------------------------------
+
+The first LVS of the split row F, in ``signoff run signoff/caspian_core.toml -j 2 --only
+drc,lvs``, found 23 nets in the layout against 22 in the schematic, with the bodies of 12 HV and
+5 LV NMOS on an untied substrate. The VSS port had moved from the ring to the switch row's VSS
+bus, and the script now placed Via1 per strip, so the bus's two landings on the ring lost their
+cuts and the ring and tap strips were joined to no port. Every landing of a bus that is not on a
+strip now gets its Via1, and the same command matched 33 devices and 11 ports.

@@ -44,7 +44,7 @@ TAP_REACH  = 20.0
 # the kit gives no Via2 figure, so Via2 is held to Via1's
 LIMIT      = {"Metal1": 0.5, "Metal2": 1.0, "Metal3": 1.0, "Via1": 0.2, "Via2": 0.2}
 
-# DC drain currents (mA) in the fast mode at ss_hot, the highest of the five corners
+# DC drain currents (mA) at the op bench's operating point, fast mode, ss_hot (the highest corner)
 FOLLOWER   = 0.480         # M1, M3 and the cascode of each side
 LEG9       = 0.433
 LEG1       = 0.048
@@ -77,8 +77,8 @@ A = group(35, 0.9, "SFP", "DP", "INP", FOLLOWER / 16)
 B = group(35, 0.9, "SFN", "DN", "INN", FOLLOWER / 16)
 BOOT = mos("nmosHV", 25, 0.45, ["VDD", "DP", "VDD", "DN", "VDD", "DN", "VDD", "DP", "VDD"],
            ["GP", "GP", "GN", "GN", "GN", "GN", "GP", "GP"], FOLLOWER / 8, strip=0.40)
-ROW_F = [dummy(35, 0.9), A, B, B, A, B, A, A, B, dummy(35, 0.9), dummy(25, 0.45), BOOT, dummy(25, 0.45)]
-ROW_G = [dummy(35, 0.9), B, A, A, B, A, B, B, A, dummy(35, 0.9), dummy(25, 0.45), BOOT, dummy(25, 0.45)]
+ROW_F_LOWER = [dummy(35, 0.9), A, B, B, A, B, A, A, B, dummy(35, 0.9), dummy(25, 0.45), BOOT, dummy(25, 0.45)]
+ROW_F_UPPER = [dummy(35, 0.9), B, A, A, B, A, B, B, A, dummy(35, 0.9), dummy(25, 0.45), BOOT, dummy(25, 0.45)]
 
 # cascodes P N N P about the reference cascode; wide strips for the drain current
 CP = group(54, 0.45, "CASP", "SFP", "IBIAS", FOLLOWER / 4, strip=0.40)
@@ -110,10 +110,10 @@ ROWS = [{"devices": ROW_S, "height": 22.5, "thick": False, "side": "below", "gat
          "over": ["SELR", "CASR", "SELP1", "SELN1", "SELP9", "SELN9", "CASP", "CASN"]},
         {"devices": ROW_C, "height": 54.0, "thick": True, "side": "below", "gates": [["IBIAS"]],
          "over": ["CASR", "CASP", "SFP", "SFN", "CASN", "BOTTOM"]},
-        {"devices": ROW_F, "height": 35.0, "thick": True, "side": "below", "gates": [["INP", "GP"], ["INN", "GN"]],
-         "over": ["VDD", "DP", "DN", "SFP", "SFN"]},
-        {"devices": ROW_G, "height": 35.0, "thick": True, "side": "above", "gates": [["INP", "GP"], ["INN", "GN"]],
-         "over": ["VDD", "DP", "DN", "SFP", "SFN"]}]
+        {"devices": ROW_F_LOWER, "height": 35.0, "thick": True, "side": "below",
+         "gates": [["INP", "GP"], ["INN", "GN"]], "over": ["VDD", "DP", "DN", "SFP", "SFN"]},
+        {"devices": ROW_F_UPPER, "height": 35.0, "thick": True, "side": "above",
+         "gates": [["INP", "GP"], ["INN", "GN"]], "over": ["VDD", "DP", "DN", "SFP", "SFN"]}]
 
 # Metal3 trunks from the right edge leftwards: the bootstrap nets over M3, then the outputs in
 # mirror image, each between BOTTOM and its own side's cascode node with its own input beyond
@@ -347,10 +347,11 @@ if reach > TAP_REACH:
 # ----------------------------------------------------------------------------
 # a strip's current enters evenly along its diffusion and leaves at its one bus; the port
 # of a net with a trunk is on its last bus, so each trunk segment carries the running sum
-density, vias = {}, {}
+density, narrowest, vias = {}, {}, {}
 
 def metal(net, layer, amps, width):
     density[net, layer] = max(density.get((net, layer), (0.0,)), (amps / width, amps, width))
+    narrowest[net, layer] = min(narrowest.get((net, layer), width), width)
 
 def via(net, layer, amps, count):
     vias[net, layer] = max(vias.get((net, layer), (0.0,)), (amps / count, count))
@@ -390,14 +391,16 @@ for net in dict.fromkeys(one["net"] for one in buses):
 
 # the via column gives the cuts from each metal up to the next
 ABOVE = {"Metal1": "Via1", "Metal2": "Via2"}
-print(f"{'net':8} {'metal':7} {'mA':>6} {'um':>6} {'mA/um':>6} {'limit':>6}   {'via':5} {'cuts':>4} {'mA/cut':>7} {'limit':>6}")
+print(f"{'net':8} {'metal':7} {'mA':>6} {'um':>5} {'mA/um':>6} {'limit':>5} {'narrowest':>9}   "
+      f"{'via':5} {'cuts':>4} {'mA/cut':>6} {'limit':>5}")
 for (net, layer), (per_um, amps, width) in sorted(density.items()):
-    line = f"{net:8} {layer:7} {amps:6.3f} {width:6.2f} {per_um:6.3f} {LIMIT[layer]:6.2f}"
+    line = (f"{net:8} {layer:7} {amps:6.3f} {width:5.2f} {per_um:6.3f} {LIMIT[layer]:5.2f} "
+            f"{narrowest[net, layer]:9.2f}")
     if per_um > LIMIT[layer]:
         failures.append(f"{layer} of {net} at {per_um:.3f} mA/um")
     if (net, layer) in vias:
         per_cut, count = vias[net, layer]
-        line += f"   {ABOVE[layer]:5} {count:4d} {per_cut:7.3f} {LIMIT[ABOVE[layer]]:6.2f}"
+        line += f"   {ABOVE[layer]:5} {count:4d} {per_cut:6.3f} {LIMIT[ABOVE[layer]]:5.2f}"
         if per_cut > LIMIT[ABOVE[layer]]:
             failures.append(f"{ABOVE[layer]} of {net} at {per_cut:.3f} mA a cut")
     print(line)
