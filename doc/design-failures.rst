@@ -454,9 +454,9 @@ both sides' weight-9 current, and the cascode and bootstrap strips were 0.26 um 
 drawn in eight fingers of 5.625 um a side with 0.30 um strips, the cascode and bootstrap strips
 are 0.40 um wide, and the cascode row's SFP and SFN buses cross its drain strips near their
 middle. The script computes every strip, bus, trunk and via group from its drawn widths and the
-op bench's drain currents at ss_hot, and stops if one exceeds half the kit's figure. ``make
-layout`` printed 0.361 mA/um on Metal1, 0.617 on Metal2, 0.600 on Metal3 and 0.060 mA a cut on
-Via1 and Via2.
+op bench's drain currents at the highest corner, and stops if one exceeds half the kit's figure.
+``make layout`` printed 0.357 mA/um on Metal1, 0.612 on Metal2, 0.596 on Metal3 and 0.060 mA a
+cut on Via1 and Via2.
 
 1.26 Substrate cut off from VSS after the port moved to its bus
 ---------------------------------------------------------------

@@ -243,11 +243,11 @@ held to the Via1 figure. DRC does not check current, so the script computes ever
 its own drawn widths and stops without writing the GDS if one exceeds its limit.
 
 The currents are the drain currents at the operating point of the op bench in the fast mode at
-ss_hot, the highest of the five corners (schematic core, ``signoff sim signoff/caspian.toml op
---corner C --at speed=1 --schematic`` at each corner, with the device currents printed from the
-same netlist). They are 0.480 mA through M1, M3 and the cascode of each side, 0.433 mA through
-the leg of weight 9, 0.048 mA through the leg of weight 1 and 0.025 mA through the reference, and
-the supply current was 0.993 mA.
+the highest of the five corners, rounded up (ss_hot and ff_hot, ``signoff sim signoff/caspian.toml
+op --corner C --at speed=1 --schematic`` at each corner, with the device currents printed from the
+same netlist). They are 0.477 mA through M1, M3 and the cascode of each side, 0.429 mA through
+the leg of weight 9, 0.048 mA through the leg of weight 1 and 0.025 mA through the reference. The
+op bench gave idd_ma of 0.986 at ss_hot and 0.990 at ff_hot, the same on the extracted core.
 
 A strip's current enters evenly along its diffusion and leaves at the one bus of its net in the
 row, so the strip carries its fingers' current on the longer side of that bus. A bus carries at
@@ -272,43 +272,43 @@ its strips.
      - Via1 (mA/cut)
      - Via2 (mA/cut)
    * - VDD
-     - 0.960
+     - 0.954
      - 0.40
-     - 0.258
-     - 0.300
-     - 0.600
+     - 0.256
+     - 0.298
+     - 0.596
      - 0.030
      - 0.060
    * - DP, DN
-     - 0.480
+     - 0.477
      - 0.26
-     - 0.174, 0.210
-     - 0.150
+     - 0.173, 0.209
+     - 0.149
      -
      - 0.030
      -
    * - SFP, SFN
-     - 0.480
+     - 0.477
      - 0.26
-     - 0.350
-     - 0.300
-     - 0.600
+     - 0.348
+     - 0.298
+     - 0.596
      - 0.060
      - 0.060
    * - CASP, CASN
-     - 0.480
+     - 0.477
      - 0.26
-     - 0.225
-     - 0.300
-     - 0.600
+     - 0.224
+     - 0.298
+     - 0.596
      - 0.030
      - 0.060
    * - SELP9, SELN9
-     - 0.433
+     - 0.429
      - 0.26
-     - 0.361
-     - 0.271
-     - 0.541
+     - 0.357
+     - 0.268
+     - 0.536
      - 0.027
      - 0.054
    * - SELP1, SELN1
@@ -352,10 +352,10 @@ its strips.
      - 0.025
      -
    * - VSS
-     - 0.987
+     - 0.979
      - 0.26
-     - 0.281
-     - 0.617
+     - 0.278
+     - 0.612
      -
      - 0.027
      -
@@ -368,12 +368,13 @@ its strips.
      - 0.2
      - 0.2
 
-The worst Metal1 figure is 0.361 mA/um, on the drain strips of XS9. XS9 is drawn in eight
+The worst Metal1 figure is 0.357 mA/um, on the drain strips of XS9. XS9 is drawn in eight
 fingers of 5.625 um a side, so no strip carries more than two fingers' current. The cascode and
 bootstrap strips are 0.40 um wide and the select-row strips 0.30 um, and the cascode row's buses
 are ordered so that the SFP and SFN buses cross the drain strips near their middle. The worst
-Metal2 figure is 0.617 mA/um on the switch row's VSS bus, which carries the whole VSS current to
-the port, and the worst Metal3 figure 0.600 mA/um on the trunks of SFP, SFN, CASP, CASN and VDD.
+Metal2 figure is 0.612 mA/um on the switch row's VSS bus, which carries the whole VSS current to
+the port, and the worst Metal3 figure 0.596 mA/um on the trunks of SFP, SFN, CASP, CASN and VDD.
+The worst via groups carry 0.060 mA a cut on Via1 and on Via2.
 
 6. Area and wiring
 ==================
@@ -409,9 +410,10 @@ the extracted netlist of the same run.
      - 81.5
      -
 
-Splitting row F added the Metal3 trunks of INP, INN, GP, GN, DP, DN and VDD and a second set of
-buses for each of them, which put about 22 fF more on each input and 26 fF more on DP and DN than
-the single row of 70 um fingers had (84.2 fF on INP and 57.4 fF on DP).
+Against the single row of 70 um fingers (84.2 fF on INP and 57.4 fF on DP), each input carries
+about 22 fF more and DP and DN about 26 fF more. Splitting row F added the Metal3 trunks of INP,
+INN, GP, GN, DP, DN and VDD and a second set of buses for each of them, and the bootstrap strips
+are wider.
 
 7. Verification
 ===============
@@ -477,31 +479,40 @@ ss_hot, 41 % above the limit.
 9. Simulation cost
 ==================
 
-signoff simulates each extracted finger as its own device, so the core has 71 device instances
-extracted (six of them dummies) against 27 in the schematic. The thd bench at tt, fast mode, was timed as the wall time of
-``signoff sim signoff/caspian.toml thd --corner tt`` (extracted core) and of the same command with
-``--schematic``, twice each. The results are given in the following table.
+signoff simulates each extracted finger as its own device, so the core has 113 device instances
+extracted (12 of them dummies) against 33 in the schematic, and the drawing with 70 um follower
+fingers had 71. The thd bench at tt, fast mode, was timed as the wall time of ``signoff sim
+signoff/caspian.toml thd --corner tt -j 1`` with the extracted core and with ``--schematic``, twice
+each, and once with the extracted core of the previous drawing, one run at a time while other
+simulations held about five of the machine's eight cores. The results are given in the following
+table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 34 22 22 22
 
    * - Netlist of the core
      - Wall time (s)
      - thd_db
      - hd2_db
    * - schematic
-     - 20.8, 20.5
-     - -85.70
-     - -157.9
-   * - extracted
-     - 34.5, 35.0
+     - 76.1, 83.3
+     - -85.81
+     - -157.8
+   * - extracted, 70 um follower fingers
+     - 132.7
      - -85.70
      - -126.4
+   * - extracted, as drawn
+     - 179.1, 194.2
+     - -85.83
+     - -138.2
 
-The extracted run costs 1.7 times the schematic one, under the bound of three, so the fingers
-stay as drawn. HD2 rises from numerical noise to -126 dBc because the extracted sides are not
-exactly equal, and THD is unchanged.
+The extracted run costs 2.2 to 2.6 times the schematic one, against 1.6 to 1.7 times for the
+previous drawing, and stays under the bound of three, so the fingers stay as drawn. The earlier
+figures of 34.5 s extracted and 20.8 s on the schematic were taken before the thd bench last
+changed and under another load, so only the ratios compare. HD2 stays far below THD because the
+extracted sides are not exactly equal, and THD is within 0.02 dB of the schematic.
 
 10. Planted fault
 =================

@@ -44,9 +44,10 @@ TAP_REACH  = 20.0
 # the kit gives no Via2 figure, so Via2 is held to Via1's
 LIMIT      = {"Metal1": 0.5, "Metal2": 1.0, "Metal3": 1.0, "Via1": 0.2, "Via2": 0.2}
 
-# DC drain currents (mA) at the op bench's operating point, fast mode, ss_hot (the highest corner)
-FOLLOWER   = 0.480         # M1, M3 and the cascode of each side
-LEG9       = 0.433
+# DC drain currents (mA) at the op bench's operating point in the fast mode, highest of the
+# five corners (ss_hot and ff_hot), rounded up
+FOLLOWER   = 0.477         # M1, M3 and the cascode of each side
+LEG9       = 0.429
 LEG1       = 0.048
 REFERENCE  = 0.025
 
@@ -68,7 +69,8 @@ def dummy(width, length):
     return mos("nmosHV", width, length, ["VSS", "VSS"], ["VSS"])
 
 def leg(side, weight):
-    return mos("nmosHV", 24, 0.5, [f"SEL{side}{weight}", f"CAS{side}"], ["BOTTOM"], LEG1)
+    amps = LEG9 / 9 if weight == 9 else LEG1
+    return mos("nmosHV", 24, 0.5, [f"SEL{side}{weight}", f"CAS{side}"], ["BOTTOM"], amps)
 
 # followers in two-finger groups of 35 um, ABBA BAAB below the centre tap strip and its
 # mirror image above, so each side has one end dummy as a neighbour in each half;
