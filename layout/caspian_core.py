@@ -294,7 +294,6 @@ box("m1", rx + 0.2, ry + 24.13, rx + 0.8, ibias["y"] + GATE_BUS)
 bottom["xs"].append(rx + 0.5)
 ibias["xs"].append(rx + 0.5)
 bottom["amps"], ibias["amps"] = REFERENCE, -REFERENCE
-riser = {"net": "IBIAS", "amps": REFERENCE, "width": 0.6}
 
 # ----------------------------------------------------------------------------
 # Buses on Metal2, trunks on Metal3
@@ -361,14 +360,16 @@ def via(net, layer, amps, count):
 for strip in strips:
     if not strip["amps"]:
         continue
-    taps = strip.get("taps", [])
-    if len(taps) != 1 or not strip["low"] <= taps[0] <= strip["top"]:
+    crossings = strip.get("taps", [])
+    if len(crossings) != 1 or not strip["low"] <= crossings[0] <= strip["top"]:
         failures.append(f"strip of {strip['net']} at x = {strip['x']:.2f} does not meet exactly one bus")
         continue
     low, high, amps = strip["low"], strip["high"], abs(strip["amps"])
-    share = min(1.0, max(min(taps[0], high) - low, high - max(taps[0], low)) / (high - low))
+    share = min(1.0, max(min(crossings[0], high) - low, high - max(crossings[0], low)) / (high - low))
     metal(strip["net"], "Metal1", amps * share, strip["width"])
     via(strip["net"], "Metal1", amps, strip["cuts"])
+
+# the resistor's heads and its 0.6 um riser
 metal("IBIAS", "Metal1", REFERENCE, 0.6)
 via("IBIAS", "Metal1", REFERENCE, min(bottom["cuts"], ibias["cuts"]))
 
@@ -403,9 +404,10 @@ for (net, layer), (per_um, amps, width) in sorted(density.items()):
     if (net, layer) in vias:
         per_cut, count = vias[net, layer]
         line += f"   {ABOVE[layer]:5} {count:4d} {per_cut:6.3f} {LIMIT[ABOVE[layer]]:5.2f}"
-        if per_cut > LIMIT[ABOVE[layer]]:
-            failures.append(f"{ABOVE[layer]} of {net} at {per_cut:.3f} mA a cut")
     print(line)
+for (net, layer), (per_cut, count) in vias.items():
+    if per_cut > LIMIT[ABOVE[layer]]:
+        failures.append(f"{ABOVE[layer]} of {net} at {per_cut:.3f} mA a cut")
 for layer in ("Metal1", "Metal2", "Metal3"):
     print(f"worst {layer}: {max(value[0] for key, value in density.items() if key[1] == layer):.3f} mA/um "
           f"(limit {LIMIT[layer]})")
