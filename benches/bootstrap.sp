@@ -72,9 +72,9 @@ Xw5       IBIAS VSS  cparasitic c=10f
 VDD     VDD        0  {vdd}
 VDDL    VDDL       0  {vddl}
 VSPEED  SPEED_DRV  0  {vddl}
-RSPEED  SPEED_DRV  SPEED  1k
+XSPEED  SPEED_DRV  SPEED  0  sar_route
 VPD     PD_DRV     0  0
-RPD     PD_DRV     PD     1k
+XPD     PD_DRV     PD     0  sar_route
 
 * ---- bias current, one source per fixture -----------------------------------------
 IBIASB  VDD    IBIASB  25u

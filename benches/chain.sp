@@ -1,7 +1,8 @@
 * caspian-driver chain: 7 cycles in 64 held samples through both modes, after READY
 
 .include spice/caspian_buffer.spice
-.include spice/caspian_top.spice
+.include benches/top_rtl.inc
+.include benches/pins.inc
 
 * ---- clock: 40 MS/s fast, 5 MS/s low power -------------------------------------
 * PD falls a quarter period after the fourth rising clock edge, READY rises on the
@@ -24,9 +25,9 @@ BIBIAS  VDD    IBIAS  i = 25u*tanh(v(VDD,IBIAS)/0.1)
 
 * ---- static pins: SPEED from the row, PD high until release -------------------------
 VSPEED  SPEED_DRV  0  {speed*vddl}
-RSPEED  SPEED_DRV  SPEED  1k
-VPD     PD_DRV     0  pwl(0 {vddl} {trelease} {vddl} {trelease+edge} 0)
-RPD     PD_DRV     PD     1k
+XSPEED  SPEED_DRV  SPEED  0  sar_route
+VPD     PD_DRV     0  pwl(0 {vddl} {trelease} {vddl} {trelease+pin_edge} 0)
+XPD     PD_DRV     PD     0  sar_route
 
 * ---- differential input from release, 500 ohm per leg ----------------------------
 * The tone starts at its zero crossing as PD falls, so Cc holds the same charge as it
@@ -40,7 +41,8 @@ RSRCN   SRCN  INN   500
 VCLK    CLK_DRV 0   pulse({vddl} 0 {0.5/fclk} {edge} {edge} {0.5/fclk-edge} {1/fclk})
 RCLK    CLK_DRV CLK 100
 
-XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
+* caspian_ready runs from its RTL, since no figure here is its timing or power
+XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top_rtl
 
 .tran {tmax} {settle+record+1/fclk} 0 {tmax}
 
@@ -48,10 +50,13 @@ XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 .meas tran ready_v find v(ready) at={settle}
 
 .control
-* only the written vectors are kept, because the whole IP has about 1,000 nodes
+* only the written vectors are kept, because the IP has hundreds of nodes
 save v(outp) v(outn) v(clk) v(ready)
 run
 write chain.raw v(outp) v(outn) v(clk) v(ready)
+
+* Without quit, batch mode runs the whole transient a second time after this block.
+quit
 .endc
 
 .end

@@ -22,8 +22,11 @@ XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
 
 .tran 20p {tstep+30n} 0 20p
 
-.meas tran held_before find par('v(outp)-v(outn)') at={tstep-1n}
-.meas tran held_after  find par('v(outp)-v(outn)') at={tstep+20n}
+Bheld   held  0  v=v(outp)-v(outn)
+.save v(held)
+
+.meas tran held_before find v(held) at={tstep-1n}
+.meas tran held_after  find v(held) at={tstep+20n}
 .meas tran hold_step_mv param='abs(held_after-held_before)*1e3'
 
 .end

@@ -2,6 +2,7 @@
 
 .include spice/caspian_buffer.spice
 .include spice/caspian_top.spice
+.include benches/pins.inc
 
 * ---- clock: 40 MS/s fast, 5 MS/s low power -------------------------------------
 * PD falls a quarter period after the fourth rising clock edge, READY rises on the
@@ -22,9 +23,9 @@ BIBIAS  VDD    IBIAS  i = 25u*tanh(v(VDD,IBIAS)/0.1)
 
 * ---- static pins: SPEED from the row, PD high until release -------------------------
 VSPEED  SPEED_DRV  0  {speed*vddl}
-RSPEED  SPEED_DRV  SPEED  1k
-VPD     PD_DRV     0  pwl(0 {vddl} {trelease} {vddl} {trelease+edge} 0)
-RPD     PD_DRV     PD     1k
+XSPEED  SPEED_DRV  SPEED  0  sar_route
+VPD     PD_DRV     0  pwl(0 {vddl} {trelease} {vddl} {trelease+pin_edge} 0)
+XPD     PD_DRV     PD     0  sar_route
 
 * ---- input at its common mode, 500 ohm per leg ----------------------------------
 VINP    SRCP  0     dc 1.4
@@ -36,6 +37,7 @@ RSRCN   SRCN  INN   500
 VCLK    CLK_DRV 0   pulse({vddl} 0 {0.5/fclk} {edge} {edge} {0.5/fclk-edge} {1/fclk})
 RCLK    CLK_DRV CLK 100
 
+* caspian_ready stays transistors, so the figure includes its power
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 
 .tran 100p {settle+record} 0 {0.01/fclk}

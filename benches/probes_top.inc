@@ -3,38 +3,15 @@
 * Probe nets of caspian_top for the stress figures
 * ============================================================================
 
-* Unity-gain copies of the inner nets that lvstress.inc reads, for XDUT as caspian_top.
+* ---- caspian_buffer --------------------------------------------------------------
+.include benches/probes_ip.inc
 
-* ---- sampler, switch drivers and mode decode ------------------------------------
-Elv_trk       lv_trk       0  xdut.xbuffer.trk 0  1
-Elv_trkb      lv_trkb      0  xdut.xbuffer.trkb 0  1
-Elv_sfp       lv_sfp       0  xdut.xbuffer.sfp 0  1
-Elv_sfn       lv_sfn       0  xdut.xbuffer.sfn 0  1
-Elv_enlo      lv_enlo      0  xdut.xbuffer.enlo 0  1
-Elv_enhi      lv_enhi      0  xdut.xbuffer.enhi 0  1
-Elv_pre       lv_pre       0  xdut.xbuffer.pre 0  1
-Elv_track     lv_track     0  xdut.xbuffer.xctrl.track 0  1
-Elv_track_n   lv_track_n   0  xdut.xbuffer.xctrl.track_n 0  1
-
-* ---- mirror select nets ---------------------------------------------------------
-* The mirror's inner nets are xmirror.selr and so on in the schematic and xmirror_selr
-* once the core is extracted. Each name is tied to ground through 1 Tohm, so the name
-* that the netlist lacks reads 0 V in place of floating, and the real net is not loaded.
-RNAME0A xdut.xbuffer.xcore.xmirror.selr 0 1e12
-RNAME0B xdut.xbuffer.xcore.xmirror_selr 0 1e12
-RNAME1A xdut.xbuffer.xcore.xmirror.selp1 0 1e12
-RNAME1B xdut.xbuffer.xcore.xmirror_selp1 0 1e12
-RNAME2A xdut.xbuffer.xcore.xmirror.selp9 0 1e12
-RNAME2B xdut.xbuffer.xcore.xmirror_selp9 0 1e12
-RNAME3A xdut.xbuffer.xcore.xmirror.seln1 0 1e12
-RNAME3B xdut.xbuffer.xcore.xmirror_seln1 0 1e12
-RNAME4A xdut.xbuffer.xcore.xmirror.seln9 0 1e12
-RNAME4B xdut.xbuffer.xcore.xmirror_seln9 0 1e12
-Blv_selr      lv_selr      0  v=max(v(xdut.xbuffer.xcore.xmirror.selr),v(xdut.xbuffer.xcore.xmirror_selr))
-Blv_selp1     lv_selp1     0  v=max(v(xdut.xbuffer.xcore.xmirror.selp1),v(xdut.xbuffer.xcore.xmirror_selp1))
-Blv_selp9     lv_selp9     0  v=max(v(xdut.xbuffer.xcore.xmirror.selp9),v(xdut.xbuffer.xcore.xmirror_selp9))
-Blv_seln1     lv_seln1     0  v=max(v(xdut.xbuffer.xcore.xmirror.seln1),v(xdut.xbuffer.xcore.xmirror_seln1))
-Blv_seln9     lv_seln9     0  v=max(v(xdut.xbuffer.xcore.xmirror.seln9),v(xdut.xbuffer.xcore.xmirror_seln9))
+* ---- nets of caspian_ready's figures below -----------------------------------------
+* ngspice names the nets of par() measures pa_00 and on, in deck order. The figures
+* below hold the deck's only par() measures, 16 of them, and a deck that saves only
+* some vectors must save these nets or the measures fail.
+.save v(pa_00) v(pa_01) v(pa_02) v(pa_03) v(pa_04) v(pa_05) v(pa_06) v(pa_07)
+.save v(pa_08) v(pa_09) v(pa_10) v(pa_11) v(pa_12) v(pa_13) v(pa_14) v(pa_15)
 
 * ---- caspian_ready ----------------------------------------------------------------
 * Each register and pin against the clock and the rails. The register names come

@@ -12,8 +12,10 @@ VDDL    VDDL       0  {vddl}
 * can never rise above VDD when the reference is off.
 BIBIAS  VDD    IBIAS  i = 25u*tanh(v(VDD,IBIAS)/0.1)
 
-* ---- static pins, driven through 1 kohm -----------------------------------------
+* ---- static pins through their routes --------------------------------------------
+.include benches/pins.inc
+
 VSPEED  SPEED_DRV  0  {speed*vddl}
-RSPEED  SPEED_DRV  SPEED  1k
+XSPEED  SPEED_DRV  SPEED  0  sar_route
 VPD     PD_DRV     0  0
-RPD     PD_DRV     PD     1k
+XPD     PD_DRV     PD     0  sar_route

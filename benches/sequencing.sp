@@ -2,6 +2,7 @@
 
 .include spice/caspian_buffer.spice
 .include spice/caspian_top.spice
+.include benches/pins.inc
 
 * ---- timing: VDD ramps, then the current into VDDL is read ----------------------
 * The record runs about nine Rb Cc past the ramp, because GP, and with it DP, reach
@@ -20,9 +21,9 @@ BIBIAS  VDD    IBIAS  i = 25u*tanh(v(VDD,IBIAS)/0.1)
 
 * ---- 1.2 V pins low, as their own domain is down ----------------------------------
 VSPEED  SPEED_DRV  0  0
-RSPEED  SPEED_DRV  SPEED  1k
+XSPEED  SPEED_DRV  SPEED  0  sar_route
 VPD     PD_DRV     0  0
-RPD     PD_DRV     PD     1k
+XPD     PD_DRV     PD     0  sar_route
 VCLK    CLK_DRV    0  0
 RCLK    CLK_DRV    CLK    100
 
@@ -35,6 +36,8 @@ RSRCN   SRCN  INN   500
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 
 .tran 1n {tstop} 0 50n
+
+.save i(VDDL) v(xdut.xbuffer.sfp)
 
 * ---- current into VDDL once VDD is up, and during the ramp ------------------------------
 .meas tran iddl_max  max i(VDDL) from={tstop-window} to={tstop}
