@@ -43,12 +43,19 @@ Bheld   held  0  v=v(outp)-v(outn)
 .meas tran held_end     find v(held) at={tend}
 .meas tran pd_drift_mv  param='abs(held_end-held_start)*1e3'
 .meas tran pd_step_mv   param='(held_start-held_before)*1e3'
+
+* ---- each held node: its step as PD opens the switches, then its drift ---------------
+.meas tran outp_before  find v(outp) at={tpd-1n}
 .meas tran outp_start   find v(outp) at={tpd+10n}
 .meas tran outp_end     find v(outp) at={tend}
+.meas tran outn_before  find v(outn) at={tpd-1n}
 .meas tran outn_start   find v(outn) at={tpd+10n}
 .meas tran outn_end     find v(outn) at={tend}
+.meas tran outp_step_mv  param='(outp_start-outp_before)*1e3'
+.meas tran outn_step_mv  param='(outn_start-outn_before)*1e3'
 .meas tran outp_drift_mv param='(outp_end-outp_start)*1e3'
 .meas tran outn_drift_mv param='(outn_end-outn_start)*1e3'
+
 .meas tran sfp_pd_v     find v(xdut.sfp) at={tend}
 .meas tran sfn_pd_v     find v(xdut.sfn) at={tend}
 

@@ -24,17 +24,20 @@ XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 .tran 1n {tstep+record} 0 10n
 
 .control
+save v(outp) v(outn)
 run
 write steptail.raw v(outp) v(outn)
 
 * ---- error 1 us after the step, as the step bench takes it -------------------------
-* Measured here, because a .meas param line is taken again after the control block
-* and fails there. The times are tstep + record and tstep + 1 us.
+* The times are tstep + record and tstep + 1 us.
 let difference = v(outp) - v(outn)
 meas tran settled find difference at=301u
 meas tran at_1u   find difference at=2u
 let tail_lsb = abs(at_1u - settled) / (0.5/1024)
 print tail_lsb
+
+* Without quit, batch mode runs the whole transient a second time after this block.
+quit
 .endc
 
 .end

@@ -66,6 +66,7 @@ RTRKB    TRKB_DRV  TRKB   20
 
 .control
 set noaskquit
+save v(op) v(on) v(oc) i(VDROPP) i(VDROPN) i(VDROPC)
 
 * ---- candidates: L, widths and fingers ----------------------------------------------
 * Each L is sized for about 360 ohm at its worst corner, so the pedestals compare

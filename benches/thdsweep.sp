@@ -26,8 +26,12 @@ XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 .tran 50p {settle+record} 0 50p
 
 .control
+save v(outp) v(outn)
 run
 write thdsweep.raw v(outp) v(outn)
+
+* Without quit, batch mode runs the whole transient a second time after this block.
+quit
 .endc
 
 .end

@@ -429,3 +429,40 @@ The chain deck now saves only the vectors that it writes, and the power deck onl
 measures read, which brought each run to about 67 MB. The next clean-clone CI run passed, with
 each chain run taking 9 to 20 CPU minutes while eight ran at once, against about 4 minutes alone
 (``signoff sim signoff/caspian.toml chain --corner tt``), so CI took 3,499 s in ``make check``.
+
+1.24 Chain and step-tail runs simulated their record twice
+----------------------------------------------------------
+
+The first chain run with caspian_ready in Icarus stopped with the warnings "This VVP simulation
+has already run and can not be reused" and "mismatched XSPICE/co-simulator input counts: 3/0",
+which voided the run, although its record had been written and READY read 1.2 V. The log showed
+a second transient after the control block. ngspice in batch mode runs the deck's .tran line once
+more when a control block ends without quit, so every chain run had simulated its whole record
+twice and thrown the second copy away. With transistors in caspian_ready the chain run at tt in
+the fast mode took 1,078 CPU seconds, about 540 for each copy. The chain, step-tail and THD-sweep
+decks now end their control blocks with quit, which the start-up deck already did for another
+reason.
+
+1.25 Icarus runs once a process
+-------------------------------
+
+The same warnings come from any second analysis in one ngspice process, because Icarus's engine
+can be started only once. The start-up bench runs five transients (the settled reference, the two
+starts and the two starts after a 1 us wait). The co-simulated caspian_ready is therefore
+placed in the circuit only for the first start, from 0 V (the parameter ready_rtl selects it by
+.if), and READY is parked low in the other runs. READY depends on CLK, SPEED and PD alone, which
+are the same in both starts, so its rise from the first start also marks the samples of the
+second. ``signoff sim signoff/caspian.toml startup --corner tt --at speed=1`` then gave every
+figure without a warning, with READY 66.79 periods after the PD edge and startup_ready 0.0040 LSB.
+
+1.26 Stress measures failed once the decks saved only what they read
+--------------------------------------------------------------------
+
+With a .save list in the start-up deck, every measure written as ``max par('...')`` failed with
+"no such vector as 'v(pa_00)'". ngspice turns each par() expression into a source on a net of
+its own (pa_00, pa_01 and so on, in deck order), and a run that saves some vectors leaves those
+nets out. The spans of lvstress.inc, the follower maximum of the start-up and pdlimit decks and
+the held difference of the powerdown and holdstep decks are now named nets that the decks save.
+The 16 par() measures of caspian_ready's devices in probes_top.inc remain, so that file saves
+pa_00 to pa_15 by name. A change in their number makes the first missing net fail its measure,
+which voids the run.
