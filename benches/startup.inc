@@ -3,8 +3,8 @@
 * Rails, PD release and held samples of the start-up benches
 * ============================================================================
 
-* The deck instantiates XDUT, includes the probe file of its level, and sets rtl to 1
-* where caspian_ready runs in Icarus.
+* The deck instantiates XDUT, includes the probe file of its level, sets rtl to 1 where
+* caspian_ready runs in Icarus, and sets steps, the fewest time steps a clock period.
 
 .include benches/pins.inc
 
@@ -112,7 +112,7 @@ let gate      = 0
 let gate_pd   = 0
 let done      = 0
 let tref      = 8.5*period
-let tmax      = period/10
+let tmax      = period/steps
 let tready    = 0
 let rose      = 0
 let ready_at  = 0

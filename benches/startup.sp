@@ -5,7 +5,8 @@
 
 * caspian_ready runs in Icarus, because its timing is judged in startup_logic.sp. Its
 * own devices are stress-checked only in the runs that keep its transistors.
-.csparam rtl = 1
+.csparam rtl   = 1
+.csparam steps = 10
 
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top_rtl
 

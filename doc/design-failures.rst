@@ -466,3 +466,66 @@ the held difference of the powerdown and holdstep decks are now named nets that 
 The 16 par() measures of caspian_ready's devices in probes_top.inc remain, so that file saves
 pa_00 to pa_15 by name. A change in their number makes the first missing net fail its measure,
 which voids the run.
+
+1.27 Held output drifts in power-down with the inputs held still
+----------------------------------------------------------------
+
+The powerdown bench of section 1.6 drove a 1 MHz tone through power-down, so SFP and SFN moved
+under the open switches and pd_drift_mv depended on the tone's phase. The bench now holds a
+full-scale differential input still (1.525 V and 1.275 V through 500 ohm) and drives PD with a
+2 ns edge through its route. pd_drift_mv is then 1.195 mV at ff_hot and 0.667 mV at ff_cold,
+against the project row pd_hold of 0.5 mV. OUTN, the lower held node, rises 1.40 mV (ff_hot)
+and OUTP 0.20 mV. In hold and in power-down TRKB sits at VDDL over the inverted channel of each
+NMOS charge dummy, and the thin oxide passes gate current into the held node, more on the lower
+node. Three attempts were aimed at that current. The first and third changed caspian_sampler, and
+the second was run on copies of the run folders that signoff wrote, with the same ngspice
+command and start-up file, because caspian_sampler has no PD.
+
+The following table gives each attempt at ff_hot, and pd_drift_mv at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change to XMNDP and XMNDN
+     - pd_drift_mv ff_hot / ff_cold
+     - OUTP, OUTN step at PD (mV)
+     - hold_step_mv tt / ff_hot
+     - sinad_db, chain, tt, fast
+   * - as built
+     - sg13_lv_nmos 12 / 0.3 um
+     - 1.195 / 0.667
+     - -4.53, -4.60
+     - 0.0036 / 0.0342
+     - 84.91
+   * - 1
+     - sg13_lv_nmos 17.5 / 0.13 um, width set between 12 and 27.7 um for OUTP's step
+     - 0.658 / 0.340
+     - -3.93, -8.21
+     - 0.0022 / 0.0230
+     - 84.02
+   * - 2
+     - gates driven by min(TRKB, VDDL - PD), ideal, so parked low in power-down
+     - 0.386 / 0.130
+     - -28.0, -35.1
+     - 0.0036 / 0.0342
+     - 85.22
+   * - 3
+     - sg13_hv_nmos 26.5 / 0.45 um, the same gate capacitance in the thick oxide
+     - 0.364 / 0.123
+     - -5.09, -5.96
+     - 0.0016 / 0.0167
+     - 63.16
+
+A shorter thin-oxide dummy carries less gate current for its charge but not enough, and its
+charge follows the held level differently on the two sides (the differential step at PD grew
+from 0.06 to 4.3 mV). Parked gates meet the row but release the dummies' channel charge, or leave
+the switches' charge uncompensated, as PD rises, a step of 7.0 mV (14 LSB) in the held
+difference at ff_hot. This is far worse than the drift for a sample that is still being
+converted. The thick-oxide dummy meets the row at both fast corners and halves hold_step, but its
+high threshold leaves it without a channel over the upper part of the held range, so the
+pedestal becomes signal-dependent and the chain falls 21.8 dB at tt. None of the three was kept.
+pd_hold stays unmet on the pending list with these records. Runs: ``signoff sim
+signoff/caspian.toml powerdown --corner ff_hot,ff_cold``, ``holdstep --corner tt,ff_hot`` and
+``chain --corner tt --at speed=1`` (caspian_ready in Icarus), schematic sampler with the
+extracted core.
