@@ -438,10 +438,13 @@ has already run and can not be reused" and "mismatched XSPICE/co-simulator input
 which voided the run, although its record had been written and READY read 1.2 V. The log showed
 a second transient after the control block. ngspice in batch mode runs the deck's .tran line once
 more when a control block ends without quit, so every chain run had simulated its whole record
-twice and thrown the second copy away. With transistors in caspian_ready the chain run at tt in
-the fast mode took 1,078 CPU seconds, about 540 for each copy. The chain, step-tail and THD-sweep
-decks now end their control blocks with quit, which the start-up deck already did for another
-reason.
+twice and thrown the second copy away. With transistors in caspian_ready the chain run at tt took
+1,078 CPU seconds in the fast mode, about 650 of them for the first copy, and 1,113 in the
+low-power mode (``signoff sim signoff/caspian.toml chain --corner tt --at speed=0,1 -j 1`` on the
+design before this change). The chain, step-tail and THD-sweep decks now end their control blocks
+with quit, which the start-up deck already did for another reason. With caspian_ready in Icarus
+as well, the same chain run took about 95 CPU seconds in the fast mode, with sinad_db 84.91
+against 84.84 dB and READY on the same clock edge (71.05 against 71.03 periods from the start).
 
 1.25 Icarus runs once a process
 -------------------------------
@@ -529,3 +532,55 @@ pd_hold stays unmet on the pending list with these records. Runs: ``signoff sim
 signoff/caspian.toml powerdown --corner ff_hot,ff_cold``, ``holdstep --corner tt,ff_hot`` and
 ``chain --corner tt --at speed=1`` (caspian_ready in Icarus), schematic sampler with the
 extracted core.
+
+1.28 Start-up with caspian_ready's transistors stopped at a clock edge
+----------------------------------------------------------------------
+
+The first run of startup_logic (tt, fast mode, caspian_ready as transistors, PD on its 2 ns
+route) stopped in the run from the power-down input limit with "Timestep too small; time =
+8.04375e-06, timestep = 3.125e-21: trouble with node xdut.xbuffer.enlo", at the 39th rising clock
+edge after the clock started, so startup_ready_logic had no value. The same run with the step held
+to a twentieth of a period in place of a tenth, on a copy of the run folder, gave one period and
+finished (258 CPU seconds for the settled reference and that start). The deck now sets steps to
+20, and the co-simulated start-up deck keeps 10.
+
+1.29 LV stress with PD on a 2 ns edge
+-------------------------------------
+
+PD and SPEED are static pins driven from the SAR's logic, so every deck now drives them through
+one route subcircuit (benches/pins.inc) with 2 ns edges, 1 kohm and 50 fF, in place of the
+100 ps edges of section 1.11. The rows keep their 1.32 V limit and their instantaneous peak. The
+following table gives the new figures at the fast corners (schematic sampler and logic, extracted
+core, caspian_ready in Icarus in the start-up bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Before (V)
+     - With the 2 ns edge (V)
+     - Largest device
+   * - powerdown, ff_cold
+     - 1.344
+     - 1.335
+     - TRKB's inverter as PD rises
+   * - powerdown, ff_hot
+     - 1.347
+     - 1.332
+     - TRKB's inverter as PD rises
+   * - startup, ff_cold, both modes
+     - 1.360
+     - 1.345
+     - track's and TRKB's inverters at a clock edge
+   * - startup, ff_hot, both modes
+     - 1.346
+     - 1.340
+     - track's and TRKB's inverters at a clock edge
+
+PRE's buffer no longer kicks as PD moves, so what remains is the Miller overshoot of the switch
+drivers, whose 100 ps edges the 12.5 ns tracking phase needs, on a VDDL that is itself 1.32 V at
+the fast corners. lv_stress_v and lv_stress_startup_v stay unmet at ff_cold and ff_hot and on the
+pending list. caspian_ready's own devices are stress-checked only where they are transistors,
+judged by lv_stress_sequencing_v at every corner and printed by pdlimit and startup_logic. Runs: ``signoff sim signoff/caspian.toml powerdown
+--corner ff_hot,ff_cold`` and ``signoff sim signoff/caspian.toml startup --corner C --at
+speed=0,1`` for C in ff_hot and ff_cold.
