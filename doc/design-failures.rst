@@ -539,10 +539,14 @@ extracted core.
 The first run of startup_logic (tt, fast mode, caspian_ready as transistors, PD on its 2 ns
 route) stopped in the run from the power-down input limit with "Timestep too small; time =
 8.04375e-06, timestep = 3.125e-21: trouble with node xdut.xbuffer.enlo", at the 39th rising clock
-edge after the clock started, so startup_ready_logic had no value. The same run with the step held
-to a twentieth of a period in place of a tenth, on a copy of the run folder, gave one period and
-finished (258 CPU seconds for the settled reference and that start). The deck now sets steps to
-20, and the co-simulated start-up deck keeps 10.
+edge after the clock started, so startup_ready_logic had no value. With the step held to a
+twentieth of a period, the run from the limit passed alone on a copy of the run folder, but the
+whole run then stopped in the run from 0 V at 8.11875 us, again on ENLO. The co-simulated deck
+never stopped, and ngspice sets trtol to 1 (from 7) in any run that holds XSPICE A devices. With
+trtol=1 in startup_logic.sp and the step back at a tenth of a period, every run finished, with
+READY 66.78 periods after the PD edge, ready_error_lsb 0.0022 and startup_cycles 1, in 804 CPU
+seconds (a copy of the run folder with the option added, then ``signoff sim signoff/caspian.toml
+startup_logic --corner tt --at speed=1``).
 
 1.29 LV stress with PD on a 2 ns edge
 -------------------------------------
