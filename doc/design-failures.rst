@@ -504,3 +504,162 @@ drc,lvs``, found 23 nets in the layout against 22 in the schematic, with the bod
 bus, and the script now placed Via1 per strip, so the bus's two landings on the ring lost their
 cuts and the ring and tap strips were joined to no port. Every landing of a bus that is not on a
 strip now gets its Via1, and the same command matched 33 devices and 11 ports.
+
+1.30 Chain and step-tail runs simulated their record twice
+----------------------------------------------------------
+
+The first chain run with caspian_ready in Icarus stopped with the warnings "This VVP simulation
+has already run and can not be reused" and "mismatched XSPICE/co-simulator input counts: 3/0",
+which voided the run, although its record had been written and READY read 1.2 V. The log showed
+a second transient after the control block. ngspice in batch mode runs the deck's .tran line once
+more when a control block ends without quit, so every chain run had simulated its whole record
+twice and thrown the second copy away. With transistors in caspian_ready the chain run at tt took
+1,078 CPU seconds in the fast mode, about 650 of them for the first copy, and 1,113 in the
+low-power mode (``signoff sim signoff/caspian.toml chain --corner tt --at speed=0,1 -j 1`` on the
+design before this change). The chain, step-tail and THD-sweep decks now end their control blocks
+with quit, which the start-up deck already did for another reason. With caspian_ready in Icarus
+as well, the same chain run took about 95 CPU seconds in the fast mode, with sinad_db 84.91
+against 84.84 dB and READY on the same clock edge (71.05 against 71.03 periods from the start).
+
+1.31 Icarus runs once a process
+-------------------------------
+
+The same warnings come from any second analysis in one ngspice process, because Icarus's engine
+can be started only once. The start-up bench runs five transients (the settled reference, the two
+starts and the two starts after a 1 us wait). The co-simulated caspian_ready is therefore
+placed in the circuit only for the first start, from 0 V (the parameter ready_rtl selects it by
+.if), and READY is parked low in the other runs. READY depends on CLK, SPEED and PD alone, which
+are the same in both starts, so its rise from the first start also marks the samples of the
+second. ``signoff sim signoff/caspian.toml startup --corner tt --at speed=1`` then gave every
+figure without a warning, with READY 66.79 periods after the PD edge and startup_ready 0.0040 LSB.
+
+1.32 Stress measures failed once the decks saved only what they read
+--------------------------------------------------------------------
+
+With a .save list in the start-up deck, every measure written as ``max par('...')`` failed with
+"no such vector as 'v(pa_00)'". ngspice turns each par() expression into a source on a net of
+its own (pa_00, pa_01 and so on, in deck order), and a run that saves some vectors leaves those
+nets out. The spans of lvstress.inc, the follower maximum of the start-up and pdlimit decks and
+the held difference of the powerdown and holdstep decks are now named nets that the decks save.
+The 16 par() measures of caspian_ready's devices in probes_top.inc remain, so that file saves
+pa_00 to pa_15 by name. A change in their number makes the first missing net fail its measure,
+which voids the run.
+
+1.33 Held output drifts in power-down with the inputs held still
+----------------------------------------------------------------
+
+The powerdown bench of section 1.6 drove a 1 MHz tone through power-down, so SFP and SFN moved
+under the open switches and pd_drift_mv depended on the tone's phase. The bench now holds a
+full-scale differential input still (1.525 V and 1.275 V through 500 ohm) and drives PD with a
+2 ns edge through its route. pd_drift_mv is then 1.195 mV at ff_hot and 0.667 mV at ff_cold,
+against the project row pd_hold of 0.5 mV. OUTN, the lower held node, rises 1.40 mV (ff_hot)
+and OUTP 0.20 mV. In hold and in power-down TRKB sits at VDDL over the inverted channel of each
+NMOS charge dummy, and the thin oxide passes gate current into the held node, more on the lower
+node. Three attempts were aimed at that current. The first and third changed caspian_sampler, and
+the second was run on copies of the run folders that signoff wrote, with the same ngspice
+command and start-up file, because caspian_sampler has no PD.
+
+The following table gives each attempt at ff_hot, and pd_drift_mv at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change to XMNDP and XMNDN
+     - pd_drift_mv ff_hot / ff_cold
+     - OUTP, OUTN step at PD (mV)
+     - hold_step_mv tt / ff_hot
+     - sinad_db, chain, tt, fast
+   * - as built
+     - sg13_lv_nmos 12 / 0.3 um
+     - 1.195 / 0.667
+     - -4.53, -4.60
+     - 0.0036 / 0.0342
+     - 84.91
+   * - 1
+     - sg13_lv_nmos 17.5 / 0.13 um, width set between 12 and 27.7 um for OUTP's step
+     - 0.658 / 0.340
+     - -3.93, -8.21
+     - 0.0022 / 0.0230
+     - 84.02
+   * - 2
+     - gates driven by min(TRKB, VDDL - PD), ideal, so parked low in power-down
+     - 0.386 / 0.130
+     - -28.0, -35.1
+     - 0.0036 / 0.0342
+     - 85.22
+   * - 3
+     - sg13_hv_nmos 26.5 / 0.45 um, the same gate capacitance in the thick oxide
+     - 0.364 / 0.123
+     - -5.09, -5.96
+     - 0.0016 / 0.0167
+     - 63.16
+
+A shorter thin-oxide dummy carries less gate current for its charge but not enough, and its
+charge follows the held level differently on the two sides (the differential step at PD grew
+from 0.06 to 4.3 mV). Parked gates meet the row but release the dummies' channel charge, or leave
+the switches' charge uncompensated, as PD rises, a step of 7.0 mV (14 LSB) in the held
+difference at ff_hot. This is far worse than the drift for a sample that is still being
+converted. The thick-oxide dummy meets the row at both fast corners and halves hold_step, but its
+high threshold leaves it without a channel over the upper part of the held range, so the
+pedestal becomes signal-dependent and the chain falls 21.8 dB at tt. None of the three was kept.
+pd_hold stays unmet on the pending list with these records. Runs: ``signoff sim
+signoff/caspian.toml powerdown --corner ff_hot,ff_cold``, ``holdstep --corner tt,ff_hot`` and
+``chain --corner tt --at speed=1`` (caspian_ready in Icarus), schematic sampler with the
+extracted core.
+
+1.34 Start-up with caspian_ready's transistors stopped at a clock edge
+----------------------------------------------------------------------
+
+The first run of startup_logic (tt, fast mode, caspian_ready as transistors, PD on its 2 ns
+route) stopped in the run from the power-down input limit with "Timestep too small; time =
+8.04375e-06, timestep = 3.125e-21: trouble with node xdut.xbuffer.enlo", at the 39th rising clock
+edge after the clock started, so startup_ready_logic had no value. With the step held to a
+twentieth of a period, the run from the limit passed alone on a copy of the run folder, but the
+whole run then stopped in the run from 0 V at 8.11875 us, again on ENLO. The co-simulated deck
+never stopped, and ngspice sets trtol to 1 (from 7) in any run that holds XSPICE A devices. With
+trtol=1 in startup_logic.sp and the step back at a tenth of a period, every run finished, with
+READY 66.78 periods after the PD edge, ready_error_lsb 0.0022 and startup_cycles 1, in 804 CPU
+seconds (a copy of the run folder with the option added, then ``signoff sim signoff/caspian.toml
+startup_logic --corner tt --at speed=1``).
+
+1.35 LV stress with PD on a 2 ns edge
+-------------------------------------
+
+PD and SPEED are static pins driven from the SAR's logic, so every deck now drives them through
+one route subcircuit (benches/pins.inc) with 2 ns edges, 1 kohm and 50 fF, in place of the
+100 ps edges of section 1.11. The rows keep their 1.32 V limit and their instantaneous peak. The
+following table gives the new figures at the fast corners (schematic sampler and logic, extracted
+core, caspian_ready in Icarus in the start-up bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Before (V)
+     - With the 2 ns edge (V)
+     - Largest device
+   * - powerdown, ff_cold
+     - 1.344
+     - 1.335
+     - TRKB's inverter as PD rises
+   * - powerdown, ff_hot
+     - 1.347
+     - 1.332
+     - TRKB's inverter as PD rises
+   * - startup, ff_cold, both modes
+     - 1.360
+     - 1.345
+     - track's and TRKB's inverters at a clock edge
+   * - startup, ff_hot, both modes
+     - 1.346
+     - 1.340
+     - track's and TRKB's inverters at a clock edge
+
+PRE's buffer no longer kicks as PD moves, so what remains is the Miller overshoot of the switch
+drivers, whose 100 ps edges the 12.5 ns tracking phase needs, on a VDDL that is itself 1.32 V at
+the fast corners. lv_stress_v and lv_stress_startup_v stay unmet at ff_cold and ff_hot and on the
+pending list. caspian_ready's own devices are stress-checked only where they are transistors,
+judged by lv_stress_sequencing_v at every corner and printed by pdlimit and startup_logic. Runs: ``signoff sim signoff/caspian.toml powerdown
+--corner ff_hot,ff_cold`` and ``signoff sim signoff/caspian.toml startup --corner C --at
+speed=0,1`` for C in ff_hot and ff_cold.
