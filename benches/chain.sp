@@ -6,16 +6,16 @@
 
 * ---- clock: 40 MS/s fast, 5 MS/s low power -------------------------------------
 * PD falls a quarter period after the fourth rising clock edge, READY rises on the
-* 67th edge after that (71 periods), and the record starts one period later. The
-* step is held to 1/200 of a period, which moved sinad_db by 0.02 dB (fast) and
-* 0.7 dB (low power) at tt against 50 ps and 200 ps and halved the run time.
+* 67th edge after that (71 periods), and the record starts one period later. A
+* step of 1/25 of a period moved sinad_db by 0.05 dB at ss_hot, the worst corner,
+* against 1/200 (step sweep, doc/ci-time.rst).
 .param fclk     = {speed > 0.5 ? 40e6 : 5e6}
 .param fin      = {fclk*7/64}
 .param trelease = {4.25/fclk}
 .param settle   = {72/fclk}
 .param record   = {64/fclk}
 .param edge     = 100p
-.param tmax     = {0.005/fclk}
+.param tmax     = {0.04/fclk}
 
 * ---- rails and bias ---------------------------------------------------------------
 VDD     VDD        0  {vdd}

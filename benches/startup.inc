@@ -126,7 +126,8 @@ let short     = 0
 let start     = 0
 let case      = 0
 let ready_on  = 0
-let cases     = 2 + 2*rtl
+let cases     = starts + 2*rtl
+let rises     = starts - rtl*(starts - 1)
 let short_cycles  = 0
 let short_release = 0
 let short_error   = 0
@@ -252,7 +253,7 @@ echo "held_settled_mv = $&held_settled_mv"
 echo "gate_settled_mv = $&gate_settled_mv"
 echo "gate_release_mv = $&gate_release_mv"
 echo "cycles = $&cycles"
-if rose eq (2 - rtl)
+if rose eq rises
   echo "ready_periods = $&ready_at"
   echo "ready_error_lsb = $&worst"
 else

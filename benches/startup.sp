@@ -5,8 +5,9 @@
 
 * caspian_ready runs in Icarus, because its timing is judged in startup_logic.sp. Its
 * own devices are stress-checked only in the runs that keep its transistors.
-.csparam rtl   = 1
-.csparam steps = 10
+.csparam rtl    = 1
+.csparam starts = 2
+.csparam steps  = 10
 
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top_rtl
 

@@ -3,14 +3,15 @@
 .include spice/caspian_buffer.spice
 .include spice/caspian_top.spice
 
-* READY's timing against the held output, with the flag's own cells
-.csparam rtl   = 0
-.csparam steps = 10
+* READY's timing against the held output, with the flag's own cells, from 0 V alone.
+* The start from the power-down input limit runs at every corner in startup.sp.
+.csparam rtl    = 0
+.csparam starts = 1
+.csparam steps  = 10
 
-* trtol is 1 in place of 7, as ngspice sets it itself in any run with XSPICE A devices
-* (caspian_ready in Icarus). At 7 the runs stopped at clock edges with timestep too small
-* on ENLO, with a step of a tenth of a period and of a twentieth alike.
-.option trtol=1
+* This run is numerically fragile at clock edges on ENLO (design failures 1.34). With
+* the present caspian_ready the default trtol of 7 and a step of a tenth of a period
+* finish, where trtol of 1 stopped at 7.39 us.
 
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 

@@ -623,6 +623,17 @@ READY 66.78 periods after the PD edge, ready_error_lsb 0.0022 and startup_cycles
 seconds (a copy of the run folder with the option added, then ``signoff sim signoff/caspian.toml
 startup_logic --corner tt --at speed=1``).
 
+With caspian_ready's repaired logic (section 1.24) and the run from 0 V alone, the same deck
+stopped again, at 7.39 us, on ENLO at the 12th rising clock edge (``signoff sim
+signoff/caspian.toml startup_logic --corner tt``). Four copies of that run folder were then run
+with the same ngspice command and start-up file. trtol=1 with a step of a fifth or a twentieth of a
+period finished in 480 and 546 s, and the default trtol of 7 with a tenth of a period finished in
+325 s, each with READY 66.76 periods after the PD edge and ready_error_lsb of at most 0.0016. A
+copy with rshunt=1e12 finished but lost the bootstrap gates' settling (cycles 81), so it was
+dropped. The deck now keeps the default trtol and a tenth of a period. The stops move with small
+changes of the logic or the step, so a change to caspian_ready must rerun this bench before it
+lands.
+
 1.35 LV stress with PD on a 2 ns edge
 -------------------------------------
 

@@ -13,9 +13,11 @@ caspian-driver: review
 The plan was reviewed before design work by reviewers with no part in it, who were given only the
 requirements and the plan. A second reading of the plan added cases 11 and 12. The first landing
 was then re-run with variants (cases 13 to 16), and the plan for the core, the model and the logic
-was read against short simulations (cases 17 to 21). Each finding is listed below with its failing
-case, its severity, the fix taken and the test or run that covers it. Where the covering run is
-later work, the item is on the pending list of the sign-off configuration.
+was read against short simulations (cases 17 to 21). The second landing was read by four
+reviewers, each with short decks, mutants and queries on scratch copies (cases 22 to 35), and the
+plan for the second release by one more (cases 36 to 40). Each finding is listed below with its
+failing case, its severity, the fix taken and the test or run that covers it. Where the covering
+run is later work, the item is on the pending list of the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +162,10 @@ later work, the item is on the pending list of the sign-off configuration.
      - The core is drawn with few, wide fingers. caspian_ready sits in caspian_top beside
        caspian_buffer, which the tracking benches instantiate.
      - The extracted thd run at tt took 34.5 s against 20.8 s on the schematic (1.7 times, with
-       71 devices in the core against 27), so the fingers stay as drawn (layout note). CI's time
-       is in the README.
+       71 devices in the core against 27). After row F was split (case 26) it took 179 s and
+       194 s against 76 s and 83 s on the schematic at a 50 ps step on a loaded machine (2.3
+       times, 113 devices against 33), within the bound of three, so the fingers stay as drawn
+       (layout note). CI's time is in the README.
    * - 19
      - A step bench on held samples over 170 us would take about 19 minutes on the schematic.
      - Costs CI time
@@ -183,3 +187,172 @@ later work, the item is on the pending list of the sign-off configuration.
        1.9 V while PD is high. The bench bias source saturates at VDD. Edge kicks of the logic
        at the fast corners stay unmet (design failures, section 1.11).
      - Rows lv_stress_v, lv_stress_startup_v and lv_stress_sequencing_v at every corner.
+   * - 22
+     - ENHI follows SPEED at once, but the count restarted only when the synchronised SPEED
+       differed from the mode last seen, so a SPEED pulse undone between clock edges (9 ns) or
+       with CLK stopped (2 us) left READY high again with the count at 64.
+     - Breaks function
+     - Any SPEED level other than the synchronised mode clears the release chain at once, and
+       the chain holds the restart after SPEED returns. READY rises on the 67th rising edge after
+       the last change of SPEED, as after PD (design failures, section 1.24).
+     - Logic bench (row logic_bench): 9 ns and 2 us pulses and held changes with CLK parked low
+       and high, and 100 pulses and changes on a running clock, each requiring READY low until
+       the 67th edge. The first caspian_ready fails 329 of its checks, and the fault
+       release_one_stage fails 39.
+   * - 23
+     - A mutant whose count clears to 64 passed both Icarus benches, which sampled only after
+       rising edges.
+     - Hides a slip
+     - The logic bench checks READY as PD falls and after 2 us with CLK parked low and high. The
+       reset test samples every output once between PD release and the first edge.
+     - Logic bench and reset test (rows logic_bench and logic_reset). The same mutant, applied
+       once to a copy of the new caspian_ready, fails 350 checks of the logic bench.
+   * - 24
+     - READY was a combinational AND whose inputs changed on the recount edge, and OpenSTA put
+       the mode comparison first by 6 to 13 ps.
+     - Glitch on an asynchronously read flag
+     - READY is a register cleared with the count. The synthesis script asserts that READY is
+       the Q of one flop and that nothing else drives it.
+     - Flow timing (PD to READY 2.53 ns slow, 1.01 ns fast, through the clear arcs) and the logic
+       bench, which fails on any change of READY on the edges of a count, the recount edge
+       included. Zero-delay Icarus did not reproduce the old glitch, so no failing simulation of
+       the old design stands behind this row.
+   * - 25
+     - In the fast mode XS9's centre VSS strip in row S carried about 409 uA on 0.26 um
+       (1.57 mA/um), and the DP, DN and select-switch strips 0.8 mA/um, against the kit's 1 mA/um
+       for Metal1.
+     - Breaks reliability
+     - XS9 in eight fingers of 5.625 um a side with 0.30 um strips, cascode and bootstrap strips
+       0.40 um wide, and the VSS port on the switch row's bus. The layout script computes every
+       strip, bus, trunk and via group from its drawn widths and the op bench's drain currents at
+       the highest corner, and writes no GDS above half the kit's figures (design failures,
+       section 1.28).
+     - ``make layout``: worst 0.357 mA/um on Metal1, 0.612 on Metal2, 0.596 on Metal3 and
+       0.060 mA a cut on Via1 and Via2 (layout note, section 5).
+   * - 26
+     - The 70 um fingers of M1 left N+ active 20 to 24 um from the nearest ptap (23.86 um by the
+       script's check on that drawing). The kit's deck checks LU.b only for whole islands, so
+       DRC passed.
+     - Breaks reliability
+     - M1p and M1n in 16 fingers of 35 um, in two halves of row F about a ptap strip across its
+       middle, common-centroid with end dummies in each half. M3p and M3n in 8 fingers of 25 um
+       with end dummies (design failures, section 1.27).
+     - The layout script samples every N+ island and writes no GDS beyond 20 um. ``make layout``
+       printed 19.60 um (layout note, section 4), and ``signoff run signoff/caspian_core.toml``
+       ends SIGNOFF PASS with bw_fast of 211 MHz at ss_hot on the extracted core.
+   * - 27
+     - Five of eight one-line mutants of the model bench (Rout from twice the injected current,
+       the leg sensitivity doubled, the follower lag dropped, the SNDR peak per side, the step at
+       twice full scale) passed every model test.
+     - Hides a slip
+     - Known-answer tests of the parameter extraction on synthetic raw files, with the mutants
+       rerun. Later work, with the bootstrapped variant, which the model must describe too.
+     - Not built yet; on the pending list (model-extraction-tests).
+   * - 28
+     - Only THD compares the model with the transistors. Halving Rout moved the model's THD by
+       0.04 dB but its bandwidth by 11 %, and its low-power bandwidth is 9 to 12 % above the
+       transistors.
+     - Unchecked datasheet figures
+     - Project rows on the model's error against transistor bandwidth, noise and step tail from
+       the same bench run. Later work, with the bootstrapped variant.
+     - Not built yet; on the pending list (model-comparison-rows).
+   * - 29
+     - The model's THD sigma at ss_cold is 0.48 dB against 1.19 dB for the 30 transistor samples.
+     - Optimistic yield
+     - The transistor mismatch deck with one device's mismatch on at a time against the model's
+       sensitivities, and the missing term added. Later work, with the bootstrapped variant.
+     - Not built yet; on the pending list (model-mismatch-spread).
+   * - 30
+     - The sampler PMOS at a quarter width fails model_thd_pred only at ss_hot, by 1.2 dB, where
+       the transistor row fails too.
+     - Weak fault check
+     - A project row on the model's predicted HD2 (at most -80 dBc), which that fault fails by at
+       least 10 dB at tt and both slow corners. Later work, with the bootstrapped variant.
+     - Not built yet; on the pending list (model-hd2-row). The fault stays aimed at
+       model_thd_pred until then.
+   * - 31
+     - The powerdown bench drove a 1 MHz tone through power-down, so SFN moved under the open
+       switches and pd_drift_mv depended on the tone's phase, and two of the three recorded
+       attempts resized the keepers, which the leak does not pass through.
+     - Open row on the wrong attempts
+     - The inputs are held still at full scale. Three attempts aimed at the NMOS dummies' gate
+       current (a 17.5/0.13 um dummy, dummy gates parked in power-down, a thick-oxide dummy) are
+       recorded, and none is kept, because each either misses or trades the drift for a larger
+       error (design failures, section 1.33).
+     - Powerdown bench (row pd_hold): 1.195 mV at ff_hot and 0.667 mV at ff_cold, met at tt and
+       the slow corners. The row is out of reach with those records.
+   * - 32
+     - PD was driven with a 100 ps edge, and PRE dipped 27 mV below VSS for 32 ps as PD rose.
+     - Row says little
+     - Every deck drives PD and SPEED through one route model (2 ns edge, 1 kohm, 50 fF of
+       cparasitic). The rows keep their limit and their instantaneous peak (design failures,
+       section 1.35).
+     - Powerdown and start-up benches (rows lv_stress_v and lv_stress_startup_v): 1.332 and
+       1.340 V at ff_hot, 1.335 and 1.345 V at ff_cold, from the switch drivers' own clock
+       edges. Both rows are out of reach with their records.
+   * - 33
+     - The 5 us wait and the 1.9 V power-down input limit were shown by hand only, and no row
+       named the pdlimit bench.
+     - Rules without a check
+     - Project row pd_input_limit_v (the highest follower-side node with both inputs at 1.9 V in
+       power-down, at most 1.32 V, every corner). The start-up bench prints, unjudged, the
+       cycles and \|GP - VB\| when PD falls 1 us after the inputs settle. The README and the
+       datasheet word the 5 us wait as a power-up rule.
+     - pdlimit bench (row pd_input_limit_v: 1.062 V at tt, 1.141 V at ff_hot) and the start-up
+       bench (wait_1us figures: GP leaves VB by up to 133 mV at ss_hot, the held output stays
+       within 0.31 LSB).
+   * - 34
+     - ``make check`` took 3,499 s on 8 cores, and on a busy machine every chain run passed
+       signoff's 30-minute run limit.
+     - Costs CI time
+     - caspian_ready in Icarus through d_cosim in the chain and in every start-up run but one
+       transistor run at tt in the fast mode, its transistors kept in the power bench. Each
+       transient bench's step from a recorded sweep (CI time note). ``quit`` at the end of each
+       control block, where batch mode ran the record a second time. Only the measured vectors
+       saved (design failures, sections 1.30 to 1.32).
+     - CI's printed time: CI_TIME_PLACEHOLDER
+   * - 35
+     - At ss_hot the tracking output's THD is -73.1 dBc at 4.25 MHz and -60.8 dBc at 18.5 MHz
+       against -84.2 and -95.8 dBc at the follower outputs, so the transmission gate sets it.
+     - Little margin near Nyquist
+     - The bootstrapped sampling switch as a second variant of caspian_sampler, with a THD row at
+       18.5 MHz on it (the architecture, section 9.2). Later work.
+     - Not built yet; on the pending list (sampler-boot, thd-nyquist-row). The bootstrap
+       comparison note keeps the transmission gate's figures.
+   * - 36
+     - No operating point holds the bootstrap capacitor's charge, so with CLK held high from the
+       operating point the switch's Vgs is 0.61 V at ss_cold, near its threshold, and the ac,
+       noise, thd, mismatch and step benches would judge an uncharged switch.
+     - Blocks the variant's rows
+     - Every tracking transient of the variant starts with a hold phase of at least 20 ns. Its
+       bandwidth comes from a transient small-signal measurement with known-answer tests, its
+       noise from seeded transient sources or stays open with that reason, and the step bench
+       reads SFP - SFN. Later work.
+     - Not built yet; on the pending list (sampler-boot-benches).
+   * - 37
+     - The start-up bench kept caspian_ready's transistors over three transients a run, 10 runs a
+       variant, about as much simulated time as the chain.
+     - Costs CI time
+     - caspian_ready through d_cosim from its RTL in the chain and in every start-up run but
+       one transistor run at tt in the fast mode. Its transistors stay in the power bench.
+     - CI's printed time, and the CI time note.
+   * - 38
+     - A drawn sampler without its 1 pF loads fails the device match, and a layout key would put a
+       sampler without loads into every bench.
+     - Blocks the drawn sampler
+     - A drawn switch cell and a schematic load cell, both leaf cells. Later work.
+     - Not built yet; on the pending list (switch-layout).
+   * - 39
+     - One configuration for two variants fails the variant: sampler_pmos_quarter patches a file
+       that the variant does not simulate, and a pending row under the file's name hides one
+       variant's miss behind the other's reason.
+     - Blocks the variant's sign-off
+     - The configuration's name carries the variant, every pending row names its variant, each
+       variant has its own circuit fault, and the variant's stress rows are new rows. Later work.
+     - Not built yet; on the pending list (sampler-boot, sampler-boot-fault).
+   * - 40
+     - With CB at 8 Cg, Vgs of the bootstrapped switch is 0.84 to 0.82 VDDL over the ss_cold swing,
+       and Ron moves -13 to +16 % over the fast-mode swing.
+     - Costs margin
+     - CB at least 11 (Cg + Cx), Ron within +-15 %. Later work.
+     - Not built yet; on the pending list (sampler-boot).

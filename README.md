@@ -37,7 +37,7 @@ The blocks are listed in the following table. Each is one subcircuit in its own 
 | caspian_bias | spice/caspian_bias.spice | VB divider, Cc and Rb per side, HV precharge switches with their level shift |
 | caspian_sampler | spice/caspian_sampler.spice | transmission gates with wells on the follower side, charge dummies, well replicas, 1 pF loads |
 | caspian_ctrl | rtl/caspian_ctrl.sv | combinational decode and switch drivers, synthesised to sg13g2 cells |
-| caspian_ready | rtl/caspian_ready.sv | PD release and SPEED synchronisers, 64-cycle settle counter, synthesised to sg13g2 cells |
+| caspian_ready | rtl/caspian_ready.sv | PD release and SPEED synchronisers, 64-cycle settle counter, READY from a register, synthesised to sg13g2 cells |
 | caspian_buffer | spice/caspian_buffer.spice | everything but caspian_ready, instantiated by the tracking benches |
 | caspian_top | spice/caspian_top.spice | caspian_buffer and caspian_ready, the whole IP |
 
@@ -56,20 +56,23 @@ The pins of caspian_top are listed in the following table.
 | SPEED | input | high for the 40 MS/s fast mode, low for the 5 MS/s low-power mode (static) |
 | PD | input | high powers the IP down and opens the switches at once (static) |
 | OUTP, OUTN | output | sampled outputs on 1 pF each |
-| READY | output | high 64 clock periods after PD falls or SPEED changes, low at once on either |
+| READY | output | high on the 67th rising CLK edge after PD falls or SPEED last changed, low at once on either |
 | VDD, VDDL, VSS | supply | 2.5 V follower rail, 1.2 V switch and logic rail, ground |
 
 ## 3. Operating rules
 
 - PD must be high until both rails are valid, and VDDL must not be absent while VDD is up.
-- PD must stay high for at least 5 us after both inputs have settled at their 1.4 V common mode.
-  If the inputs move after PD falls, Cc carries the step onto the bootstrap gates, and the output
-  is wrong until Rb Cc (28 us) has recovered it. The 5 us let the VB divider recover from the
-  input step that the precharge switches pass onto it.
+- At power-up, PD must stay high for at least 5 us after both inputs have settled at their 1.4 V
+  common mode, so that the VB divider recovers from the input step that the precharge switches
+  pass onto it. With a 1 us wait the held output stays within 1 LSB, but the bootstrap gates sit
+  up to 133 mV off VB at ss_hot 80 periods after release (start-up bench, unjudged figures).
 - While PD is high, INP and INN must stay at or below 1.9 V. Above it M1 lifts SFP and SFN past
-  the 1.32 V that the sg13_lv switches and keepers may hold (from 2.12 V of input at ff_hot).
-- Below the coupling corner (at most 10 kHz) the drain of M1 no longer follows the input, so static
-  linearity is that of the plain follower.
+  the 1.32 V that the sg13_lv switches and keepers may hold. The row pd_input_limit_v checks the
+  1.9 V point at every corner.
+- In normal operation every input step leaves a tail that decays with Rb Cc (28 us typical),
+  because below the coupling corner (at most 10 kHz) the drain of M1 no longer follows the input.
+  A full-scale step leaves STEP_TAIL_PLACEHOLDER 1 us after it (row step_tail, unmet). Static
+  linearity below the coupling corner is that of the plain follower.
 
 ## 4. Results
 
@@ -171,6 +174,7 @@ targets whose output is kept under build/sweeps, and none of them runs in CI:
 - doc/datasheet.rst: the datasheet of both modes.
 - doc/model.rst: the Python model, its parameters and its agreement with the transistors.
 - doc/design-failures.rst: design failures met so far, with cause and fix.
+- doc/ci-time.rst: the step sweeps behind each transient bench's step limit, and CI's time.
 - doc/bootstrap.rst: what the drain bootstrap buys at each corner, and THD near Nyquist.
 - doc/crossings.rst: the shortest benches at the crossing corners.
 - doc/layout.rst: the drawn core, its matching and its extracted figures.
