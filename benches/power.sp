@@ -7,15 +7,15 @@
 * ---- clock: 40 MS/s fast, 5 MS/s low power -------------------------------------
 * PD falls a quarter period after the fourth rising clock edge, READY rises on the
 * 67th edge after that (71 periods), and the record starts one period later. A
-* step of 1/10 of a period moved power_mw by under 0.01 % at tt against 1/100 in
-* both modes (step sweep, doc/ci-time.rst). The logic's edges, not the step limit,
-* set most of the run's time.
+* step of 1/50 of a period moved power_mw by under 0.03 % at tt against 1/100 in
+* both modes (step sweep, doc/ci-time.rst). Some longer steps stopped at a clock
+* edge in the low-power mode with timestep too small (design failures 1.36).
 .param fclk     = {speed > 0.5 ? 40e6 : 5e6}
 .param trelease = {4.25/fclk}
 .param settle   = {72/fclk}
 .param record   = {16/fclk}
 .param edge     = 100p
-.param tmax     = {0.1/fclk}
+.param tmax     = {0.02/fclk}
 
 * ---- rails and bias ---------------------------------------------------------------
 VDD     VDD        0  {vdd}

@@ -126,7 +126,7 @@ let short     = 0
 let start     = 0
 let case      = 0
 let ready_on  = 0
-let cases     = starts + 2*rtl
+let cases     = starts + rtl
 let rises     = starts - rtl*(starts - 1)
 let short_cycles  = 0
 let short_release = 0
@@ -161,9 +161,9 @@ meas tran gate find gatevec at=$&instant > /dev/null
 let gate_end = gate
 alterparam steady = 0
 
-* ---- from 0 V, then from the highest input allowed, then both after a 1 us wait ------
-* The 1 us cases run only with caspian_ready in Icarus. No row judges them, and they
-* show the margin of the 5 us wait.
+* ---- from 0 V, then from the highest input allowed, then from 0 V after a 1 us wait ---
+* The 1 us case runs only with caspian_ready in Icarus. No row judges it, and it shows
+* the margin of the 5 us wait from the larger of the two input steps.
 while case lt cases
   let start = case - 2*floor(case/2)
   let short = floor(case/2)

@@ -164,8 +164,28 @@ periods at tt. Its figures are given in the following table.
      - 0.34875
      - 193
 
-The bench takes 1/10 of a period. The logic's edges force short steps whatever the limit, so the
-gain is about a quarter of the run.
+The logic's edges force short steps whatever the limit, so a longer step saves at most about a
+quarter of the run. These runs drove PD through 1 kohm with a 100 ps edge. Once PD was driven
+through its route with a 2 ns edge, the low-power run at 1/10 of a period stopped at 6.3 us with
+timestep too small on IBIAS in the first clean-clone CI run, and a second sweep gave the figures
+in the following table (tt, low-power mode).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - power_mw, low power
+   * - 4 ns (1/50 of a period)
+     - 0.34885
+   * - 8 ns (1/25)
+     - stopped at 4.7 us, timestep too small on CLK
+   * - 10 ns (1/20)
+     - 0.34885
+   * - 20 ns (1/10)
+     - stopped at 6.3 us, timestep too small on IBIAS
+
+The bench takes 1/50 of a period, the longest step below the first that stopped. With it the runs
+gave 2.476 mW in 234 s (fast) and 0.34885 mW in 247 s (low power), two at once.
 
 1.5 chain
 ---------

@@ -71,7 +71,7 @@ The pins of caspian_top are listed in the following table.
      - sampled outputs, 1 pF each
    * - READY
      - output
-     - high 64 clock periods after PD falls or SPEED changes, low at once on either
+     - high on the 67th rising CLK edge after PD falls or SPEED last changed, low at once on either
    * - VDD, VDDL, VSS
      - supply
      - 2.5 V follower rail, 1.2 V switch and logic rail, ground
@@ -85,15 +85,19 @@ The supplies and PD must be sequenced as follows.
    while VDD is up. With VDDL at 0 V and VDD up, the current into VDDL stays below 1 uA
    (sequencing bench), but the logic outputs are undefined.
 2. While PD is high, INP and INN must stay at or below 1.9 V. Above that M1 lifts the follower
-   outputs past the 1.32 V that the sg13_lv switches and keepers may hold. The limit was found
-   with the pdlimit bench on the schematic, where 1.32 V is first reached at 2.12 V of input
-   (ff_hot).
-3. PD must stay high for at least 5 us after both inputs have settled at their 1.4 V common mode.
-   While PD is high the precharge switches hold the bootstrap gates at VB, and the input step
-   that they pass onto VB must decay first.
-4. After PD falls, the output is valid when READY rises. If the inputs move after PD falls, Cc
-   carries the step onto the bootstrap gates and the output is wrong until Rb Cc (28 us) has
-   recovered it.
+   outputs past the 1.32 V that the sg13_lv switches and keepers may hold. The project row
+   pd_input_limit_v holds the highest follower-side node at 1.9 V of input to 1.32 V at every
+   corner (section 4).
+3. At power-up, PD must stay high for at least 5 us after both inputs have settled at their
+   1.4 V common mode. While PD is high the precharge switches hold the bootstrap gates at VB,
+   and the input step that they pass onto VB must decay first. The start-up bench also prints,
+   unjudged, a release 1 us after the inputs settle: the held output then stays within 1 LSB,
+   but the bootstrap gates are still up to WAIT_GATE_PLACEHOLDER off VB 80 periods later.
+4. After PD falls, the output is valid when READY rises. SPEED is a static pin, and after any
+   change of it READY stays low for a whole count.
+
+In normal operation every input step costs a tail that decays with Rb Cc (28 us typical),
+because below the coupling corner the drain of M1 no longer follows the input (section 6).
 
 Below the coupling corner the drain of M1 no longer follows the input, so static linearity is
 that of the plain follower (section 5).

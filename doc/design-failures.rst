@@ -674,3 +674,17 @@ pending list. caspian_ready's own devices are stress-checked only where they are
 judged by lv_stress_sequencing_v at every corner and printed by pdlimit and startup_logic. Runs: ``signoff sim signoff/caspian.toml powerdown
 --corner ff_hot,ff_cold`` and ``signoff sim signoff/caspian.toml startup --corner C --at
 speed=0,1`` for C in ff_hot and ff_cold.
+
+1.36 Power bench stopped at a clock edge in the low-power mode
+--------------------------------------------------------------
+
+In the first clean-clone CI run after PD moved to its 2 ns route, the low-power power run at tt
+stopped at 6.3 us with "Timestep too small ... trouble with node ibias", so the stretch row
+power_low had no value. The step limit was then 1/10 of a period (20 ns), which had passed with
+the 100 ps PD edge. A sweep of the step (``signoff sim signoff/caspian.toml power --corner tt
+--at speed=0 --at tmax=4n,8n,10n``) finished at 4 ns and 10 ns with 0.34885 mW and stopped at
+8 ns on CLK, so the stops depend on where the steps fall against the clock edges of
+caspian_ready's transistors, not on the step's size alone. The bench now takes 1/50 of a period,
+and both modes finished at tt (2.476 mW fast, 0.34885 mW low power). Like the transistor start-up
+run (section 1.34), the bench must be rerun after any change to caspian_ready.
+
