@@ -12,7 +12,7 @@ space  := $(empty) $(empty)
 commas  = $(subst $(space),$(comma),$(strip $(1)))
 comma  := ,
 
-.PHONY: all setup logic layout layout-png flow plots chain check test signoff switch-corners op-corners bootstrap-corners crossings clean
+.PHONY: all setup logic layout layout-png flow plots chain check test signoff release switch-corners op-corners bootstrap-corners crossings clean
 
 all: chain
 
@@ -76,6 +76,11 @@ signoff: setup logic layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# The release bars: every open item must be a row recorded as out of reach
+release: setup logic layout
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do signoff run --release $$config || exit 1; done
 
 # ----------------------------------------------------------------------------
 # Sweeps outside CI, results kept under build/sweeps
