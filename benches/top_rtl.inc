@@ -30,10 +30,10 @@ RREADY      READY  VSS  1meg
 .model ready_out  dac_bridge out_low=0 out_high={vddl} t_rise=100p t_fall=100p
 
 * ---- gate loads of the synthesised block, from the cells' pin capacitance ------------
-* 13 flop clocks on CLK, an xnor2 and a flop input on SPEED, one inverter on PD
-Cclk      CLK   VSS  36f
+* 14 flop clocks on CLK, an xor2 and a flop input on SPEED, an inverter and a nor2 on PD
+Cclk      CLK   VSS  39f
 Cspeed    SPEED VSS  7f
-Cpd       PD    VSS  3f
+Cpd       PD    VSS  6f
 
 * ---- wire loads of the pins that reach caspian_ready -------------------------------
 Xw1       CLK   VSS  cparasitic c=5f

@@ -233,3 +233,84 @@ At ss_hot, the worst corner of the function rows, 1/25 of a period moved sinad_d
 scatters by up to 0.35 dB between neighbouring steps with no trend, the finest step included, so
 it cannot resolve 0.1 dB there. The bench takes 1/25 of a period. The same copy ran in 34 to 75 s
 against about 4 minutes for the bench with caspian_ready's transistors.
+
+2. CI time
+==========
+
+The cost of each bench in the spec check of the caspian configuration is given in the following
+table, from the clean-clone CI run of 2026-12-22 with eight runs at once on 8 cores. Seconds are
+the wall time of each run, from its deck's writing to its log's last line. The model bench's runs
+took about 18 s each (one run alone at ss_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds, all runs
+     - Seconds, longest run
+   * - startup (caspian_ready in Icarus)
+     - 10
+     - 1,492
+     - 157
+   * - chain (caspian_ready in Icarus)
+     - 10
+     - 900
+     - 93
+   * - power (caspian_ready as transistors)
+     - 2
+     - 473
+     - 249
+   * - mismatch
+     - 30
+     - 287
+     - 11
+   * - startup_logic (caspian_ready as transistors)
+     - 1
+     - 269
+     - 269
+   * - sequencing
+     - 5
+     - 220
+     - 47
+   * - powerdown
+     - 5
+     - 183
+     - 38
+   * - thd
+     - 5
+     - 103
+     - 22
+   * - pdlimit
+     - 5
+     - 100
+     - 21
+   * - holdstep
+     - 5
+     - 96
+     - 20
+   * - model
+     - 5
+     - about 90
+     - about 18
+   * - switch
+     - 5
+     - 80
+     - 18
+   * - flow (several cores)
+     - 1
+     - 78
+     - 78
+   * - ac, noise, op, step, logic
+     - 31
+     - 25
+     - 1
+
+The spec check took 572 s and the three circuit and logic faults 66 s. Every run stayed far
+below signoff's 30-minute run limit, the longest at 269 s. The start-up and chain benches hold
+half of the CPU time: a start-up run simulates a short settled transient and three of 5 to 9 us
+(fast) or 19 to 23 us (low power), with a clock edge every period, and the step limit moved their time by under 10 % (a
+sweep of the low-power step cap from 5 ns to 20 ns at tt and ff_hot gave 162 to 184 s a run with
+the same figures), because the clock's breakpoints set the step. The start-up runs and the
+transistor start-up run come first among the project's rows, so that the longest runs start
+early.

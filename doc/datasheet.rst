@@ -92,7 +92,7 @@ The supplies and PD must be sequenced as follows.
    1.4 V common mode. While PD is high the precharge switches hold the bootstrap gates at VB,
    and the input step that they pass onto VB must decay first. The start-up bench also prints,
    unjudged, a release 1 us after the inputs settle: the held output then stays within 1 LSB,
-   but the bootstrap gates are still up to WAIT_GATE_PLACEHOLDER off VB 80 periods later.
+   but the bootstrap gates are still up to 133 mV (ss_hot, fast mode) off VB 80 periods later.
 4. After PD falls, the output is valid when READY rises. SPEED is a static pin, and after any
    change of it READY stays low for a whole count.
 
@@ -148,104 +148,89 @@ following table.
      - 85
      - bcs
 
-The worst figure of each row of the specification is given in the following table. The
-extracted column is from ``signoff run signoff/caspian.toml`` in CI, which simulates caspian_core
-from its extracted layout and caspian_bias, caspian_sampler and the logic from their SPICE with
-estimated wire loads. The schematic column is from ``signoff sim signoff/caspian.toml BENCH
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`` on the core as drawn before caspian_ready
-joined the IP. The model column is from the model bench in the same CI run.
+The worst figure of each row of the specification is given in the following table. The figures
+are from the CI run of 2026-12-22 (``signoff run signoff/caspian.toml``), which simulates
+caspian_core from its extracted layout and caspian_bias, caspian_sampler and the logic from their
+SPICE with estimated wire loads, so they are labelled extracted core. The model column is from the
+model bench in the same run, its worst over the corners.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst, schematic
      - Worst, extracted core
      - Model
      - Corner
    * - bw_fast
      - at least 150 MHz
-     - 217 MHz
-     - 215 MHz
-     - 205 MHz
+     - 211 MHz
+     - 202 MHz
      - ss_hot
    * - bw_low
      - at least 20 MHz
-     - 94.5 MHz
-     - 91.8 MHz
-     - 96 MHz
+     - 91.3 MHz
+     - 96.2 MHz
      - ss_hot
    * - boot_corner
      - at most 10 kHz
-     - 7.16 kHz
-     - 7.13 kHz
-     - 7.13 kHz
+     - 7.15 kHz
+     - 7.14 kHz
      - ff_cold
    * - thd_fast
      - at most -60 dBc
-     - -73.2 dBc
-     - -73.2 dBc
      - -73.1 dBc
+     - -72.9 dBc
      - ss_hot
    * - thd_mismatch
      - at most -60 dBc
-     - -77.2 dBc
-     - -77.8 dBc
-     - -78.2 dBc
+     - -80.7 dBc
+     - -79.8 dBc
      - ss_cold, worst of 30 samples
    * - offset_sigma
      - at most 4 mV
-     - 0.85 mV
-     - 0.56 mV
-     - 0.64 mV
+     - 0.66 mV
+     -
      - ss_cold, 30 samples
    * - noise (an estimate from .noise)
      - at most 200 uVrms
-     - 98.8 uVrms
-     - 92.5 uVrms
-     - 98 uVrms
-     - ss_hot
+     - 92.1 uVrms
+     - 96.7 uVrms
+     - ss_hot (model: ff_hot)
    * - power_fast
      - at most 3.8 mW
      - 2.48 mW
-     - 2.49 mW
      -
      - tt
    * - power_low (stretch)
      - at most 0.5 mW
-     - 0.348 mW
      - 0.349 mW
      -
      - tt
    * - function_tt
      - at least 56 dB
-     - 80.1 dB
      - 84.8 dB
-     - 63.5 dB (SNDR with noise)
+     - 63.6 dB (SNDR with noise)
      - tt, fast mode
    * - function
      - at least 56 dB
-     - 71.9 dB
-     - 71.8 dB
-     - 62.6 dB (SNDR with noise)
+     - 71.7 dB
+     - 62.7 dB (SNDR with noise)
      - ss_hot, fast mode
    * - model_thd
      - at most 2 dB
-     -
-     - 0.87 dB against the model
+     - 0.72 dB against the model
      -
      - ss_cold
    * - yield (stretch)
      - at least 99 %
      -
-     -
      - 100 %
      - ss_cold
 
 The mismatch rows come from 30 fixed-seed samples at ss_cold, the corner that the specification
-names. No sample missed the THD row: the worst sample gave -77.8 dBc (sample 8), and the model's 2,000
-parts at the same corner gave -78.2 dBc at worst.
+names. No sample missed the THD row: the worst sample gave -80.7 dBc (sample 30), and the model's
+2,000 parts at the same corner gave -79.8 dBc at worst.
 
 The project's own rows are listed in the following table, from the same CI run (extracted core).
 
@@ -262,7 +247,7 @@ The project's own rows are listed in the following table, from the same CI run (
      - ss_cold
    * - op_gate_bias
      - at most 10 mV
-     - 0.15 uV
+     - 0.14 uV
      - ff_hot
    * - hold_step
      - at most 0.24 mV
@@ -270,46 +255,55 @@ The project's own rows are listed in the following table, from the same CI run (
      - ff_hot
    * - pd_trk
      - at most 0.1 V
-     - 19 uV
+     - 8.8 uV
      - ss_hot
    * - pd_hold
      - at most 0.5 mV
-     - 1.11 mV, unmet
+     - 1.18 mV, unmet, out of reach
      - ff_hot
    * - lv_stress_v
      - at most 1.32 V
-     - 1.347 V, unmet
-     - ff_hot
+     - 1.336 V, unmet, out of reach
+     - ff_cold
    * - step_tail
      - at most 2 LSB
-     - 8.4 LSB, unmet
+     - 8.4 LSB, unmet, out of reach
      - ss_hot
+   * - startup_ready_logic
+     - at most 1 LSB
+     - 0.0010 LSB (caspian_ready as transistors)
+     - tt, fast mode
    * - startup_cycles
      - at most 64 periods
-     - 1 period
-     - every corner
+     - 2 periods
+     - ss_cold and ss_hot, fast mode
    * - startup_ready
      - at most 1 LSB
-     - 0.0036 LSB
+     - 0.010 LSB
      - ss_cold
    * - lv_stress_startup_v
      - at most 1.32 V
-     - 1.363 V, unmet
-     - ff_hot
+     - 1.345 V, unmet, out of reach
+     - ff_cold
    * - vddl_backfeed_ua
      - at most 1 uA
      - 0.0039 uA
      - ff_hot
    * - lv_stress_sequencing_v
      - at most 1.32 V
-     - 0.891 V
+     - 0.899 V
      - ss_cold
+   * - pd_input_limit_v
+     - at most 1.32 V
+     - 1.147 V
+     - ff_hot
    * - model_thd_pred
      - at most -60 dBc
-     - -73.1 dBc (model)
+     - -72.9 dBc (model)
      - ss_hot
 
-Four project rows are unmet and listed as open items in section 11.
+Four project rows are unmet. Each has three recorded attempts and is recorded as out of reach
+(section 11).
 
 5. Linearity and the bootstrap
 ==============================
@@ -327,56 +321,56 @@ The figures of both modes at each corner are given in the following table, from 
      - ff_cold
      - ff_hot
    * - Fast-mode bandwidth (MHz)
-     - 263
-     - 225
-     - 215
-     - 293
-     - 273
+     - 258
+     - 219
+     - 211
+     - 287
+     - 268
    * - Low-power bandwidth (MHz)
-     - 112
+     - 111
      - 100
-     - 92
-     - 132
-     - 112
+     - 91
+     - 130
+     - 111
    * - Low-frequency gain (dB)
-     - -1.85
-     - -1.88
-     - -1.99
-     - -1.73
      - -1.83
+     - -1.86
+     - -1.97
+     - -1.72
+     - -1.82
    * - Coupling corner (kHz)
-     - 5.74
-     - 4.78
+     - 5.75
+     - 4.79
      - 4.69
-     - 7.13
-     - 6.98
+     - 7.15
+     - 7.01
    * - THD at 4.25 MHz (dBc)
-     - -85.7
-     - -79.5
-     - -73.2
-     - -90.8
-     - -88.4
+     - -85.8
+     - -82.7
+     - -73.1
+     - -90.9
+     - -88.6
    * - Noise, 1 kHz to 1 GHz (uVrms)
-     - 83
-     - 75
-     - 93
-     - 78
+     - 82
+     - 74
      - 92
+     - 76
+     - 90
    * - SINAD, fast mode (dB)
      - 84.8
-     - 83.1
-     - 71.8
-     - 86.7
-     - 94.2
+     - 79.2
+     - 71.7
+     - 88.9
+     - 93.1
    * - SINAD, low-power mode (dB)
-     - 98.4
+     - 95.9
      - 77.8
-     - 80.6
-     - 85.0
-     - 92.2
+     - 81.4
+     - 86.4
+     - 90.8
 
-THD of the tracking output against input frequency is shown below (``make plots``, extracted
-core). At 19 MHz the ss_hot corner reaches -60.7 dBc, and the rise of about 20 dB per decade
+THD of the tracking output against input frequency is shown below (``make plots`` on the core as
+drawn before row F was split in two, extracted). At 19 MHz the ss_hot corner reaches -60.7 dBc, and the rise of about 20 dB per decade
 above 5 MHz is the transmission gate's Ron into the 1 pF load. The bootstrapped sampling switch
 is the remedy.
 
@@ -390,7 +384,7 @@ stack and the AC coupling of the bootstrap gates together move the output THD by
 output THD is 11 dB above that of the follower outputs, so the switch sets it. The bootstrap
 note gives the whole table.
 
-Below the coupling corner (at most 7.2 kHz, section 4) the drain of M1 no longer follows the
+Below the coupling corner (at most 7.15 kHz, section 4) the drain of M1 no longer follows the
 input, so static linearity is that of the plain follower.
 
 6. Step response
@@ -416,12 +410,12 @@ tracking path with CLK held high).
      - 8.6
      - 8.7
      - 7.1
-     - 6.9
+     - 7.0
    * - 1 us
-     - 7.2
+     - 7.3
      - 8.4
      - 8.4
-     - 6.8
+     - 6.9
      - 6.7
    * - 10 us
      - 5.3
@@ -433,7 +427,7 @@ tracking path with CLK held high).
      - 0.21
      - 0.44
      - 0.47
-     - 0.08
+     - 0.09
      - 0.09
 
 A bright edge therefore shifts the samples of the next 100 us by up to 8.4 LSB, and
@@ -445,9 +439,10 @@ shown below (``make plots``, extracted core).
 7. Bandwidth
 ============
 
-The ac response of both modes at tt is shown below (``make plots``, extracted core). The -3 dB
-points are 263 MHz in the fast mode and 112 MHz in the low-power mode, and section 5 gives them
-at every corner.
+The ac response of both modes at tt is shown below (``make plots`` on the core as drawn before row
+F was split in two, extracted). Its -3 dB points are 263 MHz in the fast mode and 112 MHz in the
+low-power mode. The redrawn core gives 258 MHz and 111 MHz at tt in the CI run, and section 5
+gives both modes at every corner.
 
 .. image:: ac_response.png
 
@@ -456,7 +451,7 @@ at every corner.
 
 ngspice has no periodic noise analysis, so the noise is an estimate from .noise on the tracking
 path with the switch held on, 1 kHz to 1 GHz, with noiseless source resistors. It is at most
-93 uVrms differential (section 5). The model adds the sampled kT/C of both loads and predicts
+92.1 uVrms differential (section 5). The model adds the sampled kT/C of both loads and predicts
 the sampler's SNDR (section 10).
 
 9. Power
@@ -476,7 +471,7 @@ specification gives power at tt only, so the power bench runs there alone.
      - ff_cold
      - ff_hot
    * - Fast mode (mW)
-     - 2.49
+     - 2.48
      - -
      - -
      - -
@@ -488,11 +483,13 @@ specification gives power at tt only, so the power bench runs there alone.
      - -
      - -
    * - Power-down (uW)
-     - 118
-     - 89
-     - 97
-     - 150
-     - 161
+     - 120
+     - 90
+     - 98
+     - 152
+     - 162
+
+The power runs carry caspian_ready's transistors, so the figures include the logic.
 
 In power-down the 25 uA bias source (through the keeper XKR), the VB divider and the precharge
 level shift stay powered, so that the bootstrap gates are held at VB for a fast start.
@@ -515,40 +512,40 @@ following table (model bench in the same CI run; the transistor THD is the extra
      - ff_cold
      - ff_hot
    * - THD, model (dBc)
-     - -85.3
-     - -80.3
-     - -73.1
-     - -90.6
-     - -88.5
+     - -85.4
+     - -83.4
+     - -72.9
+     - -90.7
+     - -88.6
    * - THD, transistors (dBc)
-     - -85.7
-     - -79.5
-     - -73.2
-     - -90.8
-     - -88.4
+     - -85.8
+     - -82.7
+     - -73.1
+     - -90.9
+     - -88.6
    * - Difference (dB)
      - 0.39
-     - 0.87
-     - 0.18
+     - 0.72
+     - 0.15
      - 0.20
-     - 0.05
+     - 0.06
    * - SNDR, fast mode (dB)
-     - 63.5
-     - 64.6
-     - 62.9
-     - 63.7
-     - 62.6
+     - 63.6
+     - 64.8
+     - 63.0
+     - 63.8
+     - 62.7
    * - SNDR, low-power mode (dB)
-     - 66.7
-     - 66.7
-     - 65.9
-     - 67.3
-     - 65.9
+     - 66.8
+     - 66.8
+     - 66.0
+     - 67.4
+     - 66.0
    * - Step tail at 1 us (LSB)
-     - 7.4
+     - 7.5
      - 8.5
      - 8.5
-     - 7.0
+     - 7.1
      - 6.9
    * - Yield (%)
      - 100
@@ -560,18 +557,26 @@ following table (model bench in the same CI run; the transistor THD is the extra
 11. Layout and open items
 =========================
 
-The core (M1p, M1n, M3p, M3n and the mirror) is drawn by layout/caspian_core.py in 10,745 um2
-(52.97 x 202.86 um), with M1p and M1n common-centroid between edge dummies, M3p and M3n sharing
-their drains, and the mirror legs interdigitated between sides with dummies. It passes the kit's
-DRC with zero errors and matches its schematic in LVS (``signoff run
-signoff/caspian_core.toml``). The sampling capacitors, the bias network and the logic stay
-schematic. The layout note gives the floorplan and the matching.
+The core (M1p, M1n, M3p, M3n and the mirror) is drawn by layout/caspian_core.py in 10,416 um2
+(53.07 x 196.26 um). M1p and M1n are common-centroid in two halves of their row about a substrate
+tap strip, with end dummies in each half, M3p and M3n sit beside them with their own end dummies,
+and the mirror legs are interdigitated between sides with dummies. The core passes the kit's DRC
+with zero errors and matches its schematic in LVS (``signoff run signoff/caspian_core.toml``). The
+script itself asserts the two rules that the kit's deck does not check: every point of N+ active
+lies within 20 um of a substrate tap (19.6 um at worst), and every DC strip, bus and via carries
+at most half of the kit's current density (0.357 mA/um on Metal1 at worst). The sampling
+capacitors, the bias network and the logic stay schematic. The layout note gives the floorplan,
+the matching and the density table.
 
 .. image:: caspian_core_layout.png
    :height: 500
 
-The rows that are not met are listed in the following table, each with its best figure. Each has
-three recorded attempts in the design failures note.
+Release 1 is cut from the CI run of 2026-12-22. ``make release`` (``signoff run --release`` on
+each configuration) gave SIGNOFF OPEN (exit 0) for the whole IP, whose only open items are the four rows below,
+and SIGNOFF PASS for the drawn core. The rows that are not met are listed in the following
+table, each with its worst figure. Each has three recorded attempts, named by its row's
+out_of_reach in the sign-off configuration and described in the design failures note, and may
+stand at the release.
 
 .. list-table::
    :header-rows: 1
@@ -583,12 +588,16 @@ three recorded attempts in the design failures note.
    * - step_tail
      - at most 2 LSB
      - 8.4 LSB (ss_hot)
-     - M1's own output conductance below the coupling corner; 2 LSB needs an L near 3.6 um
+     - M1's own output conductance below the coupling corner. 2 LSB needs an L near 3.6 um, which
+       the bandwidth row does not allow.
    * - pd_hold
      - at most 0.5 mV
-     - 1.11 mV (ff_hot)
-     - gate current of the thin-oxide charge dummies into the held node at the fast corners
+     - 1.18 mV (ff_hot)
+     - Gate current of the thin-oxide charge dummies into the lower held node at the fast corners.
+       Each change that met the row cost more elsewhere (a 14 LSB step as PD rises, or 21.8 dB of
+       SINAD).
    * - lv_stress_v, lv_stress_startup_v
      - at most 1.32 V
-     - 1.347 V and 1.363 V (ff_hot)
-     - VDDL is itself 1.32 V at the fast corners, and logic edges pass it by tens of mV
+     - 1.336 V and 1.345 V (ff_cold)
+     - VDDL is itself 1.32 V at the fast corners, and the switch drivers' 100 ps edges pass it by
+       up to 25 mV.

@@ -71,69 +71,76 @@ The pins of caspian_top are listed in the following table.
   1.9 V point at every corner.
 - In normal operation every input step leaves a tail that decays with Rb Cc (28 us typical),
   because below the coupling corner (at most 10 kHz) the drain of M1 no longer follows the input.
-  A full-scale step leaves STEP_TAIL_PLACEHOLDER 1 us after it (row step_tail, unmet). Static
+  A full-scale step leaves up to 8.4 LSB (ss_hot) 1 us after it (row step_tail, unmet). Static
   linearity below the coupling corner is that of the plain follower.
 
 ## 4. Results
 
-The rows were run at the five corners (tt; ss_cold and ss_hot at 2.25 V, 1.08 V with wcs
-passives; ff_cold and ff_hot at 2.75 V, 1.32 V with bcs passives; cold -20 C, hot 85 C). The
-extracted column is the last CI run of `signoff run signoff/caspian.toml`, which simulates the
-core (caspian_sf, caspian_boot, caspian_mirror) from its extracted layout and caspian_bias,
-caspian_sampler and the logic from their SPICE with estimated wire loads. The model column is the
-model bench of the same run (its worst over the corners). The schematic column comes from
-`signoff sim signoff/caspian.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`
-on the design before caspian_ready joined the IP, so the power, chain and start-up benches then
-ran without the start-up logic. The worst figure of each row is given in the following table,
-with the corner of the extracted figure.
+Release 1 was cut from the CI run of 2026-12-22 (`bash .ci/run` in a clean clone with an empty
+HOME), whose figures are given here. The rows were run at the five corners (tt; ss_cold and ss_hot
+at 2.25 V, 1.08 V with wcs passives; ff_cold and ff_hot at 2.75 V, 1.32 V with bcs passives; cold
+-20 C, hot 85 C). `signoff run signoff/caspian.toml` simulates the core (caspian_sf, caspian_boot,
+caspian_mirror) from its extracted layout, and caspian_bias, caspian_sampler and the logic from
+their SPICE with estimated wire loads, so every figure below is labelled extracted core. The model
+column is the model bench of the same run (its worst over the corners). The chain and start-up
+benches run caspian_ready from its RTL in Icarus, and the power and startup_logic benches run its
+transistors. The worst figure of each row is given in the following table.
 
-| Row | Limit | Worst, schematic | Worst, extracted core | Model | Where | Bench |
-| --- | --- | --- | --- | --- | --- | --- |
-| bw_fast | at least 150 MHz | 217 MHz | 215 MHz | 205 MHz | ss_hot | ac |
-| bw_low | at least 20 MHz | 94.5 MHz | 91.8 MHz | 96 MHz | ss_hot | ac |
-| boot_corner | at most 10 kHz | 7.16 kHz | 7.13 kHz | 7.13 kHz | ff_cold | ac |
-| thd_fast | at most -60 dBc | -73.2 dBc | -73.2 dBc | -73.1 dBc | ss_hot | thd |
-| thd_mismatch | at most -60 dBc | -77.2 dBc | -77.8 dBc | -78.2 dBc | ss_cold, worst of 30 samples | mismatch |
-| offset_sigma | at most 4 mV | 0.85 mV | 0.56 mV | 0.64 mV | ss_cold, 30 samples | mismatch |
-| noise | at most 200 uVrms | 98.8 uVrms | 92.5 uVrms | 98 uVrms | ss_hot (an estimate from .noise) | noise |
-| power_fast | at most 3.8 mW | 2.48 mW | 2.49 mW | | tt | power |
-| power_low (stretch) | at most 0.5 mW | 0.348 mW | 0.349 mW | | tt | power |
-| function_tt | at least 56 dB | 80.1 dB | 84.8 dB | 63.5 dB (SNDR with noise) | tt, fast mode | chain |
-| function | at least 56 dB | 71.9 dB | 71.8 dB | 62.6 dB (SNDR with noise) | ss_hot, fast mode | chain |
-| model_thd | at most 2 dB | | 0.87 dB | | ss_cold | model |
-| yield (stretch) | at least 99 % | | | 100 % | ss_cold | model |
-| logic_bench | 0 failures | | 0 (RTL) | | | logic |
-| logic_reset | 0 unknown outputs | | 0 (RTL) | | | logic |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | | 0.519 ns, 0.385 ns (routed) | | slow Liberty | flow |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | | 0.795 ns, 0.099 ns (routed) | | fast Liberty | flow |
-| flow_violations | 0 | | 0 (routed) | | | flow |
-| model_thd_pred (project) | at most -60 dBc | | | -73.1 dBc | ss_hot | model |
-| switch_ron (project) | at most 400 ohm | 342 ohm | 342 ohm | | ss_cold | switch |
-| op_gate_bias (project) | at most 10 mV | 0.12 uV | 0.15 uV | | ff_hot | op |
-| hold_step (project) | at most 0.24 mV | 0.034 mV | 0.034 mV | | ff_hot | holdstep |
-| pd_trk (project) | at most 0.1 V | 19 uV | 19 uV | | ss_hot | powerdown |
-| pd_hold (project) | at most 0.5 mV | 1.12 mV, unmet | 1.11 mV, unmet | | ff_hot | powerdown |
-| lv_stress_v (project) | at most 1.32 V | 1.347 V, unmet | 1.347 V, unmet | | ff_hot | powerdown |
-| step_tail (project) | at most 2 LSB | 8.4 LSB, unmet | 8.4 LSB, unmet | 8.5 LSB | ss_hot | step |
-| startup_cycles (project) | at most 64 periods | 2 periods | 1 period | | every corner | startup |
-| startup_ready (project) | at most 1 LSB | | 0.0036 LSB | | ss_cold | startup |
-| lv_stress_startup_v (project) | at most 1.32 V | 1.360 V, unmet | 1.363 V, unmet | | ff_hot | startup |
-| vddl_backfeed_ua (project) | at most 1 uA | 0.0039 uA | 0.0039 uA | | ff_hot | sequencing |
-| lv_stress_sequencing_v (project) | at most 1.32 V | 0.873 V | 0.891 V | | ss_cold | sequencing |
+| Row | Limit | Worst, extracted core | Model | Where | Bench |
+| --- | --- | --- | --- | --- | --- |
+| bw_fast | at least 150 MHz | 211 MHz | 202 MHz | ss_hot | ac |
+| bw_low | at least 20 MHz | 91.3 MHz | 96.2 MHz | ss_hot | ac |
+| boot_corner | at most 10 kHz | 7.15 kHz | 7.14 kHz | ff_cold | ac |
+| thd_fast | at most -60 dBc | -73.1 dBc | -72.9 dBc | ss_hot | thd |
+| thd_mismatch | at most -60 dBc | -80.7 dBc | -79.8 dBc | ss_cold, worst of 30 samples | mismatch |
+| offset_sigma | at most 4 mV | 0.66 mV | | ss_cold, 30 samples | mismatch |
+| noise | at most 200 uVrms | 92.1 uVrms | 96.7 uVrms | ss_hot (an estimate from .noise) | noise |
+| power_fast | at most 3.8 mW | 2.48 mW | | tt | power |
+| power_low (stretch) | at most 0.5 mW | 0.349 mW | | tt | power |
+| function_tt | at least 56 dB | 84.8 dB | 63.6 dB (SNDR with noise) | tt, fast mode | chain |
+| function | at least 56 dB | 71.7 dB | 62.7 dB (SNDR with noise) | ss_hot, fast mode | chain |
+| model_thd | at most 2 dB | 0.72 dB | | ss_cold | model |
+| yield (stretch) | at least 99 % | | 100 % | ss_cold | model |
+| logic_bench | 0 failures | 0 (RTL) | | | logic |
+| logic_reset | 0 unknown outputs | 0 (RTL) | | | logic |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.506 ns, 0.386 ns (routed) | | slow Liberty | flow |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 0.795 ns, 0.097 ns (routed) | | fast Liberty | flow |
+| flow_violations | 0 | 0 (routed) | | | flow |
+| model_thd_pred (project) | at most -60 dBc | | -72.9 dBc | ss_hot | model |
+| switch_ron (project) | at most 400 ohm | 342 ohm | | ss_cold | switch |
+| op_gate_bias (project) | at most 10 mV | 0.14 uV | | ff_hot | op |
+| hold_step (project) | at most 0.24 mV | 0.034 mV | | ff_hot | holdstep |
+| pd_trk (project) | at most 0.1 V | 8.8 uV | | ss_hot | powerdown |
+| pd_hold (project) | at most 0.5 mV | 1.18 mV, unmet, out of reach | | ff_hot | powerdown |
+| lv_stress_v (project) | at most 1.32 V | 1.336 V, unmet, out of reach | | ff_cold | powerdown |
+| step_tail (project) | at most 2 LSB | 8.4 LSB, unmet, out of reach | 8.5 LSB | ss_hot | step |
+| startup_ready_logic (project) | at most 1 LSB | 0.0010 LSB | | tt, fast mode | startup_logic |
+| startup_cycles (project) | at most 64 periods | 2 periods | | ss_cold and ss_hot, fast mode | startup |
+| startup_ready (project) | at most 1 LSB | 0.010 LSB | | ss_cold | startup |
+| lv_stress_startup_v (project) | at most 1.32 V | 1.345 V, unmet, out of reach | | ff_cold | startup |
+| vddl_backfeed_ua (project) | at most 1 uA | 0.0039 uA | | ff_hot | sequencing |
+| lv_stress_sequencing_v (project) | at most 1.32 V | 0.899 V | | ss_cold | sequencing |
+| pd_input_limit_v (project) | at most 1.32 V | 1.147 V | | ff_hot | pdlimit |
 
 The drawn core alone is judged by `signoff run signoff/caspian_core.toml`: zero DRC errors, an
 LVS match, and bw_fast of the extracted core into caspian_bias and caspian_sampler of at least
-215 MHz (ss_hot). The unmet project rows are explained in doc/design-failures.rst, each with three
-recorded attempts, and the lv_stress rows fail only at the fast corners, where VDDL is itself
-1.32 V and logic edges pass it by tens of mV. The planted faults (Rb short by a digit, the
-sampler PMOS at a quarter width, a dropped release stage in caspian_ready, a dummy wired as an M1
-finger in the layout) are each caught.
+211 MHz (ss_hot). The core's layout script also asserts that every point of N+ active lies within
+20 um of a substrate tap (19.6 um at worst) and that every DC strip carries at most half of the
+kit's current density (0.357 mA/um on Metal1 at worst), because the kit's DRC checks neither.
+The four unmet project rows each have three recorded attempts under doc/attempts, named by their
+rows' `out_of_reach`, and the lv_stress rows fail only at the fast corners, where VDDL is itself
+1.32 V and the switch drivers' edges pass it by up to 25 mV. The planted faults (Rb short by a
+digit, the sampler PMOS at a quarter width, a dropped release stage in caspian_ready, a dummy
+wired as an M1 finger in the layout) are each caught.
 
-CI (`bash .ci/run` in a clean clone with an empty HOME, on an 8-core machine) spent 3,499 s in
-`make check`, of which the spec check of the caspian sign-off run took 3,086 s. That is about
-twice the 30 minutes that CI aims at. The chain and start-up benches carry caspian_ready's
-transistors, as they must, and each of their runs took 9 to 20 CPU minutes with eight running at
-once, against about 4 minutes alone. CI has not been run on a 2-core machine.
+CI (`bash .ci/run` in a clean clone with an empty HOME, on an 8-core machine) spent CI_SECONDS s in
+`make check`, of which the spec check of the caspian sign-off run took SPEC_SECONDS s and its
+faults 66 s. The longest single run was the start-up with caspian_ready's transistors (about
+270 s), then the power runs (about 250 s) and each co-simulated start-up run (about 150 s). Three
+levers brought CI from 3,499 s to this: caspian_ready in Icarus through d_cosim in the chain and
+start-up benches (a chain run fell from about 1,100 to 110 CPU seconds), each transient bench's
+step from a recorded sweep (doc/ci-time.rst), and `quit` at the end of every control block,
+without which ngspice ran the chain's record twice. CI has not been run on a 2-core machine.
 
 ## 5. Sign-off
 
@@ -142,6 +149,14 @@ signoff/caspian.limits.toml (the whole IP, kind models) and signoff/caspian_core
 drawn core, kind analog). Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every item that failed is listed in signoff/pending, which CI prints. The
 current verdicts are SIGNOFF OPEN for caspian and SIGNOFF PASS for caspian_core.
+
+`make release` runs `signoff run --release` on each configuration, where an open item fails
+unless it is a row recorded as out of reach. For release 1 it gave SIGNOFF OPEN (exit 0) for
+caspian, whose only open items are the four rows of section 4 with their `out_of_reach` records,
+and SIGNOFF PASS for caspian_core (run of 2026-12-22 in a clean clone beside the locked files).
+signoff/pending also lists the parts of the second release that are not built yet: the
+bootstrapped sampling switch as a second variant, the model's further checks and the drawn
+sampler switches and bias network.
 
 The project also needs the IHP SG13G2 kit under PDK_ROOT, ngspice, Yosys with read_slang, KLayout,
 Magic and Netgen, Icarus Verilog, OpenROAD with the stock OpenROAD-flow-scripts under FLOW_HOME,
@@ -155,8 +170,8 @@ On a fresh machine two commands do all the set-up, each from the project's root:
     make check       # installs the Python packages, runs the tests and signoff on every configuration
 
 `make check` is the test command that CI runs. `make layout` draws the core into
-build/layout/caspian_core.gds, and both commands above run it first. Longer sweeps are make
-targets whose output is kept under build/sweeps, and none of them runs in CI:
+build/layout/caspian_core.gds, and both commands above run it first. Longer runs are make
+targets, and none of them runs in CI. The sweeps keep their output under build/sweeps:
 
 | Target | What it runs |
 | --- | --- |
@@ -164,6 +179,7 @@ targets whose output is kept under build/sweeps, and none of them runs in CI:
 | `make bootstrap-corners` | the bootstrap comparison (three fixtures, 4.25 and 18.5 MHz) at the five corners |
 | `make crossings` | the shortest benches at the crossing corners of sweeps/crossings.toml |
 | `make flow` | the logic through the stock OpenROAD flow, into build/flow |
+| `make release` | `signoff run --release` on every configuration, the bars of a release |
 | `make plots` | the datasheet's plots (doc/*.png) from their own `signoff sim` runs |
 
 ## 7. Documents
