@@ -29,7 +29,8 @@ RCLK    CLK_DRV CLK 100
 
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 
-.tran 10n {tramp} 0 100n
+* 1 us gave the same figures as 100 ns at tt and ff_hot (step sweep, doc/ci-time.rst)
+.tran 10n {tramp} 0 1u
 
 .save v(srcp) v(follower)
 

@@ -31,7 +31,9 @@ RCLK    CLK_DRV CLK 100
 
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
 
-.tran 50p {tend} 0 50p
+* 200 ps moved pd_drift_mv by under 0.001 mV and lv_stress_v by under 0.6 mV against
+* 50 ps at tt, ff_cold and ff_hot (step sweep, doc/ci-time.rst)
+.tran 50p {tend} 0 200p
 
 * ---- TRK low after PD, and the held value over the next microsecond ------------------
 Bheld   held  0  v=v(outp)-v(outn)

@@ -35,7 +35,9 @@ RSRCN   SRCN  INN   500
 
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 
-.tran 1n {tstop} 0 50n
+* 200 ns moved every figure by under 0.1 % against 50 ns at tt, ss_cold and ff_hot
+* and keeps five points across the ramp (step sweep, doc/ci-time.rst)
+.tran 1n {tstop} 0 200n
 
 .save i(VDDL) v(xdut.xbuffer.sfp)
 

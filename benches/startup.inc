@@ -56,6 +56,7 @@
 .csparam tstop   = {tstop}
 .csparam lsb     = {0.5/1024}
 .csparam vhalf   = {0.5*vddl}
+.csparam fast    = {speed > 0.5 ? 1 : 0}
 
 * ============================================================================
 * Stimulus
@@ -126,7 +127,9 @@ let short     = 0
 let start     = 0
 let case      = 0
 let ready_on  = 0
-let cases     = starts + rtl
+* The 1 us case runs in the fast mode alone, where its figures were the larger at every
+* corner, because a low-power run costs five times the clock edges.
+let cases     = starts + rtl*fast
 let rises     = starts - rtl*(starts - 1)
 let short_cycles  = 0
 let short_release = 0
@@ -262,7 +265,7 @@ end
 
 * Unjudged. A count of samples + 1 means that the last sample of the record was still
 * out of band, and the last two figures are read at that sample.
-if rtl eq 1
+if (rtl eq 1) and (fast eq 1)
   let short_release_mv = short_release*1e3
   let short_gate_mv = short_gate*1e3
   echo "wait_1us_cycles = $&short_cycles"

@@ -234,6 +234,67 @@ scatters by up to 0.35 dB between neighbouring steps with no trend, the finest s
 it cannot resolve 0.1 dB there. The bench takes 1/25 of a period. The same copy ran in 34 to 75 s
 against about 4 minutes for the bench with caspian_ready's transistors.
 
+1.6 sequencing, pdlimit and powerdown
+-------------------------------------
+
+These benches were swept after the first CI run of this release, which took 779 s in ``make
+check`` on a slower day than the 658 s of the run before it. The figures are given in the
+following table (seconds a run, three or five at once).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - Corner
+     - Fine step
+     - Chosen step
+     - Coarser step
+   * - sequencing, lv_stress_v (V)
+     - ss_cold
+     - 0.89915 at 50 ns, 66 s
+     - 0.89920 at 200 ns, 24 s
+     - 0.89938 at 1 us, 10 s
+   * - sequencing, vddl_backfeed_ua
+     - ff_hot
+     - 0.0039446 at 50 ns, 63 s
+     - 0.0039446 at 200 ns, 20 s
+     - 0.0039446 at 1 us, 7 s
+   * - pdlimit, follower_1v9_v (V)
+     - ff_hot
+     - 1.1465 at 100 ns, 35 s
+     - 1.1465 at 1 us, 6 s
+     -
+   * - powerdown, pd_drift_mv
+     - ff_hot
+     - 1.17559 at 50 ps, 35 s
+     - 1.17565 at 200 ps, 10 s
+     - 1.17629 at 1 ns, 3 s
+   * - powerdown, lv_stress_v (V)
+     - ff_hot
+     - 1.33175 at 50 ps
+     - 1.33226 at 200 ps
+     - 1.33234 at 1 ns
+   * - powerdown, lv_stress_v (V)
+     - ff_cold
+     - 1.33641 at 50 ps
+     - 1.33638 at 200 ps
+     - 1.33490 at 1 ns
+
+Sequencing takes 200 ns rather than 1 us so that its 1 us supply ramp still holds five points.
+At tt the same steps moved no figure by more than 0.1 %.
+
+1.7 start-up
+------------
+
+The start-up bench's step is a tenth of a period, held to 5 ns. A fifth of a period in the fast
+mode gave the same cycles and stress figures at tt and ff_hot in 172 to 175 s against 154 to
+172 s, and a cap of 10 or 20 ns in the low-power mode gave the same figures in 162 to 173 s
+against 184 s, because the clock's breakpoints, not the limit, set the step after release. The
+step stays. The run after a 1 us wait now runs in the fast mode alone, whose figures were the
+larger at every corner in the first CI run (GP 122 to 133 mV off VB 80 periods after release
+against 75 to 90 mV in the low-power mode), which took a low-power run at tt from about 160 s to
+102 s.
+
 2. CI time
 ==========
 
