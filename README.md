@@ -133,8 +133,8 @@ rows' `out_of_reach`, and the lv_stress rows fail only at the fast corners, wher
 digit, the sampler PMOS at a quarter width, a dropped release stage in caspian_ready, a dummy
 wired as an M1 finger in the layout) are each caught.
 
-CI (`bash .ci/run` in a clean clone with an empty HOME, on an 8-core machine) spent CI_SECONDS s in
-`make check`, of which the spec check of the caspian sign-off run took SPEC_SECONDS s and its
+CI (`bash .ci/run` in a clean clone with an empty HOME, on an 8-core machine) spent 658 to 779 s in
+`make check`, of which the spec check of the caspian sign-off run took 572 to 677 s and its
 faults 66 s. The longest single run was the start-up with caspian_ready's transistors (about
 270 s), then the power runs (about 250 s) and each co-simulated start-up run (about 150 s). Three
 levers brought CI from 3,499 s to this: caspian_ready in Icarus through d_cosim in the chain and
