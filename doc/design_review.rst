@@ -310,7 +310,7 @@ run is later work, the item is on the pending list of the sign-off configuration
        transient bench's step from a recorded sweep (CI time note). ``quit`` at the end of each
        control block, where batch mode ran the record a second time. Only the measured vectors
        saved (design failures, sections 1.30 to 1.32).
-     - CI's printed time: 658 and 779 s in make check on 8 cores in two clean-clone runs, before the last step sweeps (CI time note)
+     - CI's printed time: 633 s in make check on 8 cores in the clean-clone run of release 1, and 658 and 779 s in two runs before the last step sweeps (CI time note)
    * - 35
      - At ss_hot the tracking output's THD is -73.1 dBc at 4.25 MHz and -60.8 dBc at 18.5 MHz
        against -84.2 and -95.8 dBc at the follower outputs, so the transmission gate sets it.

@@ -133,14 +133,15 @@ rows' `out_of_reach`, and the lv_stress rows fail only at the fast corners, wher
 digit, the sampler PMOS at a quarter width, a dropped release stage in caspian_ready, a dummy
 wired as an M1 finger in the layout) are each caught.
 
-CI (`bash .ci/run` in a clean clone with an empty HOME, on an 8-core machine) spent 658 to 779 s in
-`make check`, of which the spec check of the caspian sign-off run took 572 to 677 s and its
+CI (`bash .ci/run` in a clean clone with an empty HOME, on an 8-core machine) spent 633 s in
+`make check`, of which the spec check of the caspian sign-off run took 540 s and its
 faults 66 s. The longest single run was the start-up with caspian_ready's transistors (about
 270 s), then the power runs (about 250 s) and each co-simulated start-up run (about 150 s). Three
 levers brought CI from 3,499 s to this: caspian_ready in Icarus through d_cosim in the chain and
 start-up benches (a chain run fell from about 1,100 to 110 CPU seconds), each transient bench's
 step from a recorded sweep (doc/ci-time.rst), and `quit` at the end of every control block,
-without which ngspice ran the chain's record twice. CI has not been run on a 2-core machine.
+without which ngspice ran the chain's record twice. Two earlier clean-clone runs of this release, before the last step sweeps, took 658 s and
+779 s, the second on a slower machine where every bench slowed alike. CI has not been run on a 2-core machine.
 
 ## 5. Sign-off
 
