@@ -1,0 +1,82 @@
+* ============================================================================
+* caspian_sampler_boot.spice
+* Bootstrapped NMOS samplers into 1 pF loads
+* ============================================================================
+
+.subckt caspian_sampler SFP SFN TRK TRKB OUTP OUTN VDDL VSS
+
+* ---- bottom-plate release, shared by both sides -----------------------------------
+* BOT pulls the bootstrap capacitors' bottom plates to VSS. It rises two inverter
+* delays after TRK falls, once the switch gates are low, so the input-side NMOS never
+* shorts SFP to VSS, and it falls as soon as TRK rises.
+XID1N  TRKN  TRK   VSS  VSS  sg13_lv_nmos w=0.5u l=0.5u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XID1P  TRKN  TRK   VDDL VDDL sg13_lv_pmos w=1u   l=0.5u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XID2N  TRKD  TRKN  VSS  VSS  sg13_lv_nmos w=0.5u l=0.5u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XID2P  TRKD  TRKN  VDDL VDDL sg13_lv_pmos w=1u   l=0.5u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNRN1  BOT   TRK   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XNRN2  BOT   TRKD  VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XNRP1  NORA  TRK   VDDL VDDL sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNRP2  BOT   TRKD  NORA VDDL sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* ---- OUTP side ---------------------------------------------------------------------
+* switch, bulk on VSS
+XMSP   OUTP  GP    SFP  VSS  sg13_lv_nmos w=12u  l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+* bootstrap capacitor, 0.6 pF, over 11 times the gate node and top plate
+XCBP   TP    BP    cap_cmim w=20u l=20u
+* charger: on while GP is low, off once GP follows TP
+XMTP   TP    GP    VDDL TP   sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* top plate onto the switch gate
+XMPP   GP    XP    TP   TP   sg13_lv_pmos w=6u   l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+* turns XMPP off in hold
+XM6P   XP    GP    TP   TP   sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* pulls XMPP's gate to the bottom plate in track, the first by TRK, then by the gate
+XM5AP  XP    TRK   BP   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM5BP  XP    GP    BP   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* input-side NMOS: bottom plate onto SFP in track
+XM4P   BP    GP    SFP  VSS  sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* bottom plate to VSS in hold
+XMBP   BP    BOT   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* gate discharge, cascoded by a device at VDDL so neither sees the boosted gate whole
+XM8P   GP    VDDL  MIDP VSS  sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XM7P   MIDP  TRKB  VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+
+* ---- OUTN side ---------------------------------------------------------------------
+* same sizes as the OUTP side
+XMSN   OUTN  GN    SFN  VSS  sg13_lv_nmos w=12u  l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XCBN   TN    BN    cap_cmim w=20u l=20u
+XMTN   TN    GN    VDDL TN   sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMPN   GN    XN    TN   TN   sg13_lv_pmos w=6u   l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+XM6N   XN    GN    TN   TN   sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM5AN  XN    TRK   BN   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM5BN  XN    GN    BN   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM4N   BN    GN    SFN  VSS  sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMBN   BN    BOT   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM8N   GN    VDDL  MIDN VSS  sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XM7N   MIDN  TRKB  VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+
+* ---- sampling capacitors --------------------------------------------------------
+* 25.8 um square gives 1 pF at the typical cap_cmim density
+XCP    OUTP VSS  cap_cmim w=25.8u l=25.8u
+XCN    OUTN VSS  cap_cmim w=25.8u l=25.8u
+
+* ---- wire and well loads, estimates ---------------------------------------------
+* top plate and its routing to substrate, 2 % of Cs
+Xw1    OUTP VSS  cparasitic c=20f
+Xw2    OUTN VSS  cparasitic c=20f
+* bootstrap bottom plate to substrate, 5 % of CB
+Xw3    BP   VSS  cparasitic c=30f
+Xw4    BN   VSS  cparasitic c=30f
+* top-plate well of the three PMOS and its routing
+Xw5    TP   VSS  cparasitic c=12f
+Xw6    TN   VSS  cparasitic c=12f
+* gate line from the cell to the switch
+Xw7    GP   VSS  cparasitic c=3f
+Xw8    GN   VSS  cparasitic c=3f
+* follower-side routing
+Xw9    SFP  VSS  cparasitic c=5f
+Xw10   SFN  VSS  cparasitic c=5f
+* clock lines across both sides
+Xw11   TRK  VSS  cparasitic c=10f
+Xw12   TRKB VSS  cparasitic c=10f
+
+.ends caspian_sampler
