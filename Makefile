@@ -7,6 +7,11 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
+# Each configuration whole, and once more for every other value of its sampler
+# variable (the bootstrapped sampler, boot)
+RUNS    := $(foreach config,$(CONFIGS),"$(config)" \
+             $(if $(shell grep -l '^sampler *=' $(config)),"$(config) -D sampler=boot"))
+
 empty  :=
 space  := $(empty) $(empty)
 commas  = $(subst $(space),$(comma),$(strip $(1)))
@@ -75,12 +80,16 @@ test: setup
 signoff: setup logic layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@cat signoff/pending
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for run in $(RUNS); do \
+	  started=$$(date +%s); \
+	  signoff run $$run || exit 1; \
+	  echo "ci: signoff run $$run took $$(( $$(date +%s) - started )) s"; \
+	done
 
 # The release bars: every open item must be a row recorded as out of reach
 release: setup logic layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@for config in $(CONFIGS); do signoff run --release $$config || exit 1; done
+	@for run in $(RUNS); do signoff run --release $$run || exit 1; done
 
 # ----------------------------------------------------------------------------
 # Sweeps outside CI, results kept under build/sweeps

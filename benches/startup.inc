@@ -3,7 +3,7 @@
 * Rails, PD release and held samples of the start-up benches
 * ============================================================================
 
-* The deck instantiates XDUT, includes the probe file of its level, sets rtl to 1 where
+* The deck instantiates XDUT, includes the probe and stress files of its level, sets rtl to 1 where
 * caspian_ready runs in Icarus, and sets steps, the fewest time steps a clock period.
 
 .include benches/pins.inc
@@ -87,8 +87,6 @@ RCLK    CLK_DRV CLK 100
 * ---- highest follower-side node while PD is high --------------------------------------
 Bfollower follower 0  v=max(max(v(xdut.xbuffer.sfp),v(outp)),max(v(xdut.xbuffer.sfn),v(outn)))
 .meas tran follower_pd_v max v(follower) from=0 to={tpd}
-
-.include benches/lvstress.inc
 
 * ---- nets that the runs below read ------------------------------------------------------
 .save v(follower) v(outp) v(outn) v(ready)

@@ -12,6 +12,7 @@
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top_rtl
 
 .include benches/probes_rtl.inc
+.include benches/lvstress.inc
 .include benches/startup.inc
 
 .end

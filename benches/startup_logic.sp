@@ -16,6 +16,7 @@
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 
 .include benches/probes_top.inc
+.include benches/lvstress.inc
 .include benches/startup.inc
 
 .end

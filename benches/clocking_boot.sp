@@ -1,0 +1,81 @@
+* caspian-driver clocking_boot: clock stopped high and low, then a Nyquist tone, bootstrapped switches
+
+.include spice/caspian_buffer.spice
+.include benches/rails.inc
+
+* ============================================================================
+* Timing
+* ============================================================================
+* The clock runs at 40 MHz from 30 ns, stops high for 5 us at 60 periods, runs 12
+* periods, stops low for 5 us, runs 12 periods, and then samples a tone at 18.5 MHz
+* for 20 periods. Each stop begins and ends in the middle of a phase, so the clock
+* never steps.
+.param period = 25n
+.param tfirst = 30n
+.param tstop  = 5u
+.param thigh  = {tfirst+60*period+0.25*period}
+.param tresh  = {thigh+tstop}
+.param tlow   = {tfirst+272*period+0.75*period}
+.param tresl  = {tlow+tstop}
+.param ttone  = {tfirst+484*period}
+.param tend   = {ttone+20*period}
+.param fin    = 18.5e6
+
+* one clock period in 25 steps, as in the chain bench
+.param tmax   = {period/25}
+
+* ============================================================================
+* Stimulus
+* ============================================================================
+
+* ---- full-scale differential input, still until the tone ----------------------------
+* The operating point settles the coupling at the still level, so no step tail remains
+* when the held samples are compared.
+BINP    SRCP  0  v = time < ttone ? 1.525 : 1.4 + 0.125*cos(6.283185307*fin*(time - ttone))
+BINN    SRCN  0  v = time < ttone ? 1.275 : 1.4 - 0.125*cos(6.283185307*fin*(time - ttone))
+RSRCP   SRCP  INP   500
+RSRCN   SRCN  INN   500
+
+* ---- sample clock with its two stops ----------------------------------------------
+VRAW    CLK_RAW 0   pulse(0 {vddl} {tfirst} 100p 100p {0.5*period-100p} {period})
+BCLK    CLK_DRV 0   v = (time > thigh && time < tresh) ? vddl : ((time > tlow && time < tresl) ? 0 : v(clk_raw))
+RCLK    CLK_DRV CLK 100
+
+XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
+
+.tran 10p {tend} 0 {tmax}
+
+.include benches/probes_buffer.inc
+.include benches/probes_boot_buffer.inc
+.include benches/lvstress_boot.inc
+
+* ============================================================================
+* Held samples around each stop
+* ============================================================================
+* A sample is read 0.1 period before the next track. The reference is the last sample
+* before each stop. The sample held through the low stop drifts by leakage alone, and
+* is printed apart.
+Bheld   held  0  v=v(outp)-v(outn)
+.save v(held) v(gate_high)
+.param lsb = {0.5/1024}
+.meas tran before_high find v(held) at={tfirst+60*period-0.1*period}
+.meas tran end_high    find v(held) at={tfirst+261*period-0.1*period}
+.meas tran after_high  find v(held) at={tfirst+262*period-0.1*period}
+.meas tran before_low  find v(held) at={tfirst+273*period-0.1*period}
+.meas tran held_low    find v(held) at={tfirst+473*period-0.1*period}
+.meas tran after_low   find v(held) at={tfirst+474*period-0.1*period}
+.meas tran next_low    find v(held) at={tfirst+475*period-0.1*period}
+.meas tran stop_high_error_lsb  param='abs(end_high-before_high)/lsb'
+.meas tran after_high_error_lsb param='abs(after_high-before_high)/lsb'
+.meas tran after_low_error_lsb  param='abs(after_low-before_low)/lsb'
+.meas tran next_low_error_lsb   param='abs(next_low-before_low)/lsb'
+.meas tran held_low_drift_lsb   param='abs(held_low-before_low)/lsb'
+.meas tran restart_error_lsb    param='max(max(stop_high_error_lsb,after_high_error_lsb),max(after_low_error_lsb,next_low_error_lsb))'
+
+* ---- gate droop while the clock stays high -----------------------------------------
+Bgate_high gate_high 0 v=min(v(lv_gp)-v(lv_sfp),v(lv_gn)-v(lv_sfn))
+.meas tran vgs_stop_start find v(gate_high) at={thigh+100n}
+.meas tran vgs_stop_end   find v(gate_high) at={tresh-1n}
+.meas tran droop_mv_per_us param='(vgs_stop_start-vgs_stop_end)*1e3/((tresh-1n)-(thigh+100n))*1e-6'
+
+.end

@@ -1,0 +1,19 @@
+* caspian-driver startup_boot: rails up with PD high, then PD released, bootstrapped switches
+
+.include spice/caspian_buffer.spice
+.include benches/top_rtl.inc
+
+* caspian_ready runs in Icarus, because its timing is judged in startup_logic.sp. Its
+* own devices are stress-checked only in the runs that keep its transistors.
+.csparam rtl    = 1
+.csparam starts = 2
+.csparam steps  = 10
+
+XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top_rtl
+
+.include benches/probes_rtl.inc
+.include benches/probes_boot_ip.inc
+.include benches/lvstress_boot.inc
+.include benches/startup.inc
+
+.end
