@@ -29,6 +29,9 @@ DOC         = ROOT / "doc"
 LSB         = 0.5 / 1024
 STEP_AT     = 1e-6
 MAX_BYTES   = 150_000
+JOBS        = 4
+SAMPLERS    = {"tg": "transmission gate", "boot": "bootstrapped switch"}
+THD_CORNERS = ["tt", "ss_hot"]
 
 # signoff sim exits 1 when a row misses, and the ac runs in the low-power mode
 # always miss bw_fast. Every run is checked for its own results below instead.
@@ -47,12 +50,12 @@ class PlotError(Exception):
 # Runs
 # ----------------------------------------------------------------------------
 
-def simulate(name, bench, corners, *at):
-    """Run one bench through signoff sim, two simulations at a time, and return the command."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners)]
+def simulate(name, bench, corners, *at, sampler="tg"):
+    """Run one bench of one sampler variant through signoff sim, and return the command."""
+    command = ["signoff", "sim", CONFIG, "-D", f"sampler={sampler}", bench, "--corner", ",".join(corners)]
     for setting in at:
         command += ["--at", setting]
-    command += ["-j", "2", "--out", str(RUNS / name)]
+    command += ["-j", str(JOBS), "--out", str(RUNS / name)]
     print("==", shlex.join(command), flush=True)
 
     (ROOT / RUNS).mkdir(parents=True, exist_ok=True)
@@ -135,28 +138,35 @@ def save(plot, name, command, label):
 
 
 def thd_plot():
-    command = simulate("thdsweep", "thdsweep", CORNERS, "speed=1",
-                       "fin_mhz=" + ",".join(str(mhz) for mhz in SWEEP_MHZ))
-    found = runs("thdsweep", "thdsweep")
-    thd = {(corner, parameters["fin_mhz"]): figure(folder, "post.log", "thd_db")
-           for corner, parameters, folder in found}
-    missing = [(corner, mhz) for corner in CORNERS for mhz in SWEEP_MHZ if (corner, mhz) not in thd]
+    thd, commands, folders = {}, [], []
+    for sampler in SAMPLERS:
+        name = f"thdsweep_{sampler}"
+        commands.append(simulate(name, "thdsweep", THD_CORNERS, "speed=1",
+                                 "fin_mhz=" + ",".join(str(mhz) for mhz in SWEEP_MHZ), sampler=sampler))
+        for corner, parameters, folder in runs(name, "thdsweep"):
+            thd[sampler, corner, parameters["fin_mhz"]] = figure(folder, "post.log", "thd_db")
+            folders.append(folder)
+    missing = [key for key in ((sampler, corner, mhz) for sampler in SAMPLERS for corner in THD_CORNERS
+                               for mhz in SWEEP_MHZ) if key not in thd]
     if missing:
         raise PlotError(f"thdsweep has no THD at {missing}")
 
     plot, axes = new_figure()
-    for corner in CORNERS:
-        axes.plot(SWEEP_MHZ, [thd[corner, mhz] for mhz in SWEEP_MHZ], marker="o", markersize=3,
-                  label=corner)
+    for sampler, style in zip(SAMPLERS, ["-", "--"]):
+        for corner, color in zip(THD_CORNERS, ["tab:blue", "tab:red"]):
+            axes.plot(SWEEP_MHZ, [thd[sampler, corner, mhz] for mhz in SWEEP_MHZ], style, color=color,
+                      marker="o", markersize=3, label=f"{SAMPLERS[sampler]}, {corner}")
     axes.axhline(-60, color="black", linestyle="--", linewidth=0.8,
                  label="specification's limit at 4 MHz")
+    axes.plot([18.5], [-75], marker="v", color="black", linestyle="none",
+              label="thd_nyquist limit, bootstrapped switch")
     axes.set_xlabel("input frequency (MHz)")
     axes.set_ylabel("THD (dBc)")
     axes.set_title("Fast-mode THD of the tracking output, 0.5 Vppd")
     axes.set_xticks(SWEEP_MHZ)
     axes.set_ylim(5 * np.floor(min(thd.values()) / 5) - 5, -55)
-    axes.legend(fontsize=8, ncol=2, loc="lower right")
-    save(plot, "thd_frequency.png", command, netlist(folder for _, _, folder in found))
+    axes.legend(fontsize=7, ncol=2, loc="lower right")
+    save(plot, "thd_frequency.png", "\n".join(commands), netlist(folders))
 
 
 def ac_plot():

@@ -1,0 +1,37 @@
+* caspian-driver thdsweep_boot: 0.5 Vppd at fin_mhz MHz through the bootstrapped tracking path
+
+.include spice/caspian_top.spice
+.include benches/rails.inc
+
+* ---- coherent record of 1024 points, 0.5 us settling -------------------------------
+* fin_mhz comes from the command line and must be odd. The record lasts 1 us, or
+* 3 us at 1 MHz to hold the three cycles that the FFT needs, so the cycle count is
+* odd and shares no factor with the 1024 points.
+.param fin    = {fin_mhz*1e6}
+.param settle = 0.5u
+.param record = {max(1u, 3/fin)}
+
+* ---- differential input, 500 ohm per leg ---------------------------------------
+VINP    SRCP  0     dc 1.4 sin(1.4  0.125 {fin})
+VINN    SRCN  0     dc 1.4 sin(1.4 -0.125 {fin})
+RSRCP   SRCP  INP   500
+RSRCN   SRCN  INN   500
+
+* ---- clock: hold for 30 ns to charge the bootstrap capacitors, then tracking ------
+VCLK    CLK_DRV 0   pwl(0 0 30n 0 30.1n {vddl})
+RCLK    CLK_DRV CLK 100
+
+XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
+
+.tran 50p {settle+record} 0 50p
+
+.control
+save v(outp) v(outn)
+run
+write thdsweep.raw v(outp) v(outn)
+
+* Without quit, batch mode runs the whole transient a second time after this block.
+quit
+.endc
+
+.end
