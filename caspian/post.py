@@ -14,6 +14,7 @@ from caspian.acsweep import gain_db, highpass_corner, lowpass_corner
 from caspian.errors import MeasurementError
 from caspian.sinefit import fit_sine
 from caspian.spectrum import distortion
+from caspian.stepbw import step_response
 
 # Linear interpolation errs by at most (2 pi fin h)^2 / 8 of the tone, so a
 # step h above this phase would let the resampling alone reach -80 dBc.
@@ -126,6 +127,23 @@ def ac(args):
     }
 
 
+def coupling(args):
+    plot = rawfile.find_plot(rawfile.read(args.raw), "frequency", is_complex=True)
+    frequency = plot["frequency"].real
+    response = (plot[args.gp] - plot[args.gn]) / (plot[args.inp] - plot[args.inn])
+    return {"boot_corner_hz": highpass_corner(frequency, response)}
+
+
+def stepbw(args):
+    plot = transient_plot(args.raw)
+    result = step_response(plot["time"], plot[args.srcp] - plot[args.srcn],
+                           plot[args.outp] - plot[args.outn], args.top)
+    return {
+        "bw_hz":        result.bandwidth,
+        "step_gain_db": 20 * math.log10(abs(result.gain)),
+    }
+
+
 def chain(args):
     if not 0.5 < args.phase < 1:
         raise PostError(f"phase {args.phase} is not in the hold half of the clock period (0.5 to 1)")
@@ -207,6 +225,17 @@ def parser():
     sub.add_argument("--srcp", default="v(srcp)", help="source vectors, 1 V differential if absent")
     sub.add_argument("--srcn", default="v(srcn)")
     sub.add_argument("--gain-at", type=positive, help="frequency of the low-frequency gain (default: the first point)")
+
+    sub = bench("coupling", coupling, "coupling corner onto the follower gates from an .ac sweep")
+    sub.add_argument("--inp", default="v(inp)")
+    sub.add_argument("--inn", default="v(inn)")
+    sub.add_argument("--gp", default="v(gp)")
+    sub.add_argument("--gn", default="v(gn)")
+
+    sub = bench("stepbw", stepbw, "bandwidth from the response to a small differential step")
+    sub.add_argument("--srcp", default="v(srcp)", help="source vectors of the step")
+    sub.add_argument("--srcn", default="v(srcn)")
+    sub.add_argument("--top", type=positive, default=2e9, help="highest frequency of the response in Hz")
 
     sub = bench("chain", chain, "sine fit to the held samples of the clocked chain")
     sub.add_argument("--fs", type=positive, required=True, help="sample clock in Hz, tracking while high")

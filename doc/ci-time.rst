@@ -295,6 +295,287 @@ larger at every corner in the first CI run (GP 122 to 133 mV off VB 80 periods a
 against 75 to 90 mV in the low-power mode), which took a low-power run at tt from about 160 s to
 102 s.
 
+1.8 ac, bootstrapped variant
+----------------------------
+
+No operating point holds the bootstrap charge, so the variant's bandwidth comes from a transient.
+After a 30 ns hold phase and a settled track, a 20 mV differential step with a 200 ps edge is
+applied at the sources. The frequency response is the ratio of the Fourier transforms of the two
+edges (OUTP - OUTN over SRCP - SRCN), each taken exactly from the simulator's piecewise-linear
+points, and bw_hz is its -3 dB frequency against the step's own gain. The record must be at rest
+before the step and settled at its end, or the figure is refused. The coupling corner still comes
+from .ac, with the clock held high as in the transmission-gate bench.
+
+The same deck was run on the transmission-gate variant (bench acstep) beside that variant's .ac
+bench, at the chosen step of 50 ps. The two bandwidths are given in the following table (MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and mode
+     - .ac
+     - Step response
+     - Difference
+   * - tt, fast
+     - 257.87
+     - 257.93
+     - +0.02 %
+   * - tt, low power
+     - 111.30
+     - 111.22
+     - -0.07 %
+   * - ss_hot, fast
+     - 211.15
+     - 211.16
+     - +0.01 %
+   * - ss_hot, low power
+     - 91.274
+     - 91.256
+     - -0.02 %
+   * - ff_hot, fast
+     - 267.97
+     - 268.02
+     - +0.02 %
+   * - ff_hot, low power
+     - 110.55
+     - 110.49
+     - -0.05 %
+
+The step gain matched the .ac gain at 1 MHz within 0.0002 dB at every point of the table.
+
+The step must be small enough to keep the stack linear. On the transmission-gate variant at tt, a
+5 mV, 20 mV and 80 mV differential step gave 257.93, 257.93 and 257.95 MHz in the fast mode, and
+111.29, 111.22 and 109.96 MHz in the low-power mode, where the largest step lost 1.2 % against
+.ac. The bench keeps 20 mV, 0.07 % below .ac in the low-power mode.
+
+The step limit was swept on the bootstrapped variant. The bandwidths are given in the following
+table (MHz, with seconds a run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - tt, fast
+     - ss_hot, fast
+     - tt, low power
+     - ss_hot, low power
+   * - 5 ps
+     - 283.13 (41 s)
+     - 255.20 (41 s)
+     -
+     -
+   * - 10 ps
+     - 283.11 (21 s)
+     - 255.20 (20 s)
+     -
+     -
+   * - 20 ps
+     - 283.10 (11 s)
+     - 255.18 (11 s)
+     - 126.23 (37 s)
+     - 106.04 (40 s)
+   * - 50 ps
+     - 283.12 (5 s)
+     - 255.21 (5 s)
+     - 126.25 (15 s)
+     - 106.06 (16 s)
+   * - 100 ps
+     - 283.51 (3 s)
+     - 255.58 (3 s)
+     - 126.38 (9 s)
+     - 106.16 (11 s)
+   * - 200 ps
+     -
+     -
+     - 126.90 (5 s)
+     - 106.55 (5 s)
+   * - 500 ps
+     -
+     -
+     - 129.00 (3 s)
+     - 108.48 (3 s)
+
+A longer step raises the figure, by 0.11 to 0.15 % at 100 ps, so the bench takes 50 ps, which stays
+within 0.02 % of the finest step. The low-power sweep ran with 150 ns of track before the step and
+300 ns after it. Both were then cut to 100 ns and 150 ns, which still hold more than twelve time
+constants at 20 MHz, the lowest bandwidth that bw_low allows, and a low-power run at 50 ps takes 9
+to 10 s (tt, ss_hot and ff_hot, two at once) against about 5 s in the fast mode.
+
+1.9 thd, bootstrapped variant
+-----------------------------
+
+The bench is the transmission-gate thd bench with a 30 ns hold phase at its start. Its step sweep
+is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - thd_db, tt (dBc)
+     - Seconds, tt
+     - thd_db, ss_hot (dBc)
+     - Seconds, ss_hot
+   * - 50 ps
+     - -88.228
+     - 154
+     - -84.121
+     - 154
+   * - 200 ps
+     - -88.228
+     - 45
+     - -84.122
+     - 46
+   * - 500 ps
+     - -88.229
+     - 19
+     - -84.122
+     - 19
+   * - 1 ns
+     - -88.232
+     - 11
+     - -84.125
+     - 10
+
+The bench takes 500 ps, as the transmission-gate bench does.
+
+The bench prints the droop of the switch gate over the record, as the fall of GP - SFP (or
+GN - SFN, whichever is larger) between the record's first instant and its end, which lie at the
+same phase of the tone. The figures of the 500 ps runs are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vgs at the record's start (V)
+     - Droop over the 4 us record (mV)
+   * - tt
+     - 1.065
+     - 3.7
+   * - ss_hot
+     - 0.966
+     - 2.3
+   * - ff_hot
+     - 1.138
+     - 131.1
+
+At ff_hot the gate falls by about 33 mV/us, so the 4 us record is long against the droop: it holds
+about 320 fast-mode track phases, each of which loses about 0.4 mV. A record of 5 cycles in 128
+points at 4.25 MHz, 1.18 us long after 0.2 us of settling, keeps the harmonics up to the ninth in
+distinct bins below Nyquist and cuts the droop at ff_hot to 40.8 mV. A trial of it gave
+-88.843 dBc at ff_hot against -88.728 dBc from the full record, and -84.122 dBc at ss_hot from
+both, in less than a third of the simulated time. The bench keeps the full record for now, so that
+both variants' thd_db come from the same record.
+
+1.10 thd_nyquist
+----------------
+
+The Nyquist THD record holds 9 cycles in 256 points at 18.5 MHz after a 30 ns hold phase and
+0.2 us of settling, 0.49 us in all. Harmonics 2 to 9 fall in bins 18 to 81, none folded. Starting
+the record at 0.1 us or 0.15 us moved thd_db by at most 0.04 dB (tt and ss_hot, bootstrapped
+variant). Both variants run the same stimulus and record. The sweep is given in the following
+table (thd_db in dBc, seconds a run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - Bootstrapped, tt
+     - Bootstrapped, ss_hot
+     - Transmission gate, tt
+     - Transmission gate, ss_hot
+   * - 20 ps
+     - -87.433 (68 s)
+     - -83.164 (64 s)
+     - -76.495 (64 s)
+     - -60.758 (64 s)
+   * - 50 ps
+     - -87.433 (30 s)
+     - -83.164 (28 s)
+     -
+     -
+   * - 100 ps
+     - -87.429 (15 s)
+     - -83.167 (15 s)
+     -
+     -
+   * - 200 ps
+     - -87.450 (8 s)
+     - -83.163 (8 s)
+     - -76.483 (7 s)
+     - -60.762 (6 s)
+
+The benches take 200 ps, which moved thd_db by at most 0.02 dB and which the post script's
+resampling check still accepts at 18.5 MHz. The bootstrapped bench prints the gate's droop over
+its record: 0.73 mV (tt), 0.56 mV (ss_hot) and 17.1 mV (ff_hot).
+
+1.11 mismatch, bootstrapped variant
+-----------------------------------
+
+The bench is the transmission-gate mismatch bench with a 30 ns hold phase at its start. Two
+samples at ss_cold gave the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - Worst thd_db (dBc)
+     - Best thd_db (dBc)
+     - offset sigma (mV)
+     - Seconds a sample
+   * - 50 ps
+     - -85.307
+     - -85.423
+     - 1.405
+     - 72
+   * - 500 ps
+     - -85.308
+     - -85.426
+     - 1.405
+     - 11
+   * - 1 ns
+     - -84.565
+     - -84.787
+     - 1.405
+     - 7
+
+A 1 ns step moved the worst sample by 0.74 dB, so the bench takes 500 ps. The 30 samples of the row
+then took 10 to 12 s each, two at once.
+
+1.12 holdstep, bootstrapped variant
+-----------------------------------
+
+The bench holds for 30 ns, tracks until 200 ns, holds again and steps the input at 250 ns. Its
+figures are given in the following table (hold_step_mv, seconds a run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - tt
+     - ff_hot
+   * - 5 ps
+     - 2.4170e-5 (81 s)
+     - 1.6416e-4 (79 s)
+   * - 20 ps
+     - 2.4179e-5 (23 s)
+     - 1.6413e-4 (20 s)
+   * - 50 ps
+     - 2.4152e-5 (10 s)
+     - 1.6412e-4 (9 s)
+   * - 100 ps
+     - 2.4178e-5 (6 s)
+     - 1.6410e-4 (5 s)
+
+The bench takes 100 ps, which moved the figure by under 0.1 %.
+
+1.13 step, both variants
+------------------------
+
+The step bench now starts with a 30 ns hold phase and reads its tail at SFP - SFN, the follower
+outputs, behind either sampler. Its step limit stays at 1 us. On the transmission-gate variant at
+tt, tail_lsb was 7.2744 LSB before the change and 7.2743 LSB after it. The bootstrapped variant
+gave 7.2745 LSB (tt), 8.4362 LSB (ss_hot) and 6.6901 LSB (ff_hot), in 1 to 2 s a run.
+
 2. CI time
 ==========
 

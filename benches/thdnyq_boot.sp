@@ -1,0 +1,62 @@
+* caspian-driver thdnyq_boot: 0.5 Vppd at 18.5 MHz through the tracking path after a hold phase
+* ============================================================================
+* thdnyq_boot.sp
+* Tracking-path THD near Nyquist after a hold phase
+* ============================================================================
+
+.include spice/caspian_buffer.spice
+.include benches/rails.inc
+
+* ---- 9 cycles in 256 points, 0.2 us settling -----------------------------------
+* Harmonics 2 to 9 fall in bins 18 to 81, unfolded, and the record of 0.49 us is
+* short against the droop of the switch gate.
+.param fin    = 18.5e6
+.param settle = 0.2u
+.param record = {9/fin}
+.param thold  = 30n
+
+* 200 ps moved thd_db by 0.02 dB (tt) and 0.001 dB (ss_hot) against 20 ps (step sweep,
+* doc/ci-time.rst)
+.param tmax   = 200p
+
+.csparam settle = {settle}
+.csparam record = {record}
+
+* ---- differential input, 500 ohm per leg ---------------------------------------
+VINP    SRCP  0     dc 1.4 sin(1.4  0.125 {fin})
+VINN    SRCN  0     dc 1.4 sin(1.4 -0.125 {fin})
+RSRCP   SRCP  INP   500
+RSRCN   SRCN  INN   500
+
+* ---- clock low through the hold phase, then held high ---------------------------
+VCLK    CLK_DRV 0   pwl(0 0 {thold} 0 {thold+100p} {vddl})
+RCLK    CLK_DRV CLK 100
+
+XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
+
+* The run passes the record's end by 2 ns, so the droop can be read at that instant.
+.tran {tmax} {settle+record+2n} 0 {tmax}
+.save v(outp) v(outn) v(xdut.sfp) v(xdut.sfn) v(xdut.xsampler.gp) v(xdut.xsampler.gn)
+
+.control
+set noaskquit
+run
+write thdnyq.raw v(outp) v(outn)
+
+* ---- switch gate droop over the record, same phase of the tone at both ends ---------
+let vgsp = v(xdut.xsampler.gp) - v(xdut.sfp)
+let vgsn = v(xdut.xsampler.gn) - v(xdut.sfn)
+let last = settle + record
+meas tran vgsp_start find vgsp at=$&settle
+meas tran vgsp_end   find vgsp at=$&last
+meas tran vgsn_start find vgsn at=$&settle
+meas tran vgsn_end   find vgsn at=$&last
+let droop_p = (vgsp_start - vgsp_end)*1000
+let droop_n = (vgsn_start - vgsn_end)*1000
+let droop = max(droop_p, droop_n)
+echo "vgs_start_v = $&vgsp_start"
+echo "gate_droop_mv = $&droop"
+quit
+.endc
+
+.end
