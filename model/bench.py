@@ -2,11 +2,13 @@
 # bench.py
 # Model bench: block runs, model figures, transistor THD
 # ============================================================================
+import argparse
 import os
 import re
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -37,6 +39,7 @@ TONE           = 4.25e6     # Hz, 17 cycles in 1024 points as in the thd bench
 CYCLES         = 17
 POINTS         = 1024
 SETTLE         = 0.5e-6
+NYQUIST_TONE   = 18.5e6     # Hz, near the fast mode's Nyquist frequency
 
 MISMATCH_TONE  = 4e6        # Hz, as in the mismatch bench
 CHAIN_TONES    = {"fast": 40e6 * 7 / 64, "low": 5e6 * 7 / 64}
@@ -45,15 +48,29 @@ TAIL_TIME      = 1e-6
 PARTS          = 2000
 SEED           = 1
 
-# Devices whose thresholds the yield draws, per side, in the order of sensitivities()
-MISMATCH_DEVICES = [
-    ("caspian_sf.spice",      {"p": ["XM1P"],         "n": ["XM1N"]}),
-    ("caspian_boot.spice",    {"p": ["XM3P"],         "n": ["XM3N"]}),
-    ("caspian_mirror.spice",  {"p": ["XB1P", "XB9P"], "n": ["XB1N", "XB9N"]}),
-    ("caspian_sampler.spice", {"p": ["XMNP"],         "n": ["XMNN"]}),
-    ("caspian_sampler.spice", {"p": ["XMPP"],         "n": ["XMPN"]}),
+# Boot switch run: levels, hold, read windows and the SFP step for the load
+BOOT_LEVELS    = np.round(np.arange(0.1, 1.0001, 0.1), 3)     # V
+BOOT_HOLD      = 25e-9      # s of hold before TRK rises
+RON_WINDOW     = (33e-9, 41e-9)
+RAMP_START     = 43e-9      # s, SFP steps over 1 ns from here
+RAMP_WINDOW    = (42e-9, 52e-9)
+RAMP_STEP      = 20e-3      # V
+BOOT_STOP      = 54e-9
+BOOT_STEP      = 100e-12
+
+# Devices whose thresholds the yield draws, per side, and the sensitivity each takes
+CORE_DEVICES = [
+    ("caspian_sf.spice",     {"p": ["XM1P"],         "n": ["XM1N"]},         "follower"),
+    ("caspian_boot.spice",   {"p": ["XM3P"],         "n": ["XM3N"]},         "bootstrap"),
+    ("caspian_mirror.spice", {"p": ["XB1P", "XB9P"], "n": ["XB1N", "XB9N"]}, "leg"),
 ]
-# Reference branch of the mirror and one leg unit, as switch.sp names their nets
+MISMATCH_DEVICES = {
+    "tg":   CORE_DEVICES + [("caspian_sampler.spice",      {"p": ["XMNP"], "n": ["XMNN"]}, "nmos"),
+                            ("caspian_sampler.spice",      {"p": ["XMPP"], "n": ["XMPN"]}, "pmos")],
+    "boot": CORE_DEVICES + [("caspian_sampler_boot.spice", {"p": ["XMSP"], "n": ["XMSN"]}, "nmos")],
+}
+
+# Reference branch of the mirror and one leg unit, as switch.sp and unit.sp name their nets
 MIRROR     = "caspian_mirror.spice"
 REFERENCE  = {"XRLS": {"IBIAS": "RIBIAS", "BOTTOM": "RBOTTOM", "VSS": "0"},
               "XCR":  {"BOTTOM": "RBOTTOM", "IBIAS": "RIBIAS", "CASR": "RCAS", "VSS": "0"},
@@ -99,6 +116,7 @@ def simulate(setting, name, params=None, lines=()):
     deck.write_text("\n".join(text) + "\n")
 
     log = setting.folder / f"model_{name}.log"
+    begun = time.monotonic()
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder,
                               capture_output=True, text=True, timeout=1800)
@@ -106,6 +124,7 @@ def simulate(setting, name, params=None, lines=()):
         raise BenchError(f"{name}: ngspice did not run: {error}") from None
     log.write_text(done.stdout + done.stderr)
     failed(name, done.returncode, done.stdout + done.stderr, log)
+    print(f"model bench: {name} ran in {time.monotonic() - begun:.1f} s", file=sys.stderr)
 
 
 def failed(name, code, output, log):
@@ -211,6 +230,19 @@ def follower_sweeps(setting, mode):
     return sweeps
 
 
+def unit_gm_over_id(setting):
+    """gm/I of the mirror unit from its gate stepped about the reference's."""
+    unit = plot(setting, "switch_unit")
+    shift, current = unit["v(v-sweep)"], -unit["i(vunit)"]
+    middle = int(np.argmin(np.abs(shift)))
+    if not 0 < middle < shift.size - 1 or not current[middle] > 0:
+        raise BenchError("unit sweep does not hold an unshifted, conducting point inside it")
+    conductance = np.gradient(current, shift)[middle]
+    if not conductance > 0:
+        raise BenchError("unit device conducts less as its gate rises")
+    return conductance / current[middle]
+
+
 def switch_sweeps(setting):
     """Ron(v) of each side, its shifts with more NMOS and PMOS drive, and the mirror unit's gm/I."""
     sweep = plot(setting, "switch_ron")
@@ -220,16 +252,78 @@ def switch_sweeps(setting):
         return tuple(model.switch_resistance(level, sweep[f"i(vdrop{side}{index})"], SWITCH_DROP)
                      for side in "pn")
 
-    unit = plot(setting, "switch_unit")
-    shift, current = unit["v(v-sweep)"], -unit["i(vunit)"]
-    middle = int(np.argmin(np.abs(shift)))
-    if not 0 < middle < shift.size - 1 or not current[middle] > 0:
-        raise BenchError("unit sweep does not hold an unshifted, conducting point inside it")
-    conductance = np.gradient(current, shift)[middle]
-    if not conductance > 0:
-        raise BenchError("unit device conducts less as its gate rises")
-    return SimpleNamespace(ron=sides(1), stronger_n=sides(2), stronger_p=sides(3), levels=level,
-                           gm_over_id=conductance / current[middle])
+    return SimpleNamespace(ron=sides(1), stronger={"nmos": sides(2), "pmos": sides(3)}, levels=level,
+                           gm_over_id=unit_gm_over_id(setting), tracking_capacitance=None)
+
+
+def boot_switch_sweeps(setting):
+    """Ron(v) of each bootstrapped side and with more switch drive, read while tracking after a hold.
+
+    The load on SFP while tracking comes from the same run, as the charge of a
+    step at the follower's level, because no operating point holds the bootstrap
+    charge that .ac would need."""
+    trace = plot(setting, "switch_ron")
+    instants = trace["time"]
+
+    def sides(prefix):
+        return tuple(model.transient_resistance(
+            BOOT_LEVELS,
+            [model.settled_mean(instants, trace[f"i(v{prefix}{side}{index})"], *RON_WINDOW)
+             for index in range(BOOT_LEVELS.size)],
+            SWITCH_DROP) for side in "pn")
+
+    return SimpleNamespace(ron=sides("load"), stronger={"nmos": sides("shifted")}, levels=BOOT_LEVELS,
+                           gm_over_id=unit_gm_over_id(setting),
+                           tracking_capacitance=model.ramp_capacitance(instants, trace["i(vsfc)"], *RAMP_WINDOW,
+                                                                       RAMP_STEP))
+
+
+def shifted_sampler(netlist, switches, shift):
+    """The netlist's caspian_sampler as caspian_sampler_shifted, each switch gate shift above its drive."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    found = re.search(r"^\.subckt\s+caspian_sampler\s.*?^\.ends\b", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not found:
+        raise BenchError(f"{netlist} holds no subcircuit caspian_sampler")
+    lines = found.group(0).splitlines()
+    lines[0] = re.sub(r"caspian_sampler", "caspian_sampler_shifted", lines[0], count=1, flags=re.IGNORECASE)
+    lines[-1] = ".ends caspian_sampler_shifted"
+
+    missing = set(name.upper() for name in switches)
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0].upper() in missing:
+            missing.remove(fields[0].upper())
+            gate = fields[2]
+            fields[2] = f"{gate}_SHIFTED"
+            lines[index] = " ".join(fields) + f"\nVSHIFT_{fields[0]} {gate}_SHIFTED {gate} dc {shift}"
+    if missing:
+        raise BenchError(f"caspian_sampler in {netlist} has no switch {', '.join(sorted(missing))}")
+    return lines
+
+
+def boot_switch_lines(setting, devices, level):
+    """Samplers of the boot switch run: a nominal and a shifted pair per level, and the load's step."""
+    switches = [name for _, sides, role in devices if role == "nmos" for names in sides.values() for name in names]
+    lines = shifted_sampler(setting.netlist, switches, SWITCH_SHIFT)
+    saves = ["i(vsfc)"]
+    for index, value in enumerate(BOOT_LEVELS):
+        far = value - SWITCH_DROP
+        lines += [f"VSF{index} SF{index} 0 dc {value}",
+                  f"VLOADP{index} LOADP{index} 0 dc {far}",
+                  f"VLOADN{index} LOADN{index} 0 dc {far}",
+                  f"VSHIFTEDP{index} SHIFTEDP{index} 0 dc {far}",
+                  f"VSHIFTEDN{index} SHIFTEDN{index} 0 dc {far}",
+                  f"XRON{index} SF{index} SF{index} TRK TRKB LOADP{index} LOADN{index} VDDL 0 caspian_sampler",
+                  f"XSHIFTED{index} SF{index} SF{index} TRK TRKB SHIFTEDP{index} SHIFTEDN{index} VDDL 0 "
+                  "caspian_sampler_shifted"]
+        saves += [f"i(v{prefix}{side}{index})" for prefix in ("load", "shifted") for side in "pn"]
+
+    low, high = level - RAMP_STEP / 2, level + RAMP_STEP / 2
+    lines += [f"VSFC SFC 0 pwl(0 {low} {RAMP_START} {low} {RAMP_START + 1e-9} {high})",
+              f"VSNC SNC 0 dc {level}",
+              "XCAP SFC SNC TRK TRKB OUTPC OUTNC VDDL 0 caspian_sampler",
+              ".save " + " ".join(saves)]
+    return lines
 
 
 def transistor_thd(setting):
@@ -243,23 +337,25 @@ def transistor_thd(setting):
 # Model
 # ----------------------------------------------------------------------------
 
-def tracking_path(sweeps, inject, ron, couple):
+def tracking_path(sweeps, inject, switch, couple):
     """Both sides, Rout(x) = (p_injected - p) / I, and the measured capacitances.
 
     The follower's own lag at the tone is taken as Rout(0) times an inner node
-    capacitance, which adds to the sampler's load on SFP."""
+    capacitance, which adds to the sampler's load on SFP. The sampler's tracking
+    load comes from the switch run where it gives one, else from the .ac run."""
     sides = [(transfer, (injected - transfer) / inject)
              for transfer, injected in zip(sweeps.boot, sweeps.injected)]
     inner = max(couple.follower_lag, 0.0) / float(np.mean([resistance[0] for _, resistance in sides]))
-    node = couple.tracking_capacitance - couple.load_capacitance + inner
-    return model.Path(model.Side(*sides[0], ron[0]), model.Side(*sides[1], ron[1]),
+    tracking = couple.tracking_capacitance if switch.tracking_capacitance is None else switch.tracking_capacitance
+    node = tracking - couple.load_capacitance + inner
+    return model.Path(model.Side(*sides[0], switch.ron[0]), model.Side(*sides[1], switch.ron[1]),
                       node, couple.load_capacitance)
 
 
-def sensitivities(sweeps, switch):
+def sensitivities(sweeps, switch, devices):
     """Per side, each device's sensitivity to its threshold, with the kit's sigma."""
     sigmas = []
-    for file, instances in MISMATCH_DEVICES:
+    for file, instances, _ in devices:
         per_side = {}
         for side, names in instances.items():
             sizes = [device_size(file, instance) for instance in names]
@@ -270,27 +366,25 @@ def sensitivities(sweeps, switch):
     result = []
     for index, side in enumerate("pn"):
         nominal = sweeps.boot[index]
-        ron, stronger_n, stronger_p = switch.ron[index], switch.stronger_n[index], switch.stronger_p[index]
+
+        def switch_term(kind, ron=switch.ron[index]):
+            stronger = switch.stronger[kind][index]
+            return lambda level: -(stronger(level) - ron(level)) / SWITCH_SHIFT
 
         # A gate raised by GATE_SHIFT acts as a threshold lowered by as much
-        follower = -(sweeps.m1[index] - nominal) / GATE_SHIFT
-        bootstrap = -(sweeps.m3[index] - nominal) / GATE_SHIFT
+        terms = {"follower":  {"transfer": -(sweeps.m1[index] - nominal) / GATE_SHIFT},
+                 "bootstrap": {"transfer": -(sweeps.m3[index] - nominal) / GATE_SHIFT}}
         # A leg threshold up by dV takes I gm/I dV from the leg, as injection into SFP does
-        leg = (sweeps.injected[index] - nominal) / INJECT["fast"] * sweeps.leg_current * switch.gm_over_id
+        terms["leg"] = {"transfer": (sweeps.injected[index] - nominal) / INJECT["fast"]
+                        * sweeps.leg_current * switch.gm_over_id}
+        for kind in switch.stronger:
+            terms[kind] = {"switch": switch_term(kind)}
 
-        def switch_n(level, ron=ron, stronger=stronger_n):
-            return -(stronger(level) - ron(level)) / SWITCH_SHIFT
-
-        def switch_p(level, ron=ron, stronger=stronger_p):
-            return -(stronger(level) - ron(level)) / SWITCH_SHIFT
-
-        result.append([
-            model.Sensitivity(sigmas[0][side], transfer=follower),
-            model.Sensitivity(sigmas[1][side], transfer=bootstrap),
-            model.Sensitivity(sigmas[2][side], transfer=leg),
-            model.Sensitivity(sigmas[3][side], switch=switch_n),
-            model.Sensitivity(sigmas[4][side], switch=switch_p),
-        ])
+        try:
+            result.append([model.Sensitivity(sigmas[number][side], **terms[role])
+                           for number, (_, _, role) in enumerate(devices)])
+        except KeyError as error:
+            raise BenchError(f"the switch run gives no sensitivity for {error}") from None
     return result
 
 
@@ -307,7 +401,7 @@ def within_switch_sweep(path, levels, amplitude):
 # Bench
 # ----------------------------------------------------------------------------
 
-def block_runs(setting):
+def block_runs(setting, sampler):
     """Every block run of the corner, then the transistor tracking run."""
     simulate(setting, "coupling",
              {"vcm": COMMON_MODE, "ibias": BIAS_CURRENT, "rsource": model.SOURCE_OHMS})
@@ -323,18 +417,27 @@ def block_runs(setting):
     copies = ([copied(MIRROR, instance, f"{instance}_REFERENCE", nets) for instance, nets in REFERENCE.items()]
               + [copied(MIRROR, instance, f"{instance}_UNIT", nets) for instance, nets in UNIT.items()])
     level = float(np.mean([side[0] for side in sweeps["fast"].boot]))
-    simulate(setting, "switch", {"dgate": SWITCH_SHIFT, "ibias": BIAS_CURRENT, "vunit": level}, copies)
-    switch = switch_sweeps(setting)
+    if sampler == "boot":
+        simulate(setting, "unit", {"ibias": BIAS_CURRENT, "vunit": level}, copies)
+        simulate(setting, "switch_boot", {"thold": BOOT_HOLD, "tstop": BOOT_STOP, "tstep": BOOT_STEP},
+                 boot_switch_lines(setting, MISMATCH_DEVICES[sampler], level))
+        switch = boot_switch_sweeps(setting)
+    else:
+        simulate(setting, "switch", {"dgate": SWITCH_SHIFT, "ibias": BIAS_CURRENT, "vunit": level}, copies)
+        switch = switch_sweeps(setting)
 
+    # The boot switch's gate needs a hold phase first, and the transmission gate tracks from the start
+    clock = {"tg": 1, "boot": 0}[sampler]
     simulate(setting, "tracking",
-             {"speed": 1, "fin": TONE, "settle": SETTLE, "record": CYCLES / TONE},
+             {"speed": 1, "fin": TONE, "settle": SETTLE, "record": CYCLES / TONE, "clock_start": clock,
+              "thold": BOOT_HOLD},
              [f".include {ROOT / 'benches' / 'rails.inc'}", f".include {ROOT / 'model' / 'dut.inc'}"])
     return couple, sweeps, switch, transistor_thd(setting)
 
 
-def predict(setting, couple, sweeps, switch, transistor):
+def predict(setting, sampler, couple, sweeps, switch, transistor):
     """The model's figures beside the transistor THD."""
-    paths = {mode: tracking_path(sweeps[mode], INJECT[mode], switch.ron, couple[mode])
+    paths = {mode: tracking_path(sweeps[mode], INJECT[mode], switch, couple[mode])
              for mode in ("fast", "low")}
     figures = {}
 
@@ -350,6 +453,11 @@ def predict(setting, couple, sweeps, switch, transistor):
     figures["transistor_thd_db"] = transistor.thd_db
     figures["transistor_hd3_db"] = transistor.harmonics[3]
     figures["thd_error_db"] = abs(figures["thd_db"] - transistor.thd_db)
+
+    # ---- fast-mode THD near Nyquist ----
+    gate = AMPLITUDE * abs(model.input_response(NYQUIST_TONE, couple["fast"].input_capacitance))
+    within_switch_sweep(fast, switch.levels, gate)
+    figures["thd_18mhz_db"] = model.thd_db(model.path_harmonics(fast, gate, NYQUIST_TONE))
 
     # ---- gain, poles, noise and SNDR per mode ----
     for mode, path in paths.items():
@@ -391,8 +499,8 @@ def predict(setting, couple, sweeps, switch, transistor):
 
     # ---- mismatch yield ----
     gate = AMPLITUDE * abs(model.input_response(MISMATCH_TONE, couple["fast"].input_capacitance))
-    spread = model.mismatch_spread(fast, sensitivities(sweeps["fast"], switch), gate, MISMATCH_TONE,
-                                   PARTS, SEED)
+    spread = model.mismatch_spread(fast, sensitivities(sweeps["fast"], switch, MISMATCH_DEVICES[sampler]),
+                                   gate, MISMATCH_TONE, PARTS, SEED)
     figures["yield_pct"] = spread.yield_pct
     figures["worst_thd_db"] = float(np.max(spread.thd_db))
     figures["thd_sigma_db"] = float(np.std(spread.thd_db, ddof=1))
@@ -400,10 +508,14 @@ def predict(setting, couple, sweeps, switch, transistor):
     return figures
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.bench")
+    parser.add_argument("--sampler", required=True, choices=sorted(MISMATCH_DEVICES),
+                        help="the sampler variant that the configuration simulates")
+    sampler = parser.parse_args(arguments).sampler
     try:
         setting = environment()
-        figures = predict(setting, *block_runs(setting))
+        figures = predict(setting, sampler, *block_runs(setting, sampler))
     except (BenchError, MeasurementError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

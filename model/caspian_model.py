@@ -114,6 +114,72 @@ def switch_resistance(levels, currents, drop):
     return CubicSpline(levels, drop / np.abs(currents))
 
 
+def settled_mean(time, values, start, stop, tolerance=2e-3):
+    """Mean of a transient over start to stop.
+
+    The means of the window's first and last fifths must agree with the whole
+    window's within tolerance (relative), so the read is neither still settling
+    nor drooping."""
+    time, values = _checked("transient", time, values)
+    if np.any(np.diff(time) <= 0):
+        raise ModelError("transient time must rise")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ModelError(f"window {start:g} to {stop:g} s lies outside the run, "
+                         f"{time[0]:g} to {time[-1]:g} s")
+    grid = np.linspace(start, stop, 501)
+    window = np.interp(grid, time, values)
+    mean = float(np.mean(window))
+    if mean == 0:
+        raise ModelError(f"transient is zero over {start:g} to {stop:g} s")
+    for part in (window[:100], window[-100:]):
+        if abs(np.mean(part) - mean) > tolerance * abs(mean):
+            raise ModelError(f"transient moves by {abs(np.mean(part) - mean) / abs(mean):.2%} within "
+                             f"{start:g} to {stop:g} s, more than {tolerance:.2%}")
+    return mean
+
+
+def transient_resistance(levels, currents, drop):
+    """Ron(v) = drop / i as a spline, i the settled current from the follower side into the load.
+
+    A current against the drop, or none, is a switch that does not conduct as wired."""
+    levels, currents = _checked("switch transient", levels, currents)
+    if levels.size < 4 or np.any(np.diff(levels) <= 0):
+        raise ModelError("switch transient needs four or more rising levels")
+    if not drop > 0:
+        raise ModelError(f"drop {drop} V across the switch is not positive")
+    if np.any(currents <= 0):
+        raise ModelError("a switch current is zero or flows against the drop")
+    return CubicSpline(levels, drop / currents)
+
+
+def ramp_capacitance(time, current, start, stop, step):
+    """C = Q / dV, Q the charge that a source delivers from start to stop as it steps by dV.
+
+    current is ngspice's i(V) of the source, positive into its + terminal, so the
+    charge delivered into the circuit is minus its integral. A straight line
+    through the currents at the window's ends is taken off first, because hot
+    junctions leak tens of nA through the tracking sampler, and those currents
+    must lie within 2 % of the step's peak."""
+    time, current = _checked("ramp transient", time, current)
+    if np.any(np.diff(time) <= 0):
+        raise ModelError("ramp transient time must rise")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ModelError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    if inside.sum() < 10:
+        raise ModelError("ramp window holds fewer than ten points")
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    baseline = values[0] + (values[-1] - values[0]) * (grid - start) / (stop - start)
+    peak = np.max(np.abs(values - baseline))
+    if peak == 0 or max(abs(values[0]), abs(values[-1])) > 0.02 * peak:
+        raise ModelError("ramp current has not died away at the window's ends")
+    value = -trapezoid(values - baseline, grid) / step
+    if not value > 0:
+        raise ModelError(f"ramp capacitance is {value:g} F, not positive")
+    return float(value)
+
+
 def capacitance(frequency, admittance, at):
     """C = Im(Y) / (2 pi f), read at one frequency of an AC sweep."""
     frequency, = _checked("admittance sweep", frequency)

@@ -2,7 +2,8 @@
 * tracking.sp
 * Tracking-path THD run of the model bench
 * ============================================================================
-* The bench sets fin, settle and record and includes the rails and dut.inc.
+* The bench sets fin, settle, record, clock_start and thold and includes the
+* rails and dut.inc.
 
 * ---- differential input, 500 ohm per leg ---------------------------------------
 VINP    SRCP  0     dc 1.4 sin(1.4  0.125 {fin})
@@ -10,8 +11,10 @@ VINN    SRCN  0     dc 1.4 sin(1.4 -0.125 {fin})
 RSRCP   SRCP  INP   500
 RSRCN   SRCN  INN   500
 
-* ---- clock held high, tracking ---------------------------------------------------
-VCLK    CLK_DRV 0   {vddl}
+* ---- clock from clock_start times VDDL, high from thold on ----------------------------
+* clock_start of 1 holds CLK high from the operating point. The boot sampler
+* needs 0, a hold phase that charges its bootstrap capacitors before tracking.
+VCLK    CLK_DRV 0   pwl(0 {clock_start*vddl} {thold} {clock_start*vddl} {thold+100p} {vddl})
 RCLK    CLK_DRV CLK 100
 
 * the thd bench's step, chosen from its sweep

@@ -279,7 +279,7 @@ def test_spread_needs_parts_and_matching_degrees():
 def test_bench_needs_signoff_environment(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
-    assert bench.main() == 1
+    assert bench.main(["--sampler", "tg"]) == 1
     assert capsys.readouterr().out == ""
 
 
