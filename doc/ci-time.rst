@@ -576,6 +576,15 @@ outputs, behind either sampler. Its step limit stays at 1 us. On the transmissio
 tt, tail_lsb was 7.2744 LSB before the change and 7.2743 LSB after it. The bootstrapped variant
 gave 7.2745 LSB (tt), 8.4362 LSB (ss_hot) and 6.6901 LSB (ff_hot), in 1 to 2 s a run.
 
+1.14 model, bootstrapped variant
+--------------------------------
+
+The model bench's two transients of the bootstrapped variant keep the steps of their sweeps,
+which the model document records in its section 4.1. The tracking THD run keeps 500 ps, which
+moved thd_db by under 0.01 dB against 200 ps at tt and ss_hot (19 to 20 s a run against 45 to
+46 s). The switch run keeps 100 ps, which moved Ron at 0.5 V by under 0.01 ohm and the tracking
+capacitance by under 0.1 % against 20 ps at tt (6 s a run against 18 s).
+
 2. CI time
 ==========
 
