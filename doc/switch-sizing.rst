@@ -479,3 +479,500 @@ section 4 covers tt, ss_cold and ff_hot only, because the architecture gives no 
 ss_hot or ff_cold. The hold-step runs without replicas were made at tt and ss_cold in the fast
 mode only. Bandwidth, THD and the held-sample figures of the whole chain are left to their own
 benches.
+
+8. Bootstrapped switch
+======================
+
+8.1 Design
+----------
+
+The second variant of caspian_sampler connects each follower output to its 1 pF load through
+one sg13_lv NMOS (MS) whose gate is lifted above its source by a bootstrap capacitor (CB)
+charged to VDDL during hold. While TRK is low, the charger XMTP joins CB's top plate to VDDL, XMBP
+pulls its bottom plate to VSS, and the cascoded pair XM8/XM7 holds the gate at VSS. While TRK is
+high, XM5A pulls the gate of XMPP down, XMPP places the top plate on the gate, and XM4 lifts the
+bottom plate onto SFP, so the gate follows SFP at a nearly constant Vgs. XM6 and XM5B form an
+inverter between the two plates that keeps XMPP on while the gate is high and turns it off once
+the gate falls. BOT, the bottom plates' release, is the NOR of TRK and TRK delayed by two
+inverters, so it falls with TRK's rise and rises only after the gates have fallen. Every figure
+in this section comes from the schematic with estimated wire and well loads.
+
+The devices of the OUTP side and the shared release are listed in the following table. The OUTN
+side repeats the OUTP side with N names (GN, TN, BN, XN, MIDN).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 5 24 33
+
+   * - Device
+     - Type
+     - W / L (um)
+     - ng
+     - d g s b
+     - Purpose
+   * - XMSP
+     - sg13_lv_nmos
+     - 10 / 0.13
+     - 2
+     - OUTP GP SFP VSS
+     - Switch, held node on the inner drains.
+   * - XCBP
+     - cap_cmim
+     - 23 x 23
+     -
+     - TP BP
+     - Bootstrap capacitor, 0.79 pF typical, top plate on TP.
+   * - XMTP
+     - sg13_lv_pmos
+     - 4 / 0.13
+     - 1
+     - TP GP VDDL TP
+     - Charger, on while the gate is low.
+   * - XMPP
+     - sg13_lv_pmos
+     - 0.5 / 0.13
+     - 1
+     - GP XP TP TP
+     - Top plate onto the gate. Its current stays below the discharge current.
+   * - XM6P
+     - sg13_lv_pmos
+     - 0.5 / 0.13
+     - 1
+     - XP GP TP TP
+     - Turns XMPP off once the gate falls.
+   * - XM5AP
+     - sg13_lv_nmos
+     - 1 / 0.13
+     - 1
+     - XP TRK BP VSS
+     - Turns XMPP on at TRK's rise, stronger than XM6P.
+   * - XM5BP
+     - sg13_lv_nmos
+     - 0.5 / 0.5
+     - 1
+     - XP GP BP VSS
+     - Keeps XMPP on while the gate is high, weaker than XM6P.
+   * - XM4P
+     - sg13_lv_nmos
+     - 4 / 0.13
+     - 2
+     - BP GP SFP VSS
+     - Bottom plate onto SFP.
+   * - XMBP
+     - sg13_lv_nmos
+     - 2 / 0.13
+     - 1
+     - BP BOT VSS VSS
+     - Bottom plate to VSS in hold.
+   * - XM8P
+     - sg13_lv_nmos
+     - 8 / 0.3
+     - 2
+     - GP VDDL MIDP VSS
+     - Cascode of the gate discharge, gate on the inner drains.
+   * - XM7P
+     - sg13_lv_nmos
+     - 1 / 0.13
+     - 1
+     - MIDP TRKB VSS VSS
+     - Gate discharge, sets the discharge current.
+   * - XID1N, XID1P
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 0.3 / 0.3, 0.3 / 0.13
+     - 1
+     - TRKN TRK
+     - First delay inverter, weak.
+   * - XID2N, XID2P
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 2 / 0.13, 4 / 0.13
+     - 1
+     - TRKD TRKN
+     - Second delay inverter, strong.
+   * - XNRN1, XNRN2
+     - sg13_lv_nmos
+     - 1 / 0.13
+     - 1
+     - BOT TRK, BOT TRKD
+     - NOR pull-downs.
+   * - XNRP1, XNRP2
+     - sg13_lv_pmos
+     - 2 / 0.13
+     - 1
+     - NORA TRK, BOT TRKD
+     - NOR pull-ups in series.
+
+The estimated loads are those of the first cut with the bottom-plate load raised to 5 % of the
+larger CB (40 fF on each of BP and BN), 12 fF on each top plate, 3 fF on each gate line, 20 fF on
+each held node, 5 fF on each follower node and 10 fF on each of TRK and TRKB.
+
+8.2 Switch bench
+----------------
+
+The switch bench of the variant simulates caspian_sampler alone. TRK and TRKB are complementary
+ideal sources with 50 ps edges through 20 ohm, and the clock runs at 40 MS/s with 12.5 ns of
+track and of hold. Every tracking run starts with at least 20 ns of hold, because no operating
+point holds CB's charge. The bench reads the corner from VDDL and the temperature and takes the
+follower's common modes from the operating-point tables (caspian-driver: operating point,
+section 1). Each mode's swing is its common mode plus and minus 0.15 V, which is the full-scale
+125 mV with 25 mV of margin for mismatch and the input network. The bench holds three kinds of
+run.
+
+- Ron and Vgs. Each side is driven through 1 ohm, and its held node is forced 10 mV lower
+  through 1 ohm. OUTP is placed on the fast-mode swing and OUTN on the low-power swing, at seven
+  points each. The figures are read 10 ns into the second track, after a 12.5 ns hold, so they
+  include any charge that CB has not recovered in the shortest hold. Ron is the voltage across
+  the switch over its current, and Vgs is the gate over SFP.
+- Staircase. 16 samples at 40 MS/s through the follower stand-in of section 2 (150 ohm with
+  0.3 pF), SFP on the swing of each mode in turn and SFN mirrored about the common mode. One
+  sample lies 0.36 V below the top of the low-power swing, so the next turn-on finds each held
+  node 0.36 V away from its source. The pedestal is the change of each held node from 50 ps
+  before TRK falls to 1.5 ns after it.
+- Stops. DC inputs at the fast-mode common mode plus and minus 0.1 V, eight periods for the
+  power, then TRK held high for 2 us, four samples at 40 MS/s, and TRK held low for 1 us. During
+  the low stop SFP and SFN take a full-scale step of 0.25 V each with a 1 ns edge in each
+  direction, and the held difference is read before each step and 20 ns after it.
+
+The gate node and top plate load CB through Cg + Cx. By charge balance the slope of Vgs against
+SFP is (Cx + Cg)/(CB + Cx + Cg), so the bench fits a line to the 14 points of both sides and
+prints CB/(Cg + Cx) as (1 - slope)/slope. The slope sees the incremental capacitances only. The
+channel charge of MS, which Vgs holds nearly constant, shows as an offset instead, so the bench
+also prints the same ratio with every charge that CB gives up placed on the gate, (SFP + Vgs)/
+(VDDL - Vgs), at its lowest point. The second figure is the stricter one.
+
+Power is the VDDL power of the cell, the charge drawn from the follower side times VDD, and the
+charge that TRK and TRKB take from their drivers times VDDL, over eight periods. Stress is the
+largest magnitude of Vgs, Vgd and Vds of each sg13_lv device over the staircase and the stops, read from
+its node voltages at every step.
+
+8.3 Figures
+-----------
+
+The figures of the chosen size are given in the following table (signoff sim signoff/caspian.toml
+-D sampler=boot switch --corner C, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Ron, largest over both swings (ohm)
+     - 86.2
+     - 111.5
+     - 125.2
+     - 68.3
+     - 83.0
+   * - Ron departure from its common-mode value (%)
+     - 4.8
+     - 7.1
+     - 5.8
+     - 3.8
+     - 3.3
+   * - Vgs, lowest (V)
+     - 1.089
+     - 0.997
+     - 0.991
+     - 1.175
+     - 1.150
+   * - Vgs, lowest over VDDL
+     - 0.908
+     - 0.923
+     - 0.918
+     - 0.890
+     - 0.871
+   * - Slope of Vgs against SFP
+     - 0.045
+     - 0.039
+     - 0.041
+     - 0.052
+     - 0.064
+   * - CB/(Cg + Cx), from the slope
+     - 21.2
+     - 24.3
+     - 23.6
+     - 18.1
+     - 14.7
+   * - CB/(Cg + Cx), every charge on the gate
+     - 16.1
+     - 19.5
+     - 19.0
+     - 12.9
+     - 11.3
+   * - Pedestal, common part, largest (mV)
+     - 12.5
+     - 9.3
+     - 9.4
+     - 16.4
+     - 16.2
+   * - Differential pedestal span, fast / low power (mV)
+     - 1.42 / 1.54
+     - 1.53 / 1.61
+     - 1.52 / 1.61
+     - 1.24 / 1.39
+     - 1.13 / 1.33
+   * - Differential pedestal less its line, fast / low power (mV)
+     - 0.047 / 0.007
+     - 0.031 / 0.009
+     - 0.035 / 0.007
+     - 0.071 / 0.009
+     - 0.068 / 0.010
+   * - Held change after a full-scale step in hold (mV)
+     - below 0.0001
+     - below 0.0001
+     - below 0.0001
+     - 0.0001
+     - 0.0002
+   * - Power, VDDL / follower side / drive (uW)
+     - 13.4 / 15.5 / 2.1
+     - 10.0 / 12.5 / 1.7
+     - 10.3 / 13.3 / 1.7
+     - 17.4 / 18.9 / 2.5
+     - 18.4 / 22.1 / 2.5
+   * - Power of both switches at 40 MS/s (mW)
+     - 0.031
+     - 0.024
+     - 0.025
+     - 0.039
+     - 0.043
+   * - Gate droop with TRK held high (mV/us)
+     - 0.94
+     - 0.35
+     - 0.64
+     - 2.7
+     - 18.1
+   * - Held error of the sample that ends a 2 us stop (mV)
+     - 0.0059
+     - 0.0008
+     - 0.0002
+     - 0.0137
+     - 0.0116
+   * - Held error of the first sample after a 1 us stop with TRK low (mV)
+     - 0.0001
+     - 0.0002
+     - 0.0011
+     - 0.0003
+     - 0.0001
+   * - Gate during the stop with TRK low, highest (mV)
+     - 1.4
+     - 1.7
+     - 2.0
+     - 1.2
+     - 1.5
+   * - Stress, largest of any sg13_lv device (V)
+     - 1.295
+     - 1.256
+     - 1.276
+     - 1.387
+     - 1.384
+
+Ron, its flatness, Vgs, both CB ratios, the hold change and the power meet their budgets at every
+corner. Ron rises by 7 % at most over a swing at ss_cold because Vgs falls with SFP at the slope
+above and the body effect raises the threshold. The held differential changes by at most 0.2 uV
+after a full-scale step in hold, because the gate sits on the discharge pair and MS has no path
+from SFP to the held node but its own off channel. The sample that ends a 2 us stop with TRK high
+is already right, within 0.014 mV of the sample before the stop, although the gate droops by up to
+18 mV/us at ff_hot, 36 mV over the stop. With TRK held low the gate stays within 2 mV of VSS, as it does while PD
+is high. The stress figure misses the 1.32 V limit at ff_cold and ff_hot (section 8.5).
+
+8.4 Choice of sizes
+-------------------
+
+MS was sized first. The first cut's 12 um switch gave 62 to 76 ohm at tt, half the budget, so it
+was narrowed to 10 um, which leaves 125 ohm at ss_hot and lowers Cg and the pedestal. CB was then
+set from the gate node it drives. At 20 um square with the 12 um switch, Vgs at ff_hot was only
+0.836 VDDL, because the bcs corner makes CB 10 % smaller while the gate node is not. The narrower
+switch and a 22 um CB gave 0.885 VDDL, and 23 um brings the charge-based ratio above 11 at
+ff_hot (11.3). A larger CB raises the gate and the stress, so no more was taken.
+
+The gate's edges set the next sizes. At turn-off XMPP must not keep the top plate joined to the
+falling gate, or the gate discharge drains CB, pulls the floating bottom plate below VSS and
+forward-biases the charger's source into the top-plate well. XMPP is therefore kept weak (0.5 um)
+so that its current is smaller than the discharge current set by XM7 (1 um), and XM5B is long and
+narrow so that XM6 turns XMPP off as soon as the gate leaves the top plate. XM6 in turn must lose
+to XM5A at turn-on, when both are on. With these sizes the gate falls to 0.3 V above SFP within
+0.12 ns (ff_cold) to 0.21 ns (ss_cold) of TRK's fall, and reaches 90 % of its Vgs within 0.83 ns
+(ff_cold) to 1.8 ns (ss_cold) of TRK's rise, which is inside the 12.5 ns track (plain ngspice, a
+staircase deck outside the project with the bench's edges and follower stand-in, schematic). A weak XMPP also lets XM4 keep up with the rising gate, so the
+bottom plate dips at most 31 mV below VSS at turn-on at the fast corners, against 88 mV at ff_cold
+with a 1 um XMPP (switch bench, schematic).
+
+XM8 is wide and 0.3 um long, where the reverse short-channel effect lowers its threshold, so that
+MIDP stays high while XM7 discharges the gate. Its Vds then peaks at 1.31 V at ff_hot at the top of
+the low-power swing, where the gate starts from 2.07 V. With the first cut's equal 4 um pair, XM7
+pulled MIDP down before the gate fell and XM8 saw 1.54 V at tt (plain ngspice, the staircase deck,
+schematic).
+
+The release must rise after the gate has fallen. The first cut's 0.5 um long inverters overshot
+their outputs by up to 0.47 V at tt, through the channel charge of the long devices (plain ngspice,
+the staircase deck, schematic). The chosen chain has
+a weak first stage whose output rises slowly into the strong second stage's gates, and BOT crosses
+VDDL/2 when the gate is 0.06 V (ff_cold) to 0.21 V (ss_cold) below SFP (plain ngspice, the
+staircase deck, schematic). The bench prints the largest Vgs of the input-side NMOS while BOT is
+above VDDL/2, 0.12 V at tt and 0.27 V at ff_hot, below that device's threshold at every corner.
+It occurs at turn-off, where BOT already pulls the bottom plate down while the gate is still
+falling.
+
+The top-plate wells are forward-biased by at most 0.115 V by the charger's VDDL source (ff_hot),
+by 0.045 V by XP and by 0.003 V by the gate, and the well never falls below VSS. The bottom plate
+falls at most 81 mV below VSS (ss_cold), at the start of a track.
+
+8.5 Stress
+----------
+
+At tt, ss_cold and ss_hot every sg13_lv device of the cell stays within 1.32 V, the largest being
+XM8's Vds (1.295 V at tt). At ff_cold and ff_hot, where VDDL is itself 1.32 V, the limit is
+exceeded by 37 mV to 67 mV at the clock edges, by the largest devices in the following table
+(signoff sim signoff/caspian.toml -D sampler=boot switch --corner ff_cold,ff_hot, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 12 56
+
+   * - Device and voltage
+     - ff_cold (V)
+     - ff_hot (V)
+     - Cause
+   * - XID2P, Vds
+     - 1.387
+     - 1.384
+     - TRKD dips below VSS at TRK's rise, through the second inverter's gate-drain capacitance.
+   * - XNRP2, Vgs
+     - 1.362
+     - 1.359
+     - NORA and BOT rise above VDDL at TRK's rise, through the NOR's gate-drain capacitance.
+   * - XMPP, XM6P, XM5BP, Vgd
+     - 1.358
+     - 1.357
+     - XP rises above VDDL at TRK's rise while the gate is at VSS, through XM5A's gate-drain
+       capacitance.
+   * - MS, Vgs and Vgd
+     - 1.197
+     - 1.178
+     - Largest at turn-on with the held node 0.36 V away; within the limit.
+
+Each is a Miller overshoot of a node that a device holds at a rail while a 50 ps clock edge
+passes it, by 3 % to 5 % of the swing. Every static voltage is within the limit. The analysis and
+the attempts behind this miss are given in the design failures.
+
+The gate of MS, and with it the gates of XM4 and XM5B, rises to SFP plus Vgs while their channels
+are inverted, so their gate-to-bulk voltage reaches 2.07 V at ff_hot by design. The junctions of
+the gate line, the top-plate well and XP to the substrate are reverse-biased by up to 2.07 V,
+2.07 V and 1.35 V. The bench prints these beside the stress figure and does not judge them.
+
+8.6 Charge dummies
+------------------
+
+Because Vgs is nearly constant, the pedestal of MS is mostly common-mode, 9 mV to 16 mV. The
+differential pedestal changes by 1.1 mV to 1.6 mV over a swing, almost all of it a straight line
+of -3.9 mV/V to -5.4 mV/V against SFP less its common mode (a gain error of 0.27 % at most), which
+does not distort. Less its line it is at most 0.071 mV, below the 0.3 mV target of the held-sample budget,
+so no charge dummies were added.
+
+8.7 Step limits
+---------------
+
+The bench takes a 10 ps step limit on the staircase (tmax, four times as much on the Ron runs) and
+100 ps on the stops (tmaxc). The figures that moved are given in the following table
+(signoff sim signoff/caspian.toml -D sampler=boot switch --corner C --at tmax=... or
+--at tmaxc=..., schematic, two runs at once, seconds of wall time a run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limits
+     - Corner
+     - Pedestal span, fast (mV)
+     - Less its line (mV)
+     - Stress (V)
+     - Power (mW)
+     - Seconds
+   * - tmax 5 ps
+     - tt
+     - 1.4164
+     - 0.0468
+     - 1.2967
+     - 0.03104
+     - 41
+   * - tmax 10 ps (chosen)
+     - tt
+     - 1.4192
+     - 0.0467
+     - 1.2949
+     - 0.03104
+     - 28
+   * - tmax 20 ps
+     - tt
+     - 1.4366
+     - 0.0432
+     - 1.2952
+     - 0.03104
+     - 21
+   * - tmax 5 ps
+     - ff_hot
+     - 1.1242
+     - 0.0684
+     - 1.3837
+     - 0.04292
+     - 42
+   * - tmax 10 ps (chosen)
+     - ff_hot
+     - 1.1291
+     - 0.0682
+     - 1.3837
+     - 0.04292
+     - 29
+   * - tmax 20 ps
+     - ff_hot
+     - 1.1795
+     - 0.0674
+     - 1.3837
+     - 0.04292
+     - 23
+   * - tmaxc 50 ps
+     - tt
+     - 1.4192
+     - 0.0467
+     - 1.2949
+     - 0.03116
+     - 38
+   * - tmaxc 200 ps
+     - tt
+     - 1.4192
+     - 0.0467
+     - 1.2949
+     - 0.03091
+     - 25
+   * - tmaxc 50 ps
+     - ff_hot
+     - 1.1291
+     - 0.0682
+     - 1.3837
+     - 0.04305
+     - 41
+   * - tmaxc 200 ps
+     - ff_hot
+     - 1.1291
+     - 0.0682
+     - 1.3837
+     - 0.04270
+     - 24
+
+A 20 ps limit moved the fast pedestal span by 4.5 % at ff_hot and its residue by 7.5 % at tt,
+while 10 ps stayed within 0.5 % of 5 ps. On the stops 100 ps moved the power by at most 0.4 %
+against 50 ps, and 200 ps moved it by up to 0.5 % more, so the bench keeps 10 ps and 100 ps. Ron, Vgs and the
+CB ratios moved by under 0.2 % over the sweep. A run takes 26 s to 30 s at each corner, two at once.
+
+8.8 What was not run
+--------------------
+
+The switch bench drives TRK and TRKB from ideal 50 ps edges, not from caspian_ctrl's drivers,
+whose own overshoot and 25 ps of skew are left to the benches of the whole buffer. The follower is
+the stand-in of section 2, and the common modes come from the operating-point tables, not from a
+follower in the bench. No mismatch run was made, so the 25 mV margin on each swing is an
+allowance, not a result. The slope-based CB ratio assumes both sides equal, because it fits the
+points of both. The cell's layout is not drawn, so every load on its nodes is an estimate. THD,
+bandwidth and the held samples of the whole chain are left to their own benches.

@@ -6,53 +6,59 @@
 .subckt caspian_sampler SFP SFN TRK TRKB OUTP OUTN VDDL VSS
 
 * ---- bottom-plate release, shared by both sides -----------------------------------
-* BOT pulls the bootstrap capacitors' bottom plates to VSS. It rises two inverter
-* delays after TRK falls, once the switch gates are low, so the input-side NMOS never
-* shorts SFP to VSS, and it falls as soon as TRK rises.
-XID1N  TRKN  TRK   VSS  VSS  sg13_lv_nmos w=0.5u l=0.5u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XID1P  TRKN  TRK   VDDL VDDL sg13_lv_pmos w=1u   l=0.5u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XID2N  TRKD  TRKN  VSS  VSS  sg13_lv_nmos w=0.5u l=0.5u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XID2P  TRKD  TRKN  VDDL VDDL sg13_lv_pmos w=1u   l=0.5u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNRN1  BOT   TRK   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XNRN2  BOT   TRKD  VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XNRP1  NORA  TRK   VDDL VDDL sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XNRP2  BOT   TRKD  NORA VDDL sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* BOT pulls the bootstrap capacitors' bottom plates to VSS. It rises about three gate
+* delays after TRK falls, once the switch gates are below their sources, so the
+* input-side NMOS never shorts SFP to VSS, and it falls as soon as TRK rises.
+* weak first stage: TRKN rises slowly into the second stage's gates, which sets the delay
+XID1N  TRKN  TRK   VSS  VSS  sg13_lv_nmos w=0.3u l=0.3u  ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XID1P  TRKN  TRK   VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* strong second stage: its gates load TRKN, and it holds TRKD against BOT's edges
+XID2N  TRKD  TRKN  VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
+XID2P  TRKD  TRKN  VDDL VDDL sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p  as=1.36p  pd=8.68u ps=8.68u
+* NOR: small pull-downs for little kick on TRK and TRKD, 2u pull-ups for BOT's rise
+XNRN1  BOT   TRK   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
+XNRN2  BOT   TRKD  VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
+XNRP1  NORA  TRK   VDDL VDDL sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
+XNRP2  BOT   TRKD  NORA VDDL sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
 
 * ---- OUTP side ---------------------------------------------------------------------
-* switch, bulk on VSS
-XMSP   OUTP  GP    SFP  VSS  sg13_lv_nmos w=12u  l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
-* bootstrap capacitor, 0.6 pF, over 11 times the gate node and top plate
-XCBP   TP    BP    cap_cmim w=20u l=20u
-* charger: on while GP is low, off once GP follows TP
-XMTP   TP    GP    VDDL TP   sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* top plate onto the switch gate
-XMPP   GP    XP    TP   TP   sg13_lv_pmos w=6u   l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
-* turns XMPP off in hold
-XM6P   XP    GP    TP   TP   sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* pulls XMPP's gate to the bottom plate in track, the first by TRK, then by the gate
-XM5AP  XP    TRK   BP   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM5BP  XP    GP    BP   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* switch, bulk on VSS: 125 ohm at most at ss_hot, held node on the inner drains
+XMSP   OUTP  GP    SFP  VSS  sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.9p   as=3.4p   pd=10.76u ps=21.36u
+* bootstrap capacitor, 0.79 pF: Vgs of 0.87 VDDL at ff_hot, where CB is smallest
+XCBP   TP    BP    cap_cmim w=23u l=23u
+* charger: recharges CB in well under the 12.5 ns hold at ss_cold
+XMTP   TP    GP    VDDL TP   sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p  as=1.36p  pd=8.68u ps=8.68u
+* top plate onto the gate, kept weak: its drive stays below the discharge current, so
+* the gate leaves the top plate at turn-off, and the bottom plate keeps up at turn-on
+XMPP   GP    XP    TP   TP   sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+* turns XMPP off in hold, weaker than XM5AP so that TRK can pull XP down
+XM6P   XP    GP    TP   TP   sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+* pulls XMPP's gate to the bottom plate, first by TRK, then by the gate
+XM5AP  XP    TRK   BP   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
+* long and narrow, so XM6P wins as soon as the gate falls
+XM5BP  XP    GP    BP   VSS  sg13_lv_nmos w=0.5u l=0.5u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 * input-side NMOS: bottom plate onto SFP in track
-XM4P   BP    GP    SFP  VSS  sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XM4P   BP    GP    SFP  VSS  sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p  as=1.36p  pd=4.76u ps=9.36u
 * bottom plate to VSS in hold
-XMBP   BP    BOT   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* gate discharge, cascoded by a device at VDDL so neither sees the boosted gate whole
-XM8P   GP    VDDL  MIDP VSS  sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XM7P   MIDP  TRKB  VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMBP   BP    BOT   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
+* gate discharge. The cascode is wide and at 0.3 um for a low threshold, so MIDP stays
+* high and its Vds below 1.32 V while the narrow XM7P sets the discharge current.
+XM8P   GP    VDDL  MIDP VSS  sg13_lv_nmos w=8u   l=0.3u  ng=2 ad=1.52p  as=2.72p  pd=8.76u ps=17.36u
+XM7P   MIDP  TRKB  VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 
 * ---- OUTN side ---------------------------------------------------------------------
 * same sizes as the OUTP side
-XMSN   OUTN  GN    SFN  VSS  sg13_lv_nmos w=12u  l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
-XCBN   TN    BN    cap_cmim w=20u l=20u
-XMTN   TN    GN    VDDL TN   sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMPN   GN    XN    TN   TN   sg13_lv_pmos w=6u   l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
-XM6N   XN    GN    TN   TN   sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM5AN  XN    TRK   BN   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM5BN  XN    GN    BN   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM4N   BN    GN    SFN  VSS  sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMBN   BN    BOT   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XM8N   GN    VDDL  MIDN VSS  sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XM7N   MIDN  TRKB  VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMSN   OUTN  GN    SFN  VSS  sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.9p   as=3.4p   pd=10.76u ps=21.36u
+XCBN   TN    BN    cap_cmim w=23u l=23u
+XMTN   TN    GN    VDDL TN   sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p  as=1.36p  pd=8.68u ps=8.68u
+XMPN   GN    XN    TN   TN   sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+XM6N   XN    GN    TN   TN   sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+XM5AN  XN    TRK   BN   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
+XM5BN  XN    GN    BN   VSS  sg13_lv_nmos w=0.5u l=0.5u  ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+XM4N   BN    GN    SFN  VSS  sg13_lv_nmos w=4u   l=0.13u ng=2 ad=0.76p  as=1.36p  pd=4.76u ps=9.36u
+XMBN   BN    BOT   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
+XM8N   GN    VDDL  MIDN VSS  sg13_lv_nmos w=8u   l=0.3u  ng=2 ad=1.52p  as=2.72p  pd=8.76u ps=17.36u
+XM7N   MIDN  TRKB  VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 
 * ---- sampling capacitors --------------------------------------------------------
 * 25.8 um square gives 1 pF at the typical cap_cmim density
@@ -64,8 +70,8 @@ XCN    OUTN VSS  cap_cmim w=25.8u l=25.8u
 Xw1    OUTP VSS  cparasitic c=20f
 Xw2    OUTN VSS  cparasitic c=20f
 * bootstrap bottom plate to substrate, 5 % of CB
-Xw3    BP   VSS  cparasitic c=30f
-Xw4    BN   VSS  cparasitic c=30f
+Xw3    BP   VSS  cparasitic c=40f
+Xw4    BN   VSS  cparasitic c=40f
 * top-plate well of the three PMOS and its routing
 Xw5    TP   VSS  cparasitic c=12f
 Xw6    TN   VSS  cparasitic c=12f
