@@ -26,10 +26,10 @@ VINN    SRCN  0     dc 1.4 ac 0.5 180 pwl(0 1.4 {tstep} 1.4 {tstep+edge} {1.4-vs
 RSRCP   SRCP  INP   500
 RSRCN   SRCN  INN   500
 
-* ---- clock: high for .ac, low through the hold phase of the transient ---------------
-* ngspice takes a source's dc value for the transient's operating point too, so the dc
-* value is set to 0 between the two analyses.
-VCLK    CLK_DRV 0   dc {vddl} pwl(0 0 {thold} 0 {thold+100p} {vddl})
+* ---- clock: high for .ac and at the transient's operating point, then a hold phase ------
+* With the clock low at the operating point the held nodes float, and at ss_cold the
+* operating point fails into a transient one that leaves GP off its DC level.
+VCLK    CLK_DRV 0   dc {vddl} pwl(0 {vddl} 1n {vddl} 1.1n 0 {thold} 0 {thold+100p} {vddl})
 RCLK    CLK_DRV CLK 100
 
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
@@ -47,7 +47,6 @@ ac dec 40 10 10g
 write ac.raw v(inp) v(inn) v(xdut.gp) v(xdut.gn)
 
 * ---- step response after the hold phase ---------------------------------------------
-alter vclk dc = 0
 tran $&tmax $&tend $&tsave $&tmax
 write step.raw v(srcp) v(srcn) v(outp) v(outn)
 quit

@@ -6,7 +6,8 @@
 * ============================================================================
 * Timing
 * ============================================================================
-* The clock runs at 40 MHz from 30 ns, stops high for 5 us at 60 periods, runs 12
+* The clock is high at the operating point, where a held node would float, and low
+* from 1 ns. It runs at 40 MHz from 30 ns, stops high for 5 us at 60 periods, runs 12
 * periods, stops low for 5 us, runs 12 periods, and then samples a tone at 18.5 MHz
 * for 20 periods. Each stop begins and ends in the middle of a phase, so the clock
 * never steps.
@@ -38,7 +39,7 @@ RSRCN   SRCN  INN   500
 
 * ---- sample clock with its two stops ----------------------------------------------
 VRAW    CLK_RAW 0   pulse(0 {vddl} {tfirst} 100p 100p {0.5*period-100p} {period})
-BCLK    CLK_DRV 0   v = (time > thigh && time < tresh) ? vddl : ((time > tlow && time < tresl) ? 0 : v(clk_raw))
+BCLK    CLK_DRV 0   v = time < 1n ? vddl : (time > thigh && time < tresh) ? vddl : ((time > tlow && time < tresl) ? 0 : v(clk_raw)))
 RCLK    CLK_DRV CLK 100
 
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer

@@ -23,8 +23,12 @@ VINN    SRCN  0     pwl(0 1.525 {tstep} 1.525 {tstep+edge} 1.275)
 RSRCP   SRCP  INP   500
 RSRCN   SRCN  INN   500
 
-* ---- clock: hold, track, then one falling edge ---------------------------------------
-VCLK    CLK_DRV 0   pwl(0 0 {tfirst} 0 {tfirst+100p} {vddl} {thold} {vddl} {thold+100p} 0)
+* ---- clock: tracking at the operating point, hold, track, then one falling edge ------
+* The clock is high at the operating point, because a held node floats at DC and at
+* ss_cold the operating point then fails into a transient one that leaves GP off its
+* DC level. The hold from 1 ns charges the bootstrap capacitors, which no operating
+* point can.
+VCLK    CLK_DRV 0   pwl(0 {vddl} 1n {vddl} 1.1n 0 {tfirst} 0 {tfirst+100p} {vddl} {thold} {vddl} {thold+100p} 0)
 RCLK    CLK_DRV CLK 100
 
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer

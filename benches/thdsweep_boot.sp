@@ -17,8 +17,12 @@ VINN    SRCN  0     dc 1.4 sin(1.4 -0.125 {fin})
 RSRCP   SRCP  INP   500
 RSRCN   SRCN  INN   500
 
-* ---- clock: hold for 30 ns to charge the bootstrap capacitors, then tracking ------
-VCLK    CLK_DRV 0   pwl(0 0 30n 0 30.1n {vddl})
+* ---- clock: tracking at the operating point, a hold phase, then held high ----------
+* The clock is high at the operating point, because a held node floats at DC and at
+* ss_cold the operating point then fails into a transient one that leaves GP off its
+* DC level. The hold from 1 ns charges the bootstrap capacitors, which no operating
+* point can.
+VCLK    CLK_DRV 0   pwl(0 {vddl} 1n {vddl} 1.1n 0 30n 0 30.1n {vddl})
 RCLK    CLK_DRV CLK 100
 
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top

@@ -11,10 +11,11 @@ VINN    SRCN  0     dc 1.4 sin(1.4 -0.125 {fin})
 RSRCP   SRCP  INP   500
 RSRCN   SRCN  INN   500
 
-* ---- clock from clock_start times VDDL, high from thold on ----------------------------
-* clock_start of 1 holds CLK high from the operating point. The boot sampler
-* needs 0, a hold phase that charges its bootstrap capacitors before tracking.
-VCLK    CLK_DRV 0   pwl(0 {clock_start*vddl} {thold} {clock_start*vddl} {thold+100p} {vddl})
+* ---- clock high at the operating point, clock_start times VDDL from 1 ns, high from thold ----
+* clock_start of 1 holds CLK high throughout. The boot sampler needs 0, a hold phase
+* that charges its bootstrap capacitors before tracking. The clock is high at the
+* operating point in either case, because a held node floats at DC.
+VCLK    CLK_DRV 0   pwl(0 {vddl} 1n {vddl} 1.1n {clock_start*vddl} {thold} {clock_start*vddl} {thold+100p} {vddl})
 RCLK    CLK_DRV CLK 100
 
 * the thd bench's step, chosen from its sweep
