@@ -688,3 +688,94 @@ caspian_ready's transistors, not on the step's size alone. The bench now takes 1
 and both modes finished at tt (2.476 mW fast, 0.34885 mW low power). Like the transistor start-up
 run (section 1.34), the bench must be rerun after any change to caspian_ready.
 
+
+2. Bootstrapped sampler
+=======================
+
+The notes below come from the sizing and integration of caspian_sampler's second variant
+(spice/caspian_sampler_boot.spice). Each gives the failing case, its cause and the fix. Runs are
+``signoff sim signoff/caspian.toml -D sampler=boot BENCH --corner C`` on the schematic sampler
+with the extracted core.
+
+2.1 Delay chain of the bottom-plate release overshot its rails
+--------------------------------------------------------------
+
+The first cut delayed TRK for the bottom-plate release with two inverters of 0.5 um length. Their
+channel charge kicked TRKD past VDDL at each TRK edge, and XID2P saw 1.65 V at tt in the
+clock-stop bench. A weak short first stage into a strong second stage brought the overshoot to
+40 to 65 mV at the fast corners (section 2.7).
+
+2.2 Cascode of the gate discharge saw 1.54 V
+--------------------------------------------
+
+With XM7 and XM8 both 4 um wide, XM7 pulled MIDP to VSS before the gate fell, and XM8's Vds
+reached 1.54 V at tt. XM8 is now 8/0.3 um, for a lower threshold that keeps MIDP near VDDL less
+a threshold, and XM7 1 um sets the current. XM8 peaks at 1.31 V at ff_hot.
+
+2.3 Gate discharge drained the bootstrap capacitor
+--------------------------------------------------
+
+At turn-off the discharge path pulled the top plate down through XMPP before XM6 turned it off.
+BP went to -0.27 V and the charger then forward-biased the top-plate well by 0.5 V. Making XM6
+stronger and XM5B weaker left the gate stuck at VSS, because XM6 then beat XM5A at turn-on. XMPP
+is now 0.5 um, so its current stays below the discharge current, XM5A (1 um) is stronger than XM6
+(0.5 um), and XM5B is 0.5/0.5 um. The top-plate wells now see at most 0.115 V of forward bias.
+
+2.4 Vgs fell short of 0.85 VDDL at ff_hot
+-----------------------------------------
+
+With MS 12 um and CB 20 um square, Vgs was 0.836 VDDL at ff_hot, where the bcs capacitor is about
+10 % smaller. MS 10 um and CB 23 um square (0.79 pF) give 0.871 VDDL there and a charge ratio
+CB/(Cg + Cx) of 11.3 at its lowest.
+
+2.5 Switch bench drove the held node negative
+---------------------------------------------
+
+The first switch bench drew 100 uA from OUTP to read Ron, and in hold that current pulled OUTP to
+-0.44 V. A 1 ohm fixture now holds the node 10 mV below SFP, switched off outside the Ron points.
+
+2.6 Operating point failed at ss_cold and left GP off VB
+--------------------------------------------------------
+
+At ss_cold every deck of the variant lost its operating point, and ngspice fell back to its
+transient operating point of 10 us. Rb Cc is 28 us, so GP and GN started up to 0.42 V below VB,
+and the held output then crept by 0.76 mV over the next 5 us of the clock-stop bench
+(restart_error_lsb 1.56 LSB). The cause is a node that floats at DC: OUTP and OUTN in hold, and
+the bottom plates while tracking with an uncharged capacitor, whose only conductance at -20 C is
+sub-threshold leakage. A 1 Gohm resistor from each held node to VSS made the hold-state operating
+point converge in a test deck, which shows the cause, but it would load the held samples, so it
+was not kept. The variant's decks now track at the operating point and hold from 1 ns, and the
+configuration sets ngspice's transient operating point to run 300 us in 100 ns steps, ten Rb Cc,
+which only runs where the DC solution fails. The op bench then gives GP - VB of 0.15 mV at
+ss_cold, restart_error_lsb falls to 0.005 LSB, thd_fast moves from -85.7 to -86.5 dBc, and the
+model's THD error at ss_cold from 0.73 to 0.04 dB. The transmission-gate variant's operating
+points converge at every corner, so its figures are unchanged.
+
+2.7 Stress at the fast corners, three attempts
+----------------------------------------------
+
+At ff_cold and ff_hot, where VDDL is itself 1.32 V, the cell's largest |Vgs|, |Vgd| or |Vds| is
+1.387 V on the switch bench: XID2P's Vds as TRKD dips below VSS, XNRP2's Vgs, and the Vgd of XMPP,
+XM6P and XM5BP as XM5A kicks XP above VDDL, each through gate-drain capacitance at a 50 ps clock
+edge. Three attempts were made at ff_cold and none was kept (doc/attempts/boot_stress-1.rst to -3).
+caspian_ctrl's own drivers pass 1.32 V there by 14 to 26 mV in either variant (section 1.35), so
+the rows boot_stress_pd_v, boot_stress_startup_v, boot_stress_clocking_v and boot_switch_lv_stress
+stay unmet at the fast corners. MS itself peaks at 1.18 to 1.20 V.
+
+2.8 Measurement faults found while sizing
+-----------------------------------------
+
+Three faults of the switch bench's control code were caught before its final runs. ngspice's
+compose read negative values as arithmetic and placed the low Ron points wrong, the droop missed
+its factor of 1000 and printed V/us, and the low-power pedestal offsets had their signs turned,
+which flipped only the printed slope.
+
+2.9 Model bench lost its operating point with 39 samplers
+---------------------------------------------------------
+
+With the mirror unit in the same deck as the variant's 39 samplers, the model bench's operating
+point needed source stepping at ff_hot, and its "singular matrix" warning was caught as a
+failure. The mirror unit now runs in its own deck (model/unit.sp). At ff_hot the window of the
+switch run also failed its settling test, because hot junctions leak 21 to 25 nA through the
+tracking sampler. A straight line through the window's end currents is now taken off, with 2 %
+of the peak allowed.

@@ -169,6 +169,38 @@ def thd_plot():
     save(plot, "thd_frequency.png", "\n".join(commands), netlist(folders))
 
 
+def ron_plot():
+    corners = ["tt", "ss_cold"]
+    commands, folders = [], []
+    plot, axes = new_figure()
+    for sampler, style in zip(SAMPLERS, ["-", "--"]):
+        name = f"switch_{sampler}"
+        commands.append(simulate(name, "switch", corners, sampler=sampler))
+        for corner, _, folder in sorted(runs(name, "switch"), key=lambda run: corners.index(run[0])):
+            folders.append(folder)
+            color = "tab:blue" if corner == "tt" else "tab:red"
+            if sampler == "tg":
+                volts = [0.20 + 0.05 * index for index in range(15)]
+                ron = [figure(folder, "run.log", f"ron_cell_v{round(100 * volt):03d}") for volt in volts]
+                axes.plot(volts, ron, style, color=color, marker="o", markersize=3,
+                          label=f"{SAMPLERS[sampler]}, {corner}")
+                continue
+            for mode, marker in (("fast", "o"), ("low", "s")):
+                middle = figure(folder, "run.log", f"cm_{mode}_v")
+                volts = [middle - 0.15 + 0.05 * index for index in range(7)]
+                ron = [figure(folder, "run.log", f"ron_{mode}_{index}") for index in range(7)]
+                axes.plot(volts, ron, style, color=color, marker=marker, markersize=3,
+                          label=f"{SAMPLERS[sampler]}, {corner}, {mode} swing")
+    axes.axhline(400, color="black", linestyle=":", linewidth=0.8, label="switch_ron limit, 400 ohm")
+    axes.axhline(150, color="black", linestyle="--", linewidth=0.8, label="boot_switch_ron limit, 150 ohm")
+    axes.set_xlabel("follower-side voltage SFP (V)")
+    axes.set_ylabel("Ron (ohm)")
+    axes.set_title("Switch on-resistance against voltage")
+    axes.set_ylim(0, 450)
+    axes.legend(fontsize=7, ncol=2, loc="upper left")
+    save(plot, "ron_voltage.png", "\n".join(commands), netlist(folders))
+
+
 def ac_plot():
     command = simulate("ac", "ac", ["tt"], "speed=0,1")
     found = runs("ac", "ac")
@@ -226,6 +258,7 @@ def step_plot():
 def main():
     try:
         thd_plot()
+        ron_plot()
         ac_plot()
         step_plot()
     except (PlotError, OSError, rawfile.RawFileError) as error:

@@ -4,8 +4,10 @@ caspian-driver is the differential input buffer of the shared 10-bit SAR ADC in 
 readout chip, on IHP SG13G2. Each side is an NMOS source follower (M1) whose drain is driven by a
 second NMOS follower (M3). The gate of M3 is AC-coupled from the same input onto its own bias VB, so
 the drain of M1 moves with the input and its Vds stays constant above the coupling corner. M1 sinks
-its current into a wide-swing cascode mirror whose legs the speed pin selects, and a CMOS
-transmission gate samples each follower output onto a 1 pF cap_cmim load. The follower stack runs
+its current into a wide-swing cascode mirror whose legs the speed pin selects, and a sampling
+switch connects each follower output to a 1 pF cap_cmim load. The switch comes in two variants:
+a CMOS transmission gate (tg, release 1) and a bootstrapped NMOS switch whose gate follows its
+input by a fixed fraction of VDDL (boot). The follower stack runs
 from the 2.5 V analog rail on sg13_hv devices, the switches and logic from the SAR's 1.2 V rail.
 
 ## 1. Block diagram
@@ -36,6 +38,7 @@ The blocks are listed in the following table. Each is one subcircuit in its own 
 | caspian_mirror | spice/caspian_mirror.spice | reference with rppd level shift, cascode, legs of weight 1 (ENLO) and 9 (ENHI), LV select switches, power-down keepers |
 | caspian_bias | spice/caspian_bias.spice | VB divider, Cc and Rb per side, HV precharge switches with their level shift |
 | caspian_sampler | spice/caspian_sampler.spice | transmission gates with wells on the follower side, charge dummies, well replicas, 1 pF loads |
+| caspian_sampler (boot) | spice/caspian_sampler_boot.spice | the second variant: bootstrapped sg13_lv NMOS switches, each with a 0.79 pF cap_cmim bootstrap capacitor, its charger and cascoded gate discharge, a shared bottom-plate release, 1 pF loads |
 | caspian_ctrl | rtl/caspian_ctrl.sv | combinational decode and switch drivers, synthesised to sg13g2 cells |
 | caspian_ready | rtl/caspian_ready.sv | PD release and SPEED synchronisers, 64-cycle settle counter, READY from a register, synthesised to sg13g2 cells |
 | caspian_buffer | spice/caspian_buffer.spice | everything but caspian_ready, instantiated by the tracking benches |
