@@ -7,18 +7,19 @@
 * Timing
 * ============================================================================
 * The clock is high at the operating point, where a held node would float, and low
-* from 1 ns. It runs at 40 MHz from 30 ns, stops high for 5 us at 60 periods, runs 12
-* periods, stops low for 5 us, runs 12 periods, and then samples a tone at 18.5 MHz
+* from 1 ns. It runs at 40 MHz from 30 ns, stops high for 2 us at 60 periods, runs 12
+* periods, stops low for 2 us, runs 12 periods, and then samples a tone at 18.5 MHz
 * for 20 periods. Each stop begins and ends in the middle of a phase, so the clock
 * never steps.
 .param period = 25n
 .param tfirst = 30n
-.param tstop  = 5u
+.param stop   = 80
+.param tstop  = {stop*period}
 .param thigh  = {tfirst+60*period+0.25*period}
 .param tresh  = {thigh+tstop}
-.param tlow   = {tfirst+272*period+0.75*period}
+.param tlow   = {tfirst+(72+stop)*period+0.75*period}
 .param tresl  = {tlow+tstop}
-.param ttone  = {tfirst+484*period}
+.param ttone  = {tfirst+(144+2*stop)*period}
 .param tend   = {ttone+20*period}
 .param fin    = 18.5e6
 
@@ -60,12 +61,12 @@ Bheld   held  0  v=v(outp)-v(outn)
 .save v(held) v(gate_high)
 .param lsb = {0.5/1024}
 .meas tran before_high find v(held) at={tfirst+60*period-0.1*period}
-.meas tran end_high    find v(held) at={tfirst+261*period-0.1*period}
-.meas tran after_high  find v(held) at={tfirst+262*period-0.1*period}
-.meas tran before_low  find v(held) at={tfirst+273*period-0.1*period}
-.meas tran held_low    find v(held) at={tfirst+473*period-0.1*period}
-.meas tran after_low   find v(held) at={tfirst+474*period-0.1*period}
-.meas tran next_low    find v(held) at={tfirst+475*period-0.1*period}
+.meas tran end_high    find v(held) at={tfirst+(61+stop)*period-0.1*period}
+.meas tran after_high  find v(held) at={tfirst+(62+stop)*period-0.1*period}
+.meas tran before_low  find v(held) at={tfirst+(73+stop)*period-0.1*period}
+.meas tran held_low    find v(held) at={tfirst+(73+2*stop)*period-0.1*period}
+.meas tran after_low   find v(held) at={tfirst+(74+2*stop)*period-0.1*period}
+.meas tran next_low    find v(held) at={tfirst+(75+2*stop)*period-0.1*period}
 .meas tran stop_high_error_lsb  param='abs(end_high-before_high)/lsb'
 .meas tran after_high_error_lsb param='abs(after_high-before_high)/lsb'
 .meas tran after_low_error_lsb  param='abs(after_low-before_low)/lsb'

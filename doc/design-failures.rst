@@ -739,7 +739,7 @@ The first switch bench drew 100 uA from OUTP to read Ron, and in hold that curre
 
 At ss_cold every deck of the variant lost its operating point, and ngspice fell back to its
 transient operating point of 10 us. Rb Cc is 28 us, so GP and GN started up to 0.42 V below VB,
-and the held output then crept by 0.76 mV over the next 5 us of the clock-stop bench
+and the held output then crept by 0.76 mV over the next 5 us of the clock-stop bench as it then stood
 (restart_error_lsb 1.56 LSB). The cause is a node that floats at DC: OUTP and OUTN in hold, and
 the bottom plates while tracking with an uncharged capacitor, whose only conductance at -20 C is
 sub-threshold leakage. A 1 Gohm resistor from each held node to VSS made the hold-state operating
