@@ -105,11 +105,12 @@ switch-corners op-corners: logic
 # its list, so each run's THD figures are listed from its post log.
 bootstrap-corners: logic
 	@mkdir -p build/sweeps
-	@{ signoff sim signoff/caspian.toml bootstrap --corner $(call commas,$(CORNERS)) -j 2 \
-	    --out build/sweeps/bootstrap; status=$$?; \
-	  grep -H "thd_db\|fund_mv" build/sweeps/bootstrap/spec/bootstrap/*/post.log; \
-	  grep -H "mvpp" build/sweeps/bootstrap/spec/bootstrap/*/run.log; \
-	  exit $$status; } > build/sweeps/$@.txt 2>&1; \
+	@{ status=0; for sampler in tg boot; do \
+	    signoff sim signoff/caspian.toml -D sampler=$$sampler bootstrap --corner $(call commas,$(CORNERS)) -j 2 \
+	      --out build/sweeps/bootstrap_$$sampler || status=1; \
+	    grep -H "thd_db\|fund_mv" build/sweeps/bootstrap_$$sampler/spec/bootstrap/*/post.log; \
+	    grep -H "mvpp" build/sweeps/bootstrap_$$sampler/spec/bootstrap/*/run.log; \
+	  done; exit $$status; } > build/sweeps/$@.txt 2>&1; \
 	status=$$?; cat build/sweeps/$@.txt; exit $$status
 
 # The shortest bench of each block at the corners of sweeps/crossings.toml, which

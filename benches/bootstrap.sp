@@ -96,8 +96,10 @@ RSRCNH  SRCN  INNH  500
 RSRCPP  SRCP  INPP  500
 RSRCNP  SRCN  INNP  500
 
-* ---- clock held high, tracking -----------------------------------------------------
-VCLK    CLK_DRV 0   {vddl}
+* ---- clock high, with a hold from 1 ns to 30 ns --------------------------------------
+* The hold charges the bootstrapped sampler's capacitors, which no operating point can.
+* The transmission gate simply tracks again, well inside the 0.5 us of settling.
+VCLK    CLK_DRV 0   pwl(0 {vddl} 1n {vddl} 1.1n 0 30n 0 30.1n {vddl})
 RCLK    CLK_DRV CLK 100
 
 XBUILT  INPB INNB IBIASB CLK SPEED PD SFP_BUILT SFN_BUILT OUTP_BUILT OUTN_BUILT VDD VDDL 0 fixture_built

@@ -1,5 +1,6 @@
 * caspian-driver steptail: tracking-path waveform after a full-scale step
 
+.include spice/caspian_buffer.spice
 .include spice/caspian_top.spice
 .include benches/rails.inc
 

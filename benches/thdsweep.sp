@@ -1,5 +1,6 @@
 * caspian-driver thdsweep: 0.5 Vppd at fin_mhz MHz through the tracking path
 
+.include spice/caspian_buffer.spice
 .include spice/caspian_top.spice
 .include benches/rails.inc
 

@@ -585,83 +585,160 @@ moved thd_db by under 0.01 dB against 200 ps at tt and ss_hot (19 to 20 s a run 
 46 s). The switch run keeps 100 ps, which moved Ron at 0.5 V by under 0.01 ohm and the tracking
 capacitance by under 0.1 % against 20 ps at tt (6 s a run against 18 s).
 
+1.15 switch, bootstrapped variant
+---------------------------------
+
+The variant's switch bench takes a 10 ps step limit on its staircase of samples (four times as
+much on the Ron runs) and 100 ps on its clock stops. Against 5 ps, 10 ps moved the span of the
+common-mode pedestal by 0.003 mV at tt and 0.005 mV at ff_hot, its part off a straight line by
+0.0002 mV, and the stress by under 2 mV, in 28 to 29 s a run against 41 to 42 s. 20 ps moved the
+ff_hot span by 0.055 mV. On the stops, 100 ps moved the switch power by under 0.4 % against 50 ps
+at tt and ff_hot. The sweep itself is tabulated in the switch sizing note, section 8.7.
+
 2. CI time
 ==========
 
-The cost of each bench in the spec check of the caspian configuration is given in the following
-table, from the clean-clone CI run of 2026-12-22 with eight runs at once on 8 cores. Seconds are
-the wall time of each run, from its deck's writing to its log's last line. The model bench's runs
-took about 18 s each (one run alone at ss_hot).
+The cost of each bench in the spec checks of both variants is given in the following table, from
+the clean-clone CI run of 2026-12-22 with up to eight runs at once on 8 cores. Seconds are the
+wall time of each run, from its deck's writing to its log's last line, so they grow with the
+load. The model, logic and flow commands are not listed.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs
-     - Seconds, all runs
-     - Seconds, longest run
-   * - startup (caspian_ready in Icarus)
+     - Runs, tg
+     - Sum (s), tg
+     - Longest (s), tg
+     - Runs, boot
+     - Sum (s), boot
+     - Longest (s), boot
+   * - startup
      - 10
-     - 1,492
-     - 157
-   * - chain (caspian_ready in Icarus)
+     - 1,318
+     - 152
      - 10
-     - 900
-     - 93
-   * - power (caspian_ready as transistors)
+     - 2,259
+     - 282
+   * - chain
+     - 10
+     - 1,258
+     - 147
+     - 10
+     - 1,595
+     - 200
+   * - power
      - 2
-     - 473
-     - 249
+     - 525
+     - 270
+     - 2
+     - 715
+     - 376
    * - mismatch
      - 30
-     - 287
-     - 11
-   * - startup_logic (caspian_ready as transistors)
+     - 284
+     - 12
+     - 30
+     - 525
+     - 29
+   * - clocking
+     - -
+     - -
+     - -
+     - 5
+     - 782
+     - 169
+   * - startup_logic
      - 1
-     - 269
-     - 269
-   * - sequencing
-     - 5
-     - 220
-     - 47
-   * - powerdown
-     - 5
-     - 183
-     - 38
-   * - thd
-     - 5
-     - 103
-     - 22
-   * - pdlimit
-     - 5
-     - 100
-     - 21
-   * - holdstep
-     - 5
-     - 96
-     - 20
-   * - model
-     - 5
-     - about 90
-     - about 18
+     - 301
+     - 301
+     - 1
+     - 385
+     - 385
    * - switch
      - 5
-     - 80
+     - 85
      - 18
-   * - flow (several cores)
+     - 5
+     - 159
+     - 34
+   * - thd
+     - 5
+     - 110
+     - 24
+     - 5
+     - 113
+     - 32
+   * - pdlimit
+     - 5
+     - 29
+     - 7
+     - 5
+     - 173
+     - 150
+   * - sequencing
+     - 5
+     - 78
+     - 18
+     - 5
+     - 94
+     - 23
+   * - holdstep
+     - 5
+     - 110
+     - 23
+     - 5
+     - 61
+     - 24
+   * - ac
+     - 10
+     - 10
      - 1
-     - 78
-     - 78
-   * - ac, noise, op, step, logic
-     - 31
+     - 10
+     - 132
+     - 32
+   * - powerdown
+     - 5
+     - 57
+     - 12
+     - 5
+     - 85
      - 25
+   * - thdnyq
+     - 5
+     - 38
+     - 8
+     - 5
+     - 71
+     - 24
+   * - op
+     - 10
+     - 7
      - 1
+     - 10
+     - 91
+     - 38
+   * - step
+     - 5
+     - 8
+     - 2
+     - 5
+     - 31
+     - 21
+   * - noise
+     - 5
+     - 2
+     - 1
+     - -
+     - -
+     - -
 
-The spec check took 572 s and the three circuit and logic faults 66 s. Every run stayed far
-below signoff's 30-minute run limit, the longest at 269 s. The start-up and chain benches hold
-half of the CPU time: a start-up run simulates a short settled transient and three of 5 to 9 us
-(fast) or 19 to 23 us (low power), with a clock edge every period, and the step limit moved their time by under 10 % (a
-sweep of the low-power step cap from 5 ns to 20 ns at tt and ff_hot gave 162 to 184 s a run with
-the same figures), because the clock's breakpoints set the step. The start-up runs and the
-transistor start-up run come first among the project's rows, so that the longest runs start
-early.
+``make check`` took 1,870 s: 654 s for the transmission-gate run (spec check 579 s, faults
+75 s), 1,193 s for the bootstrapped run (spec check 1,072 s, faults 119 s) and 14 s for the
+drawn core. That is 70 s over the 30 minutes that CI aims at. The bootstrapped run costs more for
+three reasons: its cell adds clock edges to every clocked transient (start-up, chain, power),
+its clock-stop bench is new, and at ss_cold its operating points fall back to a 300 us transient
+(design failures, section 2.6), which more than doubles each mismatch sample there. The start-up
+rows of both variants come first among the rows, because signoff starts runs in their order; an
+earlier run with the start-up rows after the variant's own took 2,083 s. The longest single run
+was the bootstrapped variant's transistor start-up at tt (385 s).

@@ -16,8 +16,10 @@ driven by a second NMOS follower (M3). The gate of M3 is coupled from the same i
 cap_cmim onto its own bias VB through 2 Mohm of rppd, so the drain of M1 follows the input and
 its Vds stays constant above the coupling corner. M1 sinks its current into a wide-swing cascode
 mirror whose legs the SPEED pin selects (500 uA per side in the fast mode, 50 uA in the
-low-power mode). A CMOS transmission gate samples each follower output onto a 1 pF cap_cmim load,
-tracking while CLK is high. The follower stack runs from the 2.5 V rail on sg13_hv devices, and
+low-power mode). A sampling switch connects each follower output to a 1 pF cap_cmim load,
+tracking while CLK is high. It comes in two variants: a CMOS transmission gate (tg, release 1)
+and a bootstrapped NMOS switch (boot, section 12). Sections 4 to 11 give the transmission-gate
+variant, and section 12 the bootstrapped one. The follower stack runs from the 2.5 V rail on sg13_hv devices, and
 the switches and logic from the SAR's 1.2 V rail on sg13_lv devices and sg13g2 standard cells.
 
 The two modes are listed in the following table.
@@ -209,7 +211,7 @@ model bench in the same run, its worst over the corners.
      - tt
    * - function_tt
      - at least 56 dB
-     - 84.8 dB
+     - 84.9 dB
      - 63.6 dB (SNDR with noise)
      - tt, fast mode
    * - function
@@ -255,7 +257,7 @@ The project's own rows are listed in the following table, from the same CI run (
      - ff_hot
    * - pd_trk
      - at most 0.1 V
-     - 8.8 uV
+     - 8.4 uV
      - ss_hot
    * - pd_hold
      - at most 0.5 mV
@@ -357,17 +359,17 @@ The figures of both modes at each corner are given in the following table, from 
      - 76
      - 90
    * - SINAD, fast mode (dB)
-     - 84.8
+     - 84.9
      - 79.2
      - 71.7
-     - 88.9
+     - 89.0
      - 93.1
    * - SINAD, low-power mode (dB)
-     - 95.9
+     - 95.1
      - 77.8
-     - 81.4
-     - 86.4
-     - 90.8
+     - 81.5
+     - 86.6
+     - 91.1
 
 THD of the tracking output against input frequency is shown below (``make plots`` on the core as
 drawn before row F was split in two, extracted). At 19 MHz the ss_hot corner reaches -60.7 dBc, and the rise of about 20 dB per decade
@@ -601,3 +603,334 @@ stand at the release.
      - 1.336 V and 1.345 V (ff_cold)
      - VDDL is itself 1.32 V at the fast corners, and the switch drivers' 100 ps edges pass it by
        up to 25 mV.
+
+The bootstrapped variant meets pd_hold, and its own open items are step_tail (the follower's, as
+above), its four stress rows at the fast corners and its noise row, which is not measured
+(section 12). Its sampler stays schematic, as does the transmission gate.
+
+12. Bootstrapped sampling switch
+================================
+
+12.1 Circuit
+------------
+
+The second variant of caspian_sampler (spice/caspian_sampler_boot.spice, configuration variable
+``sampler = "boot"``) replaces each transmission gate by one sg13_lv NMOS switch (MS, 10/0.13 um,
+bulk on VSS) whose gate is lifted by a bootstrap capacitor (CB, 0.79 pF cap_cmim). While TRK is
+low, CB charges to VDDL through a PMOS charger, its bottom plate is held at VSS, and the gate of MS
+is pulled to VSS through a cascoded NMOS pair whose upper gate sits at VDDL. While TRK is high, CB
+is placed between SFP and the gate, so Vgs of MS stays near a fixed fraction of VDDL over the
+swing. The three PMOS devices on CB's top plate sit in a well tied to that plate. The bottom-plate
+switches of both sides share one release signal, NOR of TRK and TRK delayed by two inverters, so
+they close only after the gates have fallen and open as soon as TRK rises. The ports and the
+1 pF loads are those of the transmission-gate variant, and both variants share every other block.
+
+No operating point holds CB's charge, so every tracking transient of the variant starts in a hold
+phase of about 29 ns, and its bandwidth comes from the response to a 20 mV differential step
+read by the transient bandwidth measurement (caspian/stepbw.py, checked against a single pole to
+1 %). On the transmission-gate variant that measurement agrees with .ac within 0.07 % in both
+modes (CI time note, section 1.8).
+
+12.2 Switch figures
+-------------------
+
+The switch bench figures of the variant at each corner are given in the following table (switch
+bench of the CI run of 2026-12-22, schematic switch with a 150 ohm and 0.3 pF follower stand-in).
+Ron is read 10 ns into a track that follows the 12.5 ns hold of 40 MS/s, over each mode's swing
+(the corner's follower common mode plus and minus 0.15 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Largest Ron (ohm)
+     - 86.2
+     - 111.5
+     - 125.2
+     - 68.3
+     - 83.0
+   * - Ron's largest departure from its value at the common mode (%)
+     - 4.8
+     - 7.1
+     - 5.8
+     - 3.8
+     - 3.3
+   * - Lowest Vgs over VDDL
+     - 0.908
+     - 0.923
+     - 0.918
+     - 0.890
+     - 0.871
+   * - CB over the gate node and top-plate parasitic, from the charge
+     - 16.1
+     - 19.5
+     - 19.0
+     - 12.9
+     - 11.3
+   * - Common-mode pedestal, largest (mV)
+     - 12.5
+     - 9.3
+     - 9.4
+     - 16.4
+     - 16.2
+   * - Differential pedestal less its straight line, fast swing (mV)
+     - 0.047
+     - 0.031
+     - 0.035
+     - 0.068
+     - 0.071
+   * - Power of both switches at 40 MS/s (mW)
+     - 0.031
+     - 0.024
+     - 0.025
+     - 0.039
+     - 0.043
+   * - Gate droop with the clock stopped high (mV/us)
+     - 0.94
+     - 0.35
+     - 0.64
+     - 2.7
+     - 18.1
+
+The differential pedestal is nearly a straight line in the signal, a gain error of at most
+0.27 %, so the variant has no charge dummies. Ron against the follower-side voltage of both
+variants is shown below (``make plots``, schematic switch benches).
+
+.. image:: ron_voltage.png
+
+12.3 Results of the variant
+---------------------------
+
+The rows of the specification and the project's rows of the variant are given in the following
+table, from ``signoff run signoff/caspian.toml -D sampler=boot`` in the CI run of 2026-12-22
+(extracted core, schematic sampler, bias and logic). The rows that both variants share are in
+section 4 for the transmission gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst, bootstrapped variant
+     - Corner
+   * - bw_fast
+     - at least 150 MHz
+     - 251 MHz (transient step)
+     - ss_hot
+   * - bw_low
+     - at least 20 MHz
+     - 105 MHz (transient step)
+     - ss_hot
+   * - boot_corner
+     - at most 10 kHz
+     - 7.14 kHz
+     - ff_cold
+   * - thd_fast
+     - at most -60 dBc
+     - -84.1 dBc
+     - ss_hot
+   * - thd_mismatch
+     - at most -60 dBc
+     - -85.6 dBc
+     - ss_cold, worst of 30 samples
+   * - offset_sigma
+     - at most 4 mV
+     - 0.66 mV
+     - ss_cold, 30 samples
+   * - noise
+     - at most 200 uVrms
+     - not measured (section 12.4)
+     -
+   * - power_fast
+     - at most 3.8 mW
+     - 2.49 mW
+     - tt
+   * - function
+     - at least 56 dB
+     - 83.6 dB
+     - ss_hot, fast mode
+   * - model_thd
+     - at most 2 dB
+     - 0.07 dB
+     - ff_hot
+   * - thd_nyquist (project)
+     - at most -75 dBc
+     - -83.2 dBc
+     - ss_hot
+   * - boot_switch_ron (project)
+     - at most 150 ohm
+     - 125 ohm
+     - ss_hot
+   * - boot_switch_ron_flat (project)
+     - at most 15 %
+     - 7.1 %
+     - ss_cold
+   * - boot_switch_vgs (project)
+     - at least 0.85 VDDL
+     - 0.871 VDDL
+     - ff_hot
+   * - boot_switch_hold, hold_step (project)
+     - at most 0.24 mV
+     - 0.0002 mV, 0.00014 mV
+     - ff_hot
+   * - boot_switch_power (project)
+     - at most 0.1 mW
+     - 0.043 mW
+     - ff_hot
+   * - pd_hold (project)
+     - at most 0.5 mV
+     - 0.0065 mV
+     - ff_hot
+   * - boot_pd_gate (project)
+     - at most 0.1 V
+     - 27 uV
+     - ss_hot
+   * - boot_restart (project)
+     - at most 1 LSB
+     - 0.026 LSB
+     - ff_hot
+   * - step_tail (project)
+     - at most 2 LSB
+     - 8.4 LSB, unmet, out of reach
+     - ss_hot
+   * - boot_stress_sequencing_v (project)
+     - at most 1.32 V
+     - 0.898 V
+     - ss_cold
+   * - boot_stress_clocking_v, boot_stress_pd_v, boot_stress_startup_v, boot_switch_lv_stress
+       (project)
+     - at most 1.32 V
+     - 1.381 V, 1.379 V, 1.380 V, 1.387 V, unmet, out of reach
+     - ff_cold and ff_hot
+
+The start-up, sequencing, power-down input and logic rows hold on the variant as they do on the
+transmission gate (sign-off report of the variant). The figures of both variants at each corner
+are given in the following table (same CI run, fast mode).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Variant
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - THD at 4.25 MHz (dBc)
+     - tg
+     - -85.8
+     - -82.7
+     - -73.1
+     - -90.9
+     - -88.6
+   * - THD at 4.25 MHz (dBc)
+     - boot
+     - -88.2
+     - -86.5
+     - -84.1
+     - -90.9
+     - -88.7
+   * - THD at 18.5 MHz (dBc)
+     - tg
+     - -76.5
+     - -71.6
+     - -60.8
+     - -90.3
+     - -87.7
+   * - THD at 18.5 MHz (dBc)
+     - boot
+     - -87.4
+     - -85.3
+     - -83.2
+     - -90.3
+     - -88.0
+   * - Fast-mode bandwidth (MHz)
+     - boot
+     - 280
+     - 271
+     - 251
+     - 301
+     - 281
+   * - SINAD, fast mode (dB)
+     - boot
+     - 87.2
+     - 85.5
+     - 83.6
+     - 90.4
+     - 88.1
+   * - Model THD at 4.25 MHz (dBc)
+     - boot
+     - -88.2
+     - -86.4
+     - -84.1
+     - -90.9
+     - -88.6
+
+At ss_hot the bootstrapped switch gains 11 dB at 4.25 MHz and 22 dB at 18.5 MHz over the
+transmission gate, and its output THD is within 0.1 dB of the follower's own. The THD plot of
+section 5 shows both variants against frequency.
+
+12.4 Stress, power-down and clocking
+------------------------------------
+
+The variant's stress rows judge |Vgs|, |Vgd| and |Vds| of every sg13_lv device at every instant
+in tracking and hold at 40 MS/s, through a 2 us clock stop high and one low and an 18.5 MHz tone
+(clocking bench), with PD rising while the switches track (powerdown), from rail ramp-up through
+PD release (startup) and with VDDL absent (sequencing). Gate-to-bulk of MS, of the input-side
+NMOS and of the NMOS gated by the boosted node exceeds VDDL by design while their channels are
+inverted, and so do the junctions of the boosted gate and top plate to the substrate. The benches
+print those apart and no row judges them. The printed figures are given in the following table
+(same CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (V)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Boosted gate to bulk, highest
+     - 1.78
+     - 1.62
+     - 1.68
+     - 1.90
+     - 1.93
+   * - Boosted node to substrate, highest
+     - 1.79
+     - 1.62
+     - 1.68
+     - 1.90
+     - 1.93
+   * - Vgd of MS, highest of the start-up runs (the first track after PD release included)
+     - 1.11
+     - 1.01
+     - 1.01
+     - 1.20
+     - 1.18
+
+At ff_cold and ff_hot, where VDDL is itself 1.32 V, the judged stress reaches 1.38 V: the
+bottom-plate release and XP overshoot the rails at each clock edge through gate-drain
+capacitance, and caspian_ctrl's drivers, shared with the transmission-gate variant, pass 1.32 V by
+14 to 26 mV. Three attempts on the release are recorded (design failures, section 2.7), and the
+four rows stay unmet and out of reach. MS itself peaks at 1.20 V.
+
+PD opens the switches at once and leaves their gates within 27 uV of VSS. With the clock stopped
+high the gate droops by leakage, by 18 mV/us at ff_hot, so a stop of some tens of microseconds
+leaves MS weakly on, with no node overstressed. The next hold recharges CB, and the first two
+samples after a 2 us stop, high or low, are within 0.026 LSB of the sample before it.
+
+The noise row is not measured on this variant. .noise linearises about an operating point, which
+never holds CB's charge, and a transient with seeded sources over the row's band of 1 kHz to
+1 GHz needs about 1 ms of record at a 0.5 ns step, about a hundred thd runs a corner. The follower
+stack is the transmission gate's, whose noise is at most 92.1 uVrms, and the switch's own
+sampled noise is at most kT/C, 64 to 70 uV a side. That sum is a hand estimate, not a bench
+figure, and the row stays open for the variant on the pending list. The model gives 102 uVrms
+at worst for the variant (ff_hot, model bench of the same run), which judges nothing.

@@ -315,27 +315,37 @@ run is later work, the item is on the pending list of the sign-off configuration
      - At ss_hot the tracking output's THD is -73.1 dBc at 4.25 MHz and -60.8 dBc at 18.5 MHz
        against -84.2 and -95.8 dBc at the follower outputs, so the transmission gate sets it.
      - Little margin near Nyquist
-     - The bootstrapped sampling switch as a second variant of caspian_sampler, with a THD row at
-       18.5 MHz on it (the architecture, section 9.2). Later work.
-     - Not built yet; on the pending list (sampler-boot, thd-nyquist-row). The bootstrap
-       comparison note keeps the transmission gate's figures.
+     - The bootstrapped sampling switch as a second variant of caspian_sampler
+       (spice/caspian_sampler_boot.spice), with the project row thd_nyquist (0.5 Vppd at 18.5 MHz,
+       at most -75 dBc) on it and the same figure printed by a stretch row for the transmission
+       gate.
+     - Both variants' runs in CI of 2026-12-22: thd_nyquist -83.2 dBc at ss_hot on the
+       bootstrapped variant against -60.8 dBc on the transmission gate, and thd_fast -84.1 against
+       -73.1 dBc. ``make bootstrap-corners`` now runs the bootstrap comparison on both variants,
+       but it has not been run on the bootstrapped one yet.
    * - 36
      - No operating point holds the bootstrap capacitor's charge, so with CLK held high from the
        operating point the switch's Vgs is 0.61 V at ss_cold, near its threshold, and the ac,
        noise, thd, mismatch and step benches would judge an uncharged switch.
      - Blocks the variant's rows
-     - Every tracking transient of the variant starts with a hold phase of at least 20 ns. Its
-       bandwidth comes from a transient small-signal measurement with known-answer tests, its
-       noise from seeded transient sources or stays open with that reason, and the step bench
-       reads SFP - SFN. Later work.
-     - Not built yet; on the pending list (sampler-boot-benches).
+     - Every tracking transient of the variant tracks at the operating point and then holds for
+       about 29 ns before it tracks again. Its bandwidth comes from a 20 mV differential step read
+       by caspian/stepbw.py, whose tests check a single pole to 1 % and fail on swapped input and
+       output, an unsettled record and a missing or garbled file. The step bench reads SFP - SFN
+       for both variants. The noise row stays open for the variant, with its reason on the
+       pending list. Where a floating held node defeats the operating point (ss_cold), ngspice's
+       transient operating point runs ten Rb Cc (design failures, section 2.6).
+     - The variant's run in CI of 2026-12-22: bw_fast 251 MHz and bw_low 105 MHz at ss_hot, and
+       the transient method within 0.07 % of .ac on the transmission gate (CI time note,
+       section 1.8).
    * - 37
      - The start-up bench kept caspian_ready's transistors over three transients a run, 10 runs a
        variant, about as much simulated time as the chain.
      - Costs CI time
      - caspian_ready through d_cosim from its RTL in the chain and in every start-up run but
-       one transistor run at tt in the fast mode. Its transistors stay in the power bench.
-     - CI's printed time, and the CI time note.
+       one transistor run at tt in the fast mode. Its transistors stay in the power bench. The
+       start-up rows come first in both variants, so the longest runs start first.
+     - CI's printed time for both variants, and the CI time note.
    * - 38
      - A drawn sampler without its 1 pF loads fails the device match, and a layout key would put a
        sampler without loads into every bench.
@@ -347,12 +357,21 @@ run is later work, the item is on the pending list of the sign-off configuration
        that the variant does not simulate, and a pending row under the file's name hides one
        variant's miss behind the other's reason.
      - Blocks the variant's sign-off
-     - The configuration's name carries the variant, every pending row names its variant, each
-       variant has its own circuit fault, and the variant's stress rows are new rows. Later work.
-     - Not built yet; on the pending list (sampler-boot, sampler-boot-fault).
+     - The configuration's name carries the variant (caspian-tg, caspian-boot) and includes the
+       variant's own file (signoff/variant/), every pending row names its variant,
+       sampler_pmos_quarter belongs to the transmission gate and boot_cb_quarter (one side's CB at
+       a quarter) to the bootstrapped switch, and the variant's stress rows are new rows that
+       judge Vgs, Vgd and Vds and print gate-to-bulk apart.
+     - Both variants' runs in CI of 2026-12-22, each with its faults caught: boot_cb_quarter
+       fails boot_switch_vgs at every corner (0.66 to 0.76 VDDL against 0.85).
    * - 40
      - With CB at 8 Cg, Vgs of the bootstrapped switch is 0.84 to 0.82 VDDL over the ss_cold swing,
        and Ron moves -13 to +16 % over the fast-mode swing.
      - Costs margin
-     - CB at least 11 (Cg + Cx), Ron within +-15 %. Later work.
-     - Not built yet; on the pending list (sampler-boot).
+     - MS 10/0.13 um and CB 0.79 pF, so CB is 11.3 to 19.5 times (Cg + Cx) from the charge
+       balance, and Ron within +-15 % over each mode's swing.
+     - Switch bench of the variant (rows boot_switch_vgs, boot_switch_ron and
+       boot_switch_ron_flat): Vgs at least 0.871 VDDL (ff_hot), Ron at most 125 ohm (ss_hot) and
+       within 7.1 % (ss_cold). MS's Vgd stays at or below 1.20 V, and the stress rows are unmet at
+       the fast corners by the release chain and caspian_ctrl's drivers (design failures,
+       section 2.7).

@@ -21,7 +21,7 @@ from the 2.5 V analog rail on sg13_hv devices, the switches and logic from the S
                         |                            |
                         +-- precharge to VB (PD)     SFP = M1p source --+-- mirror leg (ENLO, ENHI) -- VSS
                                                                         |
-                                                                        +-- TG (TRK, TRKB) -- OUTP -- 1 pF -- VSS
+                                                                        +-- TG or bootstrapped NMOS (TRK, TRKB) -- OUTP -- 1 pF -- VSS
  INN: the same, mirrored (M1n, M3n, GN, DN, SFN, OUTN)
 
  CLK, SPEED, PD -- caspian_ctrl -- TRK, TRKB, ENLO, ENHI, PRE
@@ -79,88 +79,115 @@ The pins of caspian_top are listed in the following table.
 
 ## 4. Results
 
-Release 1 was cut from the CI run of 2026-12-22 (`bash .ci/run` in a clean clone with an empty
-HOME), whose figures are given here. The rows were run at the five corners (tt; ss_cold and ss_hot
-at 2.25 V, 1.08 V with wcs passives; ff_cold and ff_hot at 2.75 V, 1.32 V with bcs passives; cold
--20 C, hot 85 C). `signoff run signoff/caspian.toml` simulates the core (caspian_sf, caspian_boot,
-caspian_mirror) from its extracted layout, and caspian_bias, caspian_sampler and the logic from
-their SPICE with estimated wire loads, so every figure below is labelled extracted core. The model
-column is the model bench of the same run (its worst over the corners). The chain and start-up
-benches run caspian_ready from its RTL in Icarus, and the power and startup_logic benches run its
-transistors. The worst figure of each row is given in the following table.
+The figures below are from the CI run of 2026-12-22 (`bash .ci/run` in a clean clone with an
+empty HOME), which signs off both variants: `signoff run signoff/caspian.toml` for the
+transmission gate (tg) and `signoff run signoff/caspian.toml -D sampler=boot` for the
+bootstrapped switch (boot). The rows were run at the five corners (tt; ss_cold and ss_hot at
+2.25 V, 1.08 V with wcs passives; ff_cold and ff_hot at 2.75 V, 1.32 V with bcs passives; cold
+-20 C, hot 85 C). Each run simulates the core (caspian_sf, caspian_boot, caspian_mirror) from its
+extracted layout, and caspian_bias, caspian_sampler and the logic from their SPICE with estimated
+wire loads, so every figure is labelled extracted core. The model figures are the model bench of
+the same runs (worst over the corners). The chain and start-up benches run caspian_ready from its
+RTL in Icarus, and the power and startup_logic benches run its transistors. The boot variant's
+bandwidth comes from a transient step response after a hold phase, because no operating point
+holds its bootstrap charge. The worst figure of each row is given in the following table, with
+its corner.
 
-| Row | Limit | Worst, extracted core | Model | Where | Bench |
+| Row | Limit | tg, extracted core | boot, extracted core | Model, tg / boot | Bench |
 | --- | --- | --- | --- | --- | --- |
-| bw_fast | at least 150 MHz | 211 MHz | 202 MHz | ss_hot | ac |
-| bw_low | at least 20 MHz | 91.3 MHz | 96.2 MHz | ss_hot | ac |
-| boot_corner | at most 10 kHz | 7.15 kHz | 7.14 kHz | ff_cold | ac |
-| thd_fast | at most -60 dBc | -73.1 dBc | -72.9 dBc | ss_hot | thd |
-| thd_mismatch | at most -60 dBc | -80.7 dBc | -79.8 dBc | ss_cold, worst of 30 samples | mismatch |
-| offset_sigma | at most 4 mV | 0.66 mV | | ss_cold, 30 samples | mismatch |
-| noise | at most 200 uVrms | 92.1 uVrms | 96.7 uVrms | ss_hot (an estimate from .noise) | noise |
-| power_fast | at most 3.8 mW | 2.48 mW | | tt | power |
-| power_low (stretch) | at most 0.5 mW | 0.349 mW | | tt | power |
-| function_tt | at least 56 dB | 84.8 dB | 63.6 dB (SNDR with noise) | tt, fast mode | chain |
-| function | at least 56 dB | 71.7 dB | 62.7 dB (SNDR with noise) | ss_hot, fast mode | chain |
-| model_thd | at most 2 dB | 0.72 dB | | ss_cold | model |
-| yield (stretch) | at least 99 % | | 100 % | ss_cold | model |
-| logic_bench | 0 failures | 0 (RTL) | | | logic |
-| logic_reset | 0 unknown outputs | 0 (RTL) | | | logic |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.506 ns, 0.386 ns (routed) | | slow Liberty | flow |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | 0.795 ns, 0.097 ns (routed) | | fast Liberty | flow |
-| flow_violations | 0 | 0 (routed) | | | flow |
-| model_thd_pred (project) | at most -60 dBc | | -72.9 dBc | ss_hot | model |
-| switch_ron (project) | at most 400 ohm | 342 ohm | | ss_cold | switch |
-| op_gate_bias (project) | at most 10 mV | 0.14 uV | | ff_hot | op |
-| hold_step (project) | at most 0.24 mV | 0.034 mV | | ff_hot | holdstep |
-| pd_trk (project) | at most 0.1 V | 8.8 uV | | ss_hot | powerdown |
-| pd_hold (project) | at most 0.5 mV | 1.18 mV, unmet, out of reach | | ff_hot | powerdown |
-| lv_stress_v (project) | at most 1.32 V | 1.336 V, unmet, out of reach | | ff_cold | powerdown |
-| step_tail (project) | at most 2 LSB | 8.4 LSB, unmet, out of reach | 8.5 LSB | ss_hot | step |
-| startup_ready_logic (project) | at most 1 LSB | 0.0010 LSB | | tt, fast mode | startup_logic |
-| startup_cycles (project) | at most 64 periods | 2 periods | | ss_cold and ss_hot, fast mode | startup |
-| startup_ready (project) | at most 1 LSB | 0.010 LSB | | ss_cold | startup |
-| lv_stress_startup_v (project) | at most 1.32 V | 1.345 V, unmet, out of reach | | ff_cold | startup |
-| vddl_backfeed_ua (project) | at most 1 uA | 0.0039 uA | | ff_hot | sequencing |
-| lv_stress_sequencing_v (project) | at most 1.32 V | 0.899 V | | ss_cold | sequencing |
-| pd_input_limit_v (project) | at most 1.32 V | 1.147 V | | ff_hot | pdlimit |
+| bw_fast | at least 150 MHz | 211 MHz (ss_hot) | 251 MHz (ss_hot) | 202 / 252 MHz | ac |
+| bw_low | at least 20 MHz | 91.3 MHz (ss_hot) | 105 MHz (ss_hot) | 96.2 / 114 MHz | ac |
+| boot_corner | at most 10 kHz | 7.15 kHz (ff_cold) | 7.14 kHz (ff_cold) | 7.14 / 7.14 kHz | ac |
+| thd_fast | at most -60 dBc | -73.1 dBc (ss_hot) | -84.1 dBc (ss_hot) | -72.9 / -84.1 dBc | thd |
+| thd_mismatch | at most -60 dBc | -80.7 dBc (worst of 30, ss_cold) | -85.6 dBc (worst of 30, ss_cold) | -79.8 / -84.0 dBc | mismatch |
+| offset_sigma | at most 4 mV | 0.66 mV (ss_cold) | 0.66 mV (ss_cold) | | mismatch |
+| noise | at most 200 uVrms | 92.1 uVrms (ss_hot, .noise) | not measured, open | 96.7 / 102 uVrms | noise |
+| power_fast | at most 3.8 mW | 2.48 mW (tt) | 2.49 mW (tt) | | power |
+| power_low (stretch) | at most 0.5 mW | 0.349 mW (tt) | 0.351 mW (tt) | | power |
+| function_tt | at least 56 dB | 84.9 dB (fast mode) | 87.2 dB (fast mode) | | chain |
+| function | at least 56 dB | 71.7 dB (ss_hot, fast) | 83.6 dB (ss_hot, fast) | | chain |
+| model_thd | at most 2 dB | 0.72 dB (ss_cold) | 0.07 dB (ff_hot) | | model |
+| yield (stretch) | at least 99 % | | | 100 % / 100 % | model |
+| logic_bench, logic_reset | 0 | 0, 0 (RTL) | 0, 0 (RTL) | | logic |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.506, 0.386 ns (routed) | the same | | flow |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 0.795, 0.097 ns (routed) | the same | | flow |
+| flow_violations | 0 | 0 (routed) | 0 (routed) | | flow |
+| model_thd_pred (project) | at most -60 dBc | | | -72.9 / -84.1 dBc (ss_hot) | model |
+| thd_nyquist (project) | at most -75 dBc | -60.8 dBc (ss_hot, stretch, unjudged) | -83.2 dBc (ss_hot) | | thdnyq |
+| switch_ron (project, tg) | at most 400 ohm | 342 ohm (ss_cold) | | | switch |
+| boot_switch_ron (project, boot) | at most 150 ohm | | 125 ohm (ss_hot) | | switch |
+| boot_switch_ron_flat (project, boot) | at most 15 % | | 7.1 % (ss_cold) | | switch |
+| boot_switch_vgs (project, boot) | at least 0.85 VDDL | | 0.871 VDDL (ff_hot) | | switch |
+| boot_switch_hold (project, boot) | at most 0.24 mV | | 0.0002 mV (ff_hot) | | switch |
+| boot_switch_power (project, boot) | at most 0.1 mW | | 0.043 mW (ff_hot) | | switch |
+| op_gate_bias (project) | at most 10 mV | 0.14 uV (ff_hot) | 0.15 mV (ss_cold) | | op |
+| hold_step (project) | at most 0.24 mV | 0.034 mV (ff_hot) | 0.00014 mV (ff_hot) | | holdstep |
+| pd_trk (project) | at most 0.1 V | 8.4 uV (ss_hot) | 4.6 uV (ff_hot) | | powerdown |
+| pd_hold (project) | at most 0.5 mV | 1.18 mV (ff_hot), unmet, out of reach | 0.0065 mV (ff_hot) | | powerdown |
+| boot_pd_gate (project, boot) | at most 0.1 V | | 27 uV (ss_hot) | | powerdown |
+| step_tail (project) | at most 2 LSB | 8.4 LSB (ss_hot), unmet, out of reach | 8.4 LSB (ss_hot), unmet, out of reach | 8.5 / 8.5 LSB | step |
+| startup_ready_logic (project) | at most 1 LSB | 0.0010 LSB (tt) | 0.0062 LSB (tt) | | startup_logic |
+| startup_cycles (project) | at most 64 periods | 2 (ss_hot) | 2 (ss_hot) | | startup |
+| startup_ready (project) | at most 1 LSB | 0.010 LSB (ss_cold) | 0.017 LSB (ff_hot) | | startup |
+| vddl_backfeed_ua (project) | at most 1 uA | 0.0039 uA (ff_hot) | 0.0016 uA (ff_hot) | | sequencing |
+| pd_input_limit_v (project) | at most 1.32 V | 1.147 V (ff_hot) | 1.147 V (ff_hot) | | pdlimit |
+| boot_restart (project, boot) | at most 1 LSB | | 0.026 LSB (ff_hot) | | clocking |
+| lv_stress_v, lv_stress_startup_v (project, tg) | at most 1.32 V | 1.336, 1.345 V (ff_cold), unmet, out of reach | | | powerdown, startup |
+| lv_stress_sequencing_v (project, tg) | at most 1.32 V | 0.899 V (ss_cold) | | | sequencing |
+| boot_stress_pd_v, boot_stress_startup_v, boot_stress_clocking_v (project, boot) | at most 1.32 V | | 1.379, 1.380, 1.381 V (ff_cold, ff_hot), unmet, out of reach | | powerdown, startup, clocking |
+| boot_switch_lv_stress (project, boot) | at most 1.32 V | | 1.387 V (ff_cold), unmet, out of reach | | switch |
+| boot_stress_sequencing_v (project, boot) | at most 1.32 V | | 0.898 V (ss_cold) | | sequencing |
+
+The bootstrapped switch takes 11 dB off the fast-mode THD at 4.25 MHz and 22 dB at 18.5 MHz at
+ss_hot, where the transmission gate's Ron into the 1 pF load set it, and its output THD is within
+0.1 dB of the follower's own. Its stress rows judge Vgs, Vgd and Vds of every sg13_lv device. The
+boosted gate reaches 1.93 V to bulk and the substrate (ff_hot), by design while the channels are
+inverted, so the benches print those figures apart and no row judges them. The stress rows of
+both variants miss only at the fast corners, where VDDL is itself 1.32 V and clock edges pass it.
+The variant's noise row is not measured, because .noise cannot linearise a switch whose charge no
+operating point holds and a seeded transient over 1 kHz to 1 GHz costs about a hundred thd runs
+a corner. It stays open on the pending list with that reason. The model's estimate for the
+variant, 102 uVrms at worst (ff_hot), is a model figure and judges nothing.
 
 The drawn core alone is judged by `signoff run signoff/caspian_core.toml`: zero DRC errors, an
 LVS match, and bw_fast of the extracted core into caspian_bias and caspian_sampler of at least
 211 MHz (ss_hot). The core's layout script also asserts that every point of N+ active lies within
 20 um of a substrate tap (19.6 um at worst) and that every DC strip carries at most half of the
 kit's current density (0.357 mA/um on Metal1 at worst), because the kit's DRC checks neither.
-The four unmet project rows each have three recorded attempts under doc/attempts, named by their
-rows' `out_of_reach`, and the lv_stress rows fail only at the fast corners, where VDDL is itself
-1.32 V and the switch drivers' edges pass it by up to 25 mV. The planted faults (Rb short by a
-digit, the sampler PMOS at a quarter width, a dropped release stage in caspian_ready, a dummy
-wired as an M1 finger in the layout) are each caught.
+Every unmet project row has three recorded attempts under doc/attempts, named by its row's
+`out_of_reach`. The planted faults are each caught: Rb short by a digit and a dropped release
+stage in caspian_ready in both variants, the transmission gate's PMOS at a quarter width in tg,
+one side's bootstrap capacitor at a quarter in boot (it fails boot_switch_vgs at every corner),
+and a dummy wired as an M1 finger in the drawn core.
 
-CI (`bash .ci/run` in a clean clone with an empty HOME, on an 8-core machine) spent 633 s in
-`make check`, of which the spec check of the caspian sign-off run took 540 s and its
-faults 66 s. The longest single run was the start-up with caspian_ready's transistors (about
-270 s), then the power runs (about 250 s) and each co-simulated start-up run (about 150 s). Three
-levers brought CI from 3,499 s to this: caspian_ready in Icarus through d_cosim in the chain and
-start-up benches (a chain run fell from about 1,100 to 110 CPU seconds), each transient bench's
-step from a recorded sweep (doc/ci-time.rst), and `quit` at the end of every control block,
-without which ngspice ran the chain's record twice. Two earlier clean-clone runs of this release, before the last step sweeps, took 658 s and
-779 s, the second on a slower machine where every bench slowed alike. CI has not been run on a 2-core machine.
+CI (`bash .ci/run` in a clean clone with an empty HOME, on an 8-core machine) spent 1,870 s in
+`make check`, 70 s over the 30 minutes that CI aims at: 654 s for the tg sign-off run, 1,193 s
+for the boot run and 14 s for the drawn core, the rest in set-up and the tests. The start-up rows come first in both runs, because signoff
+starts runs in the order of the rows and the start-up runs are the longest. The boot run costs
+more than the tg run, because its cell adds edges to every clocked transient and its ss_cold
+runs take ngspice's transient operating point (design failures, section 2.6). The CI time note
+(doc/ci-time.rst) gives each bench's step sweep. CI has not been run on a 2-core machine.
 
 ## 5. Sign-off
 
 The project needs `signoff`, which judges what the project has built against the locked rows in
 signoff/caspian.limits.toml (the whole IP, kind models) and signoff/caspian_core.limits.toml (the
 drawn core, kind analog). Its last line is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every item that failed is listed in signoff/pending, which CI prints. The
-current verdicts are SIGNOFF OPEN for caspian and SIGNOFF PASS for caspian_core.
+SIGNOFF OPEN means that every item that failed is listed in signoff/pending, which CI prints.
+signoff/caspian.toml carries the sampler variant in its name (`name = "caspian-$sampler"`,
+`[vars] sampler = "tg"`) and includes the variant's own cell, benches, rows and fault from
+signoff/variant/, so `signoff run signoff/caspian.toml -D sampler=boot` signs off the IP with the
+bootstrapped switch under its own report and its own pending keys (caspian-tg:..., caspian-boot:...).
+`make check` runs both. The current verdicts are SIGNOFF OPEN for caspian-tg and caspian-boot and
+SIGNOFF PASS for caspian_core.
 
-`make release` runs `signoff run --release` on each configuration, where an open item fails
-unless it is a row recorded as out of reach. For release 1 it gave SIGNOFF OPEN (exit 0) for
-caspian, whose only open items are the four rows of section 4 with their `out_of_reach` records,
-and SIGNOFF PASS for caspian_core (run of 2026-12-22 in a clean clone beside the locked files).
-signoff/pending also lists the parts of the second release that are not built yet: the
-bootstrapped sampling switch as a second variant, the model's further checks and the drawn
-sampler switches and bias network.
+`make release` runs `signoff run --release` on each configuration and variant, where an open item
+fails unless it is a row recorded as out of reach. For release 1 it gave SIGNOFF OPEN (exit 0) for
+the transmission-gate variant and SIGNOFF PASS for caspian_core (run of 2026-12-22 in a clean
+clone beside the locked files). The boot variant's noise row is open without such a record, so
+the variant cannot be released until that row is measured. signoff/pending also lists the parts
+of the second release that are not built yet: the model's further checks and the drawn sampler
+switches and bias network.
 
 The project also needs the IHP SG13G2 kit under PDK_ROOT, ngspice, Yosys with read_slang, KLayout,
 Magic and Netgen, Icarus Verilog, OpenROAD with the stock OpenROAD-flow-scripts under FLOW_HOME,
@@ -180,7 +207,7 @@ targets, and none of them runs in CI. The sweeps keep their output under build/s
 | Target | What it runs |
 | --- | --- |
 | `make switch-corners`, `make op-corners` | the switch and operating-point benches at the five corners |
-| `make bootstrap-corners` | the bootstrap comparison (three fixtures, 4.25 and 18.5 MHz) at the five corners |
+| `make bootstrap-corners` | the bootstrap comparison (three fixtures, 4.25 and 18.5 MHz) at the five corners, for each sampler variant (not yet run on the bootstrapped one) |
 | `make crossings` | the shortest benches at the crossing corners of sweeps/crossings.toml |
 | `make flow` | the logic through the stock OpenROAD flow, into build/flow |
 | `make release` | `signoff run --release` on every configuration, the bars of a release |
@@ -189,9 +216,9 @@ targets, and none of them runs in CI. The sweeps keep their output under build/s
 ## 7. Documents
 
 - doc/design_review.rst: review findings and the runs that cover them.
-- doc/switch-sizing.rst: the switch bench at the five corners and the chosen sizes.
+- doc/switch-sizing.rst: the switch benches of both sampler variants at the five corners and the chosen sizes.
 - doc/operating-point.rst: the operating-point bench at the five corners.
-- doc/datasheet.rst: the datasheet of both modes.
+- doc/datasheet.rst: the datasheet of both modes and both sampler variants.
 - doc/model.rst: the Python model, its parameters and its agreement with the transistors.
 - doc/design-failures.rst: design failures met so far, with cause and fix.
 - doc/ci-time.rst: the step sweeps behind each transient bench's step limit, and CI's time.
