@@ -7,6 +7,7 @@
 .include spice/caspian_sf.spice
 .include spice/caspian_boot.spice
 .include spice/caspian_mirror.spice
+.include benches/pins.inc
 
 * ---- bias network with a 1 fF coupling cap ------------------------------------
 * A copy of caspian_bias with Cc cut from 14 pF to 1 fF, so GP stays at VB at

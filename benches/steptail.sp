@@ -1,7 +1,6 @@
 * caspian-driver steptail: tracking-path waveform after a full-scale step
 
 .include spice/caspian_buffer.spice
-.include spice/caspian_top.spice
 .include benches/rails.inc
 
 * ---- full-scale differential step at 1 us, -250 mV to +250 mV ----------------------
@@ -20,7 +19,7 @@ RSRCN   SRCN  INN   500
 VCLK    CLK_DRV 0   {vddl}
 RCLK    CLK_DRV CLK 100
 
-XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
+XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
 
 .tran 1n {tstep+record} 0 10n
 

@@ -1,7 +1,6 @@
 * caspian-driver thdsweep_boot: 0.5 Vppd at fin_mhz MHz through the bootstrapped tracking path
 
 .include spice/caspian_buffer.spice
-.include spice/caspian_top.spice
 .include benches/rails.inc
 
 * ---- coherent record of 1024 points, 0.5 us settling -------------------------------
@@ -26,9 +25,12 @@ RSRCN   SRCN  INN   500
 VCLK    CLK_DRV 0   pwl(0 {vddl} 1n {vddl} 1.1n 0 30n 0 30.1n {vddl})
 RCLK    CLK_DRV CLK 100
 
-XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
+XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
 
-.tran 50p {settle+record} 0 50p
+* caspian_ready drives no analog block, so the sweep leaves it out. 200 ps keeps the
+* resampling below the post's limit up to 19 MHz (2 pi fin h at most 0.028), where the
+* thd bench's sweep moved thd_db by under 0.01 dB from 50 ps to 1 ns at 4.25 MHz.
+.tran 200p {settle+record} 0 200p
 
 .control
 save v(outp) v(outn)

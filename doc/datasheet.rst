@@ -371,10 +371,12 @@ The figures of both modes at each corner are given in the following table, from 
      - 86.6
      - 91.1
 
-THD of the tracking output against input frequency is shown below (``make plots`` on the core as
-drawn before row F was split in two, extracted). At 19 MHz the ss_hot corner reaches -60.7 dBc, and the rise of about 20 dB per decade
-above 5 MHz is the transmission gate's Ron into the 1 pF load. The bootstrapped sampling switch
-is the remedy.
+THD of the tracking output against input frequency is shown below for both sampler variants at
+tt and ss_hot (``make plots`` of 2026-12-22, extracted core, caspian_ready left out because it
+drives no analog block). At 19 MHz the transmission gate reaches -60.5 dBc at ss_hot, and its rise
+of about 20 dB per decade above 5 MHz is the gate's Ron into the 1 pF load. The bootstrapped
+switch stays within 1 dB of its 1 MHz figure up to 19 MHz, at -83.1 dBc (ss_hot) and -87.4 dBc
+(tt) there.
 
 .. image:: thd_frequency.png
 
@@ -434,17 +436,17 @@ tracking path with CLK held high).
 
 A bright edge therefore shifts the samples of the next 100 us by up to 8.4 LSB, and
 the project row of 2 LSB at 1 us is unmet (design failures note, section 1.7). The waveform is
-shown below (``make plots``, extracted core).
+shown below (``make plots`` of 2026-12-22, transmission-gate variant, extracted core).
 
 .. image:: step_tail.png
 
 7. Bandwidth
 ============
 
-The ac response of both modes at tt is shown below (``make plots`` on the core as drawn before row
-F was split in two, extracted). Its -3 dB points are 263 MHz in the fast mode and 112 MHz in the
-low-power mode. The redrawn core gives 258 MHz and 111 MHz at tt in the CI run, and section 5
-gives both modes at every corner.
+The ac response of both modes at tt is shown below for the transmission-gate variant (``make
+plots`` of 2026-12-22, extracted core). Its -3 dB points are 258 MHz in the fast mode and 111 MHz
+in the low-power mode, and section 5 gives both modes at every corner. The bootstrapped variant's
+bandwidth comes from a step response (section 12).
 
 .. image:: ac_response.png
 

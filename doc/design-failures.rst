@@ -689,13 +689,15 @@ and both modes finished at tt (2.476 mW fast, 0.34885 mW low power). Like the tr
 run (section 1.34), the bench must be rerun after any change to caspian_ready.
 
 
-1.37 Plot decks lost caspian_buffer
------------------------------------
+1.37 Decks outside CI lost their includes
+-----------------------------------------
 
 ``make plots`` stopped on "unknown subckt: xdut.xbuffer ... caspian_buffer" in thdsweep.sp and
 steptail.sp, which included spice/caspian_top.spice alone after caspian_top stopped including the
 buffer. No CI row reads them, so CI never saw it. Both decks now include spice/caspian_buffer.spice
-first, as the other decks do.
+first, as the other decks do. The bootstrap comparison deck (bootstrap.sp) had lost the route of
+its static pins the same way, "unknown subckt ... sar_route", since the pins moved to
+benches/pins.inc, and now includes that file.
 
 2. Bootstrapped sampler
 =======================

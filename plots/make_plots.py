@@ -29,7 +29,7 @@ DOC         = ROOT / "doc"
 LSB         = 0.5 / 1024
 STEP_AT     = 1e-6
 MAX_BYTES   = 150_000
-JOBS        = 4
+JOBS        = 8
 SAMPLERS    = {"tg": "transmission gate", "boot": "bootstrapped switch"}
 THD_CORNERS = ["tt", "ss_hot"]
 
