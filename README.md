@@ -184,7 +184,9 @@ SIGNOFF PASS for caspian_core.
 `make release` runs `signoff run --release` on each configuration and variant, where an open item
 fails unless it is a row recorded as out of reach. For release 1 it gave SIGNOFF OPEN (exit 0) for
 the transmission-gate variant and SIGNOFF PASS for caspian_core (run of 2026-12-22 in a clean
-clone beside the locked files). The boot variant's noise row is open without such a record, so
+clone beside the locked files), and again SIGNOFF OPEN (exit 0) for the transmission-gate variant
+after the bootstrapped one was added (`signoff run --release signoff/caspian.toml`, 2026-12-22).
+The boot variant's noise row is open without such a record, so
 the variant cannot be released until that row is measured. signoff/pending also lists the parts
 of the second release that are not built yet: the model's further checks and the drawn sampler
 switches and bias network.
