@@ -266,3 +266,112 @@ Below the coupling corner, which the specification places at 10 kHz at most, GP 
 does not follow the input, so static linearity is that of the plain follower. Fixture b shows that
 state at speed. At 4.25 MHz its SFP - SFN figures lie 0.8 to 3.8 dB above those of the plain
 follower on VDD, and its gain is about 1 % below that of the bootstrapped buffer.
+
+6. Behind the bootstrapped switch
+=================================
+
+The same three fixtures were run with the bootstrapped sampler (``signoff sim signoff/caspian.toml
+-D sampler=boot bootstrap --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 --out
+build/sweeps/bootstrap_boot``, schematic, 2026-12-22). The deck's clock now holds for 29 ns after
+the operating point, which charges the bootstrap capacitors and leaves the transmission gate's
+figures inside its 0.5 us of settling. THD in dBc of OUTP - OUTN (OUT) and of SFP - SFN (SF) is
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tone (MHz)
+     - OUT, a
+     - OUT, b
+     - OUT, c
+     - SF, a
+     - SF, b
+     - SF, c
+   * - tt
+     - 4.25
+     - -88.2
+     - -87.1
+     - -88.6
+     - -88.2
+     - -87.1
+     - -88.6
+   * - tt
+     - 18.5
+     - -87.5
+     - -86.6
+     - -88.0
+     - -87.6
+     - -86.7
+     - -88.1
+   * - ss_cold
+     - 4.25
+     - -86.5
+     - -84.0
+     - -87.2
+     - -86.5
+     - -84.0
+     - -87.2
+   * - ss_cold
+     - 18.5
+     - -85.4
+     - -83.3
+     - -86.3
+     - -85.7
+     - -83.5
+     - -86.7
+   * - ss_hot
+     - 4.25
+     - -84.1
+     - -81.2
+     - -84.9
+     - -84.1
+     - -81.2
+     - -84.9
+   * - ss_hot
+     - 18.5
+     - -83.2
+     - -80.6
+     - -84.2
+     - -83.4
+     - -80.7
+     - -84.3
+   * - ff_cold
+     - 4.25
+     - -90.9
+     - -90.3
+     - -91.1
+     - -90.9
+     - -90.3
+     - -91.1
+   * - ff_cold
+     - 18.5
+     - -90.2
+     - -89.8
+     - -90.4
+     - -90.3
+     - -89.9
+     - -90.5
+   * - ff_hot
+     - 4.25
+     - -88.7
+     - -88.2
+     - -88.9
+     - -88.6
+     - -88.1
+     - -88.9
+   * - ff_hot
+     - 18.5
+     - -88.0
+     - -87.7
+     - -88.4
+     - -88.0
+     - -87.6
+     - -88.3
+
+Behind the bootstrapped switch the output follows the follower within 0.3 dB at every corner and
+tone, so the follower stack now sets the output's THD. The coupling of GP (a against b) is worth
+0.4 to 2.9 dB at the output, most at ss_hot, and the plain follower (c) is 0.2 to 1.0 dB ahead of
+the whole technique. At 18.5 MHz the follower's own THD is -83.4 dBc at ss_hot here against
+-95.8 dBc behind the transmission gate. The lower Ron puts the 1 pF load more directly on SFP, which
+is an inference from these figures, not a separate run.
