@@ -371,7 +371,7 @@ given in the following table.
 
 Behind the bootstrapped switch the output follows the follower within 0.3 dB at every corner and
 tone, so the follower stack now sets the output's THD. The coupling of GP (a against b) is worth
-0.4 to 2.9 dB at the output, most at ss_hot, and the plain follower (c) is 0.2 to 1.0 dB ahead of
+0.3 to 2.9 dB at the output, most at ss_hot, and the plain follower (c) is 0.2 to 1.0 dB ahead of
 the whole technique. At 18.5 MHz the follower's own THD is -83.4 dBc at ss_hot here against
 -95.8 dBc behind the transmission gate. The lower Ron puts the 1 pF load more directly on SFP, which
 is an inference from these figures, not a separate run.

@@ -209,7 +209,7 @@ targets, and none of them runs in CI. The sweeps keep their output under build/s
 | Target | What it runs |
 | --- | --- |
 | `make switch-corners`, `make op-corners` | the switch and operating-point benches at the five corners |
-| `make bootstrap-corners` | the bootstrap comparison (three fixtures, 4.25 and 18.5 MHz) at the five corners, for each sampler variant (not yet run on the bootstrapped one) |
+| `make bootstrap-corners` | the bootstrap comparison (three fixtures, 4.25 and 18.5 MHz) at the five corners, for each sampler variant |
 | `make crossings` | the shortest benches at the crossing corners of sweeps/crossings.toml |
 | `make flow` | the logic through the stock OpenROAD flow, into build/flow |
 | `make release` | `signoff run --release` on every configuration, the bars of a release |
