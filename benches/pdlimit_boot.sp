@@ -5,10 +5,11 @@
 .include benches/probes_boot_ip.inc
 .include benches/lvstress_boot.inc
 
-* The held nodes float at DC, and at ss_cold the transient operating point that
-* ngspice falls back to stopped with "timestep too small" at 50 ns and 100 ns steps.
+* The held nodes float in power-down, and at ss_cold their operating point does not
+* converge even with rshunt, so they start at VSS.
+.ic v(outp)=0 v(outn)=0
+
 .control
-optran 1 1 1 20n 300u 0
 run
 quit
 .endc
