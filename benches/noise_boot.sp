@@ -10,6 +10,9 @@
 * ---- timing: hold, then track until the read ----------------------------------------
 .param thold  = 30n
 .param tend   = {thold + 50n}
+
+* 200 ps moved the CB voltage by 0.1 mV and the figure by under 0.001 uV against 10 ps
+* at tt and ff_hot (caspian-driver: noise, section 1)
 .param tmax   = 200p
 
 * ---- differential input, noiseless 500 ohm per leg ------------------------------
@@ -77,6 +80,7 @@ print vgs_ms_p vgs_ms_n tp_v tn_v
 set tracking = $&tracking
 
 * ---- output noise while tracking ----------------------------------------------------------
+* The figure is an estimate from .noise with the bootstrap charge set at DC.
 noise v(outp,outn) VINP dec 20 1k 1g
 setplot noise2
 let noise_uvrms = onoise_total*1e6
