@@ -6,6 +6,9 @@
 * ---- timing: a hold phase, then tracking to the end -----------------------------------
 .param thold = 30n
 .param tend  = 1u
+
+* 1, 5, 20 and 50 ns gave the same figures at ss_cold (caspian-driver: design
+* failures, section 2.10)
 .param tmax  = 20n
 
 * ---- input at its common mode, 500 ohm per leg ----------------------------------
