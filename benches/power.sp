@@ -42,6 +42,10 @@ RCLK    CLK_DRV CLK 100
 * caspian_ready stays transistors, so the figure includes its power
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 
+* With rshunt on every node, the low-power run of the transmission-gate variant stopped at
+* 6.1 us at tt with timestep too small on IBIAS. trtol=1 passed that point (caspian-driver:
+* design failures, section 2.10).
+.option trtol=1
 .tran 100p {settle+record} 0 {tmax}
 
 * only what the measures read is kept, because the whole IP has about 1,000 nodes
