@@ -754,12 +754,12 @@ and the held output then crept by 0.76 mV over the next 5 us of the clock-stop b
 the bottom plates while tracking with an uncharged capacitor, whose only conductance at -20 C is
 sub-threshold leakage. A 1 Gohm resistor from each held node to VSS made the hold-state operating
 point converge in a test deck, which shows the cause, but it would load the held samples, so it
-was not kept. The variant's decks now track at the operating point and hold from 1 ns, and the
-configuration sets ngspice's transient operating point to run 300 us in 100 ns steps, ten Rb Cc,
-which only runs where the DC solution fails. The op bench then gives GP - VB of 0.15 mV at
-ss_cold, restart_error_lsb falls to 0.005 LSB, thd_fast moves from -85.7 to -86.5 dBc, and the
-model's THD error at ss_cold from 0.73 to 0.04 dB. The transmission-gate variant's operating
-points converge at every corner, so its figures are unchanged.
+was not kept. The variant's decks now track at the operating point and hold from 1 ns.
+
+The configuration then let ngspice fall back to its transient operating point, 300 us in 50 ns
+steps with every source at its DC value, wherever the DC solution failed. That was not a fix. It
+hid the failure, left figures resting on the fallback's residue (GP - VB of 0.15 mV at ss_cold
+was what remained after ten Rb Cc) and cost CPU time. Section 2.10 gives the fix that replaced it.
 
 2.7 Stress at the fast corners, three attempts
 ----------------------------------------------
@@ -789,3 +789,57 @@ failure. The mirror unit now runs in its own deck (model/unit.sp). At ff_hot the
 switch run also failed its settling test, because hot junctions leak 21 to 25 nA through the
 tracking sampler. A straight line through the window's end currents is now taken off, with 2 %
 of the peak allowed.
+
+2.10 Operating points that only a fallback found
+------------------------------------------------
+
+The fallback of section 2.6 ran wherever the DC solution failed: at ss_cold in most of the
+variant's decks, and at tt in the switch bench's two hold-state runs. ngspice 45 runs its
+transient operating point even without an optran line, so removing the line was not enough. The
+configuration now gives every node 1e12 ohm to ground (rshunt, 1 pA/V) and sets optran with a
+step of zero, which turns the transient operating point off, so a DC solution that fails stops
+the run with "The operating point could not be simulated successfully". At 1e13 ohm the op
+bench's hold-state operating point (its SFP capacitance) failed at ss_cold.
+
+pdlimit_boot.sp, which set its own transient operating point at 20 ns steps, still failed at
+ss_cold with rshunt alone: source stepping stopped at VDD 1.56 V on OUTP, a held node in
+power-down whose only conductance at -20 C is leakage. Its held nodes now start at VSS by .ic,
+which the figure does not see, since SFP sets it (0.998 V at ss_cold), and its ss_cold run fell
+from 132 to 7 CPU seconds.
+
+The op bench now reads every figure at the end of its own 1 us tracking transient, after a hold
+phase from 1.1 to 30 ns. Step limits of 1, 5, 20 and 50 ns gave the same figures within 1e-6 mV
+and 1e-5 mA at ss_cold, so it takes 20 ns. rshunt moves GP - VB from about 1e-5 mV to 0.049 mV
+at every corner (the shunts on the nodes of Rb and GP draw about 25 pA through 2 Mohm), the same
+on both sides, so it does not reach OUTP - OUTN. At ss_cold the fallback had left 0.153 mV.
+
+rshunt also moved the steps of the power bench, and its low-power run on the transmission-gate
+variant then stopped at 6.1 us at tt with "Timestep too small ... trouble with node ibias",
+where it had passed. With trtol=1 in the deck both modes finished at tt on both variants: 2.47601
+and 0.348909 mW against 2.47604 and 0.34885 mW before on the transmission gate, 2.49042 and
+0.350982 mW against 2.48969 and 0.35082 mW on the bootstrapped variant (``signoff sim
+signoff/caspian.toml -D sampler=S power --corner tt``). The cost rose from 506 to 722 CPU
+seconds for the two runs of the transmission gate and from 554 to 953 for the bootstrapped
+variant, so the power bench's step and trtol are worth a sweep of their own.
+Outside the rows' corners, the bootstrapped variant's low-power power run and its startup_logic
+run at ss_cold stopped the same way (at 9.3 us on IBIAS and at 8.39 us on ENLO) without trtol=1.
+
+No run log of either variant held "Transient op" after the change. Every bench of both variants
+was run at tt, and at ss_cold every bench but the transmission-gate variant's startup,
+startup_logic, power, chain and model (``signoff sim signoff/caspian.toml -D sampler=S BENCH
+--corner C``, mismatch with ``--samples 2``, schematic blocks with the extracted core). At tt
+the row figures moved by at most 0.03 dB and 0.003 LSB, but for the transmission-gate variant's
+chain SINAD (-0.32 dB in the low-power mode, +0.18 dB in the fast mode), which scatters by up to
+0.35 dB between neighbouring steps at tt (caspian-driver: CI time, section 1.5).
+
+2.11 Split-band transient stopped at the clock's edge
+-----------------------------------------------------
+
+The split-band check of the noise estimate (caspian-driver: noise, section 2) first started its
+seeded noise sources at time zero. Their steps every 100 ps fell against the clock's edge at 1 ns
+and the run stopped with "Timestep too small ... trouble with node vcbn#branch". The sources now
+start 100 ns into the track. The follower's noise current was first sized from the single-ended
+density at SFP at 20 MHz alone and read 205 uV above 20 MHz against 81.5 uV from .noise, because
+that density falls by half up to 100 MHz and the independent currents of the two sides counted
+the shared bias's noise as differential. The current is now sized so that SFP's impedance turns
+it into the .noise of SFP - SFN over the band above 20 MHz.
