@@ -12,6 +12,16 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 RUNS    := $(foreach config,$(CONFIGS),"$(config)" \
              $(if $(shell grep -l '^sampler *=' $(config)),"$(config) -D sampler=boot"))
 
+# The same runs as make targets, signoff-run-CONFIG or signoff-run-CONFIG-VARIANT
+RUN_TARGETS := $(foreach config,$(CONFIGS),signoff-run-$(basename $(notdir $(config))) \
+                 $(if $(shell grep -l '^sampler *=' $(config)),signoff-run-$(basename $(notdir $(config)))-boot))
+
+# The runs go side by side, each with a little over half the cores, so that one's tail
+# fills cores that the other leaves idle. That is 6 each on 8 cores and 1 each on 2,
+# where a run's simulations must not share a core and approach signoff's run limit.
+CORES   := $(shell nproc)
+SHARE   := $(shell echo $$(( ($(CORES) + 1)/2 + $(CORES)/4 )))
+
 empty  :=
 space  := $(empty) $(empty)
 commas  = $(subst $(space),$(comma),$(strip $(1)))
@@ -77,14 +87,22 @@ check: test signoff
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# Each run's output is printed whole once it ends, and a failed run fails the target
+# after the others have ended.
 signoff: setup logic layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@cat signoff/pending
-	@for run in $(RUNS); do \
-	  started=$$(date +%s); \
-	  signoff run $$run || exit 1; \
-	  echo "ci: signoff run $$run took $$(( $$(date +%s) - started )) s"; \
-	done
+	@$(MAKE) --no-print-directory --output-sync=target -j $(words $(RUN_TARGETS)) $(RUN_TARGETS)
+
+signoff-run-%:
+	@config=signoff/$(word 1,$(subst -, ,$*)).toml; \
+	variant=$(word 2,$(subst -, ,$*)); \
+	run="$$config$${variant:+ -D sampler=$$variant}"; \
+	started=$$(date +%s); \
+	status=0; \
+	signoff run -j $(SHARE) $$run || status=$$?; \
+	echo "ci: signoff run $$run took $$(( $$(date +%s) - started )) s (exit $$status, -j $(SHARE))"; \
+	exit $$status
 
 # The release bars: every open item must be a row recorded as out of reach
 release: setup logic layout
