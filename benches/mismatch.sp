@@ -13,6 +13,9 @@
 * (step sweep, doc/ci-time.rst).
 .param tmax   = 500p
 
+* reltol 1e-3 moved no figure of two samples at ss_cold (CI time note, section 1.4)
+.options reltol=1e-3
+
 * ---- differential input, 500 ohm per leg ---------------------------------------
 VINP    SRCP  0     dc 1.4 sin(1.4  0.125 {fin})
 VINN    SRCN  0     dc 1.4 sin(1.4 -0.125 {fin})

@@ -17,6 +17,10 @@
 * two samples, step sweep, doc/ci-time.rst)
 .param tmax   = 500p
 
+* reltol 1e-3 moved the worst sample by 0.001 dB at ss_cold, where it also spares
+* ngspice's fall-back to a transient operating point (CI time note, section 1.4)
+.options reltol=1e-3
+
 * ---- differential input, 500 ohm per leg ---------------------------------------
 VINP    SRCP  0     dc 1.4 sin(1.4  0.125 {fin})
 VINN    SRCN  0     dc 1.4 sin(1.4 -0.125 {fin})

@@ -17,6 +17,10 @@
 .param edge     = 100p
 .param tmax     = {0.02/fclk}
 
+* reltol 1e-3 moved power_mw by under 0.1 % at tt in half the time (CI time note,
+* section 1.3)
+.options reltol=1e-3
+
 * ---- rails and bias ---------------------------------------------------------------
 VDD     VDD        0  {vdd}
 VDDL    VDDL       0  {vddl}

@@ -9,6 +9,10 @@
 .csparam starts = 1
 .csparam steps  = 10
 
+* reltol 1e-3 moved ready_error_lsb by 0.005 LSB in half the time, and the run has
+* no count of periods to flip (CI time note, section 1.1)
+.options reltol=1e-3
+
 * This run is numerically fragile at clock edges on ENLO (design failures 1.34). With
 * the present caspian_ready the default trtol of 7 and a step of a tenth of a period
 * finish, where trtol of 1 stopped at 7.39 us.

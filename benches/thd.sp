@@ -13,6 +13,9 @@
 * resampling error under -90 dBc at every corner (step sweep, doc/ci-time.rst).
 .param tmax   = 500p
 
+* reltol 1e-3 moved thd_db by under 0.001 dB at ss_hot (CI time note, section 1.5)
+.options reltol=1e-3
+
 * ---- differential input, 500 ohm per leg ---------------------------------------
 VINP    SRCP  0     dc 1.4 sin(1.4  0.125 {fin})
 VINN    SRCN  0     dc 1.4 sin(1.4 -0.125 {fin})

@@ -17,6 +17,9 @@
 * error below -90 dBc, as in the transmission-gate bench (step sweep, doc/ci-time.rst)
 .param tmax   = 500p
 
+* reltol 1e-3 moved thd_db by under 0.001 dB (CI time note, section 1.5)
+.options reltol=1e-3
+
 .csparam settle = {settle}
 .csparam record = {record}
 
