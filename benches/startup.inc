@@ -4,8 +4,7 @@
 * ============================================================================
 
 * The deck instantiates XDUT, includes the probe and stress files of its level, sets rtl to 1 where
-* caspian_ready runs in Icarus, and sets steps, the fewest time steps a clock period. Where rtl is
-* 1, the deck puts caspian_ready_rtl alone in place of all that while ready_only is 1.
+* caspian_ready runs in Icarus, and sets steps, the fewest time steps a clock period.
 
 .include benches/pins.inc
 
@@ -49,9 +48,6 @@
 .param inn_start   = {steady > 0.5 ? vinn : vstart}
 .param clock_start = {steady > 0.5 ? 0 : tclk}
 
-* ready_only runs caspian_ready in Icarus on the pins alone, for READY's rise
-.param ready_only  = 0
-
 .csparam period  = {period}
 .csparam twait   = {twait}
 .csparam tpd     = {tpd}
@@ -73,9 +69,7 @@ VPD     PD_DRV     0  pwl(0 0 {tramp} {pd_level} {tpd} {pd_level} {tpd+pin_edge}
 XPD     PD_DRV     PD     0  sar_route
 
 * the bias source saturates at VDD, as in rails.inc
-.if (ready_only < 0.5)
 BIBIAS  VDD    IBIAS  i = 25u*tanh(v(VDD,IBIAS)/0.1)
-.endif
 
 VSPEED  SPEED_DRV  0  pwl(0 {speed_first} {tramp} {speed*vddl})
 XSPEED  SPEED_DRV  SPEED  0  sar_route
@@ -90,8 +84,6 @@ RSRCN   SRCN  INN   500
 VCLK    CLK_DRV 0   pulse(0 {vddl} {clock_start} {edge} {edge} {0.5*period-edge} {period})
 RCLK    CLK_DRV CLK 100
 
-.if (ready_only < 0.5)
-
 * ---- highest follower-side node while PD is high --------------------------------------
 Bfollower follower 0  v=max(max(v(xdut.xbuffer.sfp),v(outp)),max(v(xdut.xbuffer.sfn),v(outn)))
 .meas tran follower_pd_v max v(follower) from=0 to={tpd}
@@ -99,8 +91,6 @@ Bfollower follower 0  v=max(max(v(xdut.xbuffer.sfp),v(outp)),max(v(xdut.xbuffer.
 * ---- nets that the runs below read ------------------------------------------------------
 .save v(follower) v(outp) v(outn) v(ready)
 .save v(xdut.xbuffer.gp) v(xdut.xbuffer.gn) v(xdut.xbuffer.xbias.vb)
-
-.endif
 
 * ============================================================================
 * Runs
@@ -134,6 +124,7 @@ let run_stop  = 0
 let short     = 0
 let start     = 0
 let case      = 0
+let ready_on  = 0
 * The 1 us case runs in the fast mode alone, where its figures were the larger at every
 * corner, because a low-power run costs five times the clock edges.
 let cases     = starts + rtl*fast
@@ -151,29 +142,14 @@ if tmax gt 5e-9
   let tmax = 5e-9
 end
 
-* ---- READY from caspian_ready in Icarus on the pins alone -----------------------
-* With an adc_bridge in the circuit ngspice takes about 1.7 times the steps, so the
-* start from 0 V with the IP cost more than the other two starts together. READY depends
-* on CLK, SPEED and PD alone, which are the same in both starts, so one run of the pins
-* and caspian_ready gives its rise for both. Icarus runs once a process, so this is
-* its only run, and READY is parked low in the others.
-if rtl eq 1
-  alterparam ready_only = 1
-  reset
-  tran 10p $&tstop 0 $&tmax
-  let tready = 2*tstop
-  meas tran tready when v(ready)=$&vhalf rise=1 > /dev/null
-  if tready lt tstop
-    let rose = 1
-    let ready_at = (tready - tpd)/period
-  end
-  alterparam ready_only = 0
-  alterparam ready_rtl = 0
-end
-
 * ---- settled held value, from the operating point with PD low --------------------
 * Eight periods after the operating point carry the pedestal of a settled sample.
 * caspian_ready starts this run from an undefined state, and nothing here reads it.
+* Icarus runs once a process, so caspian_ready in Icarus is parked here and kept for
+* the first start-up run alone.
+if rtl eq 1
+  alterparam ready_rtl = 0
+end
 alterparam steady = 1
 reset
 tran 10p $&tref 0 $&tmax
@@ -200,6 +176,10 @@ while case lt cases
   if short eq 1
     alterparam twait = 1u
   end
+  if rtl eq 1
+    let ready_on = (case eq 0)
+    alterparam ready_rtl = $&ready_on
+  end
   reset
   tran 10p $&run_stop 0 $&tmax
   let outdiff = v(outp) - v(outn)
@@ -225,9 +205,10 @@ while case lt cases
   let done = lastbad + 1
 
   * READY must rise once, and every sample held after it must be within band of the
-  * settled value. caspian_ready in Icarus gave its rise above for both starts.
+  * settled value. caspian_ready in Icarus runs in the first case alone, and its
+  * READY, which only CLK, SPEED and PD set, serves the second as well.
   if short eq 0
-    if rtl eq 0
+    if (rtl eq 0) or (case eq 0)
       let tready = 2*tstop
       meas tran tready when v(ready)=$&vhalf rise=1 > /dev/null
       if tready lt tstop

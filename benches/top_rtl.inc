@@ -14,12 +14,6 @@
 .subckt caspian_top_rtl INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL VSS
 
 Xbuffer   INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL VSS caspian_buffer
-Xready    CLK SPEED PD READY VSS caspian_ready_rtl
-
-.ends caspian_top_rtl
-
-* caspian_ready alone, with its pins' loads, which the start-up bench also runs apart
-.subckt caspian_ready_rtl CLK SPEED PD READY VSS
 
 * ---- caspian_ready in Icarus, compiled by make logic -------------------------------
 * Inputs and output go in the module's port order.
@@ -46,4 +40,4 @@ Xw1       CLK   VSS  cparasitic c=5f
 Xw2       SPEED VSS  cparasitic c=5f
 Xw3       PD    VSS  cparasitic c=5f
 
-.ends caspian_ready_rtl
+.ends caspian_top_rtl
