@@ -17,9 +17,9 @@
 .param edge     = 100p
 .param tmax     = {0.02/fclk}
 
-* reltol 1e-3 moved power_mw by under 0.1 % at tt in half the time (CI time note,
+* reltol 1e-3 moved the low-power figure by 0.14 %, 3e-4 by 0.06 % (CI time note,
 * section 1.3)
-.options reltol=1e-3
+.options reltol=3e-4
 
 * ---- rails and bias ---------------------------------------------------------------
 VDD     VDD        0  {vdd}
