@@ -17,8 +17,8 @@ RUN_TARGETS := $(foreach config,$(CONFIGS),signoff-run-$(basename $(notdir $(con
                  $(if $(shell grep -l '^sampler *=' $(config)),signoff-run-$(basename $(notdir $(config)))-boot))
 
 # The runs go side by side, each with a little over half the cores, so that one's tail
-# fills cores that the other leaves idle. That is 6 each on 8 cores and 1 each on 2,
-# where a run's simulations must not share a core and approach signoff's run limit.
+# fills cores that the other leaves idle: 6 each on 8 cores. On 2 cores each run gets
+# one, so that no simulation shares a core and nears signoff's run limit.
 CORES   := $(shell nproc)
 SHARE   := $(shell echo $$(( ($(CORES) + 1)/2 + $(CORES)/4 )))
 
