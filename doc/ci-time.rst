@@ -1,301 +1,1155 @@
 .. ============================================================================
 .. ci-time.rst
-.. Step limits of the transient benches and CI time
+.. Step limits, reltol and CI time of the benches
 .. ============================================================================
 
 ==============================
 caspian-driver: CI time
 ==============================
 
-1. Step limits
-==============
+1. Step limit and reltol
+========================
 
-A tracking transient costs what its step limit costs, far more than what its node count costs.
-Each transient bench therefore takes the largest step limit that moves its figure by at most
-0.1 dB (or 0.1 LSB) against a fine step, at tt and at the bench's worst corner. The sweeps below
-were run with ``signoff sim signoff/caspian.toml BENCH --corner CORNER --at tmax=...`` on the
-extracted core with the other blocks as schematics, while other simulations shared the 8 cores,
-so the seconds are wall time of one ngspice run on a loaded machine.
+A tracking transient costs what its step limit and its reltol cost, far more than what its node
+count costs. Each transient bench therefore takes the largest step limit and the largest reltol
+that move its figure by at most 0.1 dB or 0.1 LSB against the finest setting, at tt and at the
+bench's worst corner. A count of periods must not change, a voltage must not move by more than 1 mV
+and a power by more than 0.1 %. The header of every deck sets gear with reltol 1e-4, and a deck's
+own ``.options reltol=...`` line, which ngspice reads after the header, sets the bench's own value.
 
-1.1 thd
+Every figure below comes from the extracted core with the other blocks as schematics. The step
+sweeps were timed as the wall time of one ngspice run while other simulations shared the 8 cores
+(wall). The reltol sweeps were timed as the user and sys time of one ``signoff sim ... -j 1`` run,
+which includes about 3 s for the core's extraction (CPU), on the same shared machine. Each table
+names its runs, and a run's corner and mode are those of its row.
+
+1.1 startup and startup_logic
+-----------------------------
+
+The figures are startup_cycles (periods), startup_ready (LSB) and the stress row read from the same
+runs (boot_stress_startup_v or lv_stress_startup_v, V). The step is a tenth of a period, held to 5
+ns. The step rows ran ``signoff sim signoff/caspian.toml startup --corner CORNER --at speed=0,1``
+on the transmission-gate variant. The reltol rows ran ``signoff sim signoff/caspian.toml [-D
+sampler=boot] startup --corner CORNER --at speed=S -j 1``. At reltol 1e-3 the start from the
+power-down input limit counted 2 periods at ff_cold, because its first sample lies near the 1 LSB
+band.
+
+The sweeps are given in the following table (cycles, ready error in LSB, stress in V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - reltol
+     - Corner and mode
+     - Figure
+     - Change
+     - Seconds a run
+   * - 1/10 of a period
+     - 1e-4
+     - tt and ff_hot, fast
+     - cycles and stress
+     - reference
+     - 154 to 172 (wall)
+   * - 1/5 of a period
+     - 1e-4
+     - tt and ff_hot, fast
+     - cycles and stress
+     - none
+     - 172 to 175 (wall)
+   * - 5 ns
+     - 1e-4
+     - low power
+     - cycles and stress
+     - reference
+     - 184 (wall)
+   * - 10 or 20 ns
+     - 1e-4
+     - low power
+     - cycles and stress
+     - none
+     - 162 to 173 (wall)
+   * - 1/10, 5 ns cap
+     - 1e-4
+     - tt, fast, bootstrapped
+     - 1, 0.0043, 1.25594
+     - reference
+     - 218 (CPU)
+   * - 1/10, 5 ns cap
+     - 3e-4
+     - tt, fast, bootstrapped
+     - 1, 0.0024, 1.25611
+     - 0, -0.002, +0.17 mV
+     - 156 (CPU)
+   * - 1/10, 5 ns cap
+     - 1e-3
+     - tt, fast, bootstrapped
+     - 1, 0.0141, 1.25570
+     - 0, +0.010, -0.24 mV
+     - 121 (CPU)
+   * - 1/10, 5 ns cap
+     - 3e-4, READY apart
+     - tt, fast, bootstrapped
+     - 1, 0.0014, 1.25611
+     - 0, -0.003, +0.17 mV
+     - 133 (CPU)
+   * - 1/10, 5 ns cap
+     - 1e-4
+     - tt, low power, bootstrapped
+     - 1, 0.0037, 1.25593
+     - reference
+     - 170 (CPU)
+   * - 1/10, 5 ns cap
+     - 1e-4
+     - ff_cold, fast, bootstrapped
+     - 1, 0.0066, 1.37958
+     - reference
+     - 192 (CPU)
+   * - 1/10, 5 ns cap
+     - 3e-4
+     - ff_cold, fast, bootstrapped
+     - 1, 0.0031, 1.37951
+     - 0, -0.003, -0.07 mV
+     - 149 (CPU)
+   * - 1/10, 5 ns cap
+     - 1e-3
+     - ff_cold, fast, bootstrapped
+     - 2, 0.0291, 1.37949
+     - +1, +0.023, -0.09 mV
+     - 102 (CPU)
+   * - 1/10, 5 ns cap
+     - 3e-4, READY apart
+     - ff_cold, fast, bootstrapped
+     - 1, 0.0006, 1.37921
+     - 0, -0.006, -0.37 mV
+     - 139 (CPU)
+   * - 1/10, 5 ns cap
+     - 1e-4
+     - ff_cold, low power, bootstrapped
+     - 1, 0.0106, 1.37958
+     - reference
+     - 148 (CPU)
+   * - 1/10, 5 ns cap
+     - 1e-3
+     - ff_cold, low power, bootstrapped
+     - 1, 0.0305, 1.37944
+     - 0, +0.020, -0.14 mV
+     - 82 (CPU)
+   * - 1/10, 5 ns cap
+     - 1e-4
+     - tt, low power
+     - 1, 0.0074, 1.22685
+     - reference
+     - 124 (CPU)
+   * - 1/10, 5 ns cap
+     - 3e-4
+     - tt, low power
+     - 1, 0.0231, 1.22676
+     - 0, +0.016, -0.09 mV
+     - 86 (CPU)
+   * - 1/10, 5 ns cap
+     - 1e-4
+     - ff_cold, fast
+     - 1, 0.0090, 1.34461
+     - reference
+     - 148 (CPU)
+   * - 1/10, 5 ns cap
+     - 3e-4
+     - ff_cold, fast
+     - 1, 0.0162, 1.34445
+     - 0, +0.007, -0.16 mV
+     - 110 (CPU)
+   * - 1/10, 5 ns cap
+     - 1e-4
+     - ff_cold, low power
+     - 1, 0.0080, 1.34462
+     - reference
+     - 108 (CPU)
+   * - 1/10, 5 ns cap
+     - 3e-4
+     - ff_cold, low power
+     - 1, 0.0100, 1.34440
+     - 0, +0.002, -0.22 mV
+     - 90 (CPU)
+   * - 1/10, 5 ns cap
+     - 3e-4, READY apart
+     - ff_cold, low power
+     - 1, 0.0000, 1.34309
+     - 0, -0.008, -1.53 mV
+     - 70 (CPU)
+
+The bench takes reltol 3e-4, which kept the count and moved the ready error by at most 0.016 LSB
+and the stress by at most 0.22 mV.
+
+With an adc_bridge in the circuit, ngspice takes about 1.7 times the steps (section 1.2), so the
+start from 0 V, the only one that carries caspian_ready in Icarus, took 27,758 time points against
+16,540 for the start from the power-down input limit (bootstrapped variant, tt, fast mode, reltol
+1e-4). READY depends on CLK, SPEED and PD alone, so a trial ran caspian_ready alone on the pins for
+READY's rise and parked READY in every start (rows marked READY apart). The counts held and READY
+rose within 0.001 period of its edge, but the track cell's stress after release fell by 1.3 mV at
+ff_cold in the low-power mode, because the denser steps of the run with the bridge had caught its
+peak (design failures, section 1.38). The bench keeps caspian_ready in Icarus in its first start.
+
+The startup_logic bench runs the same start from 0 V once at tt, with caspian_ready as transistors.
+Its figure is startup_ready_logic (LSB), and it has no count of periods. The runs were ``signoff
+sim signoff/caspian.toml [-D sampler=boot] startup_logic --corner tt --at speed=1 -j 1``, given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - reltol
+     - Corner and mode
+     - Figure
+     - Change
+     - Seconds a run
+   * - 1/10
+     - 1e-4
+     - tt, fast, bootstrapped
+     - 0.0062
+     - reference
+     - 371 (CPU)
+   * - 1/10
+     - 1e-3
+     - tt, fast, bootstrapped
+     - 0.0008
+     - -0.005
+     - 172 (CPU)
+   * - 1/10
+     - 1e-4
+     - tt, fast
+     - 0.0010
+     - reference
+     - 248 (CPU)
+   * - 1/10
+     - 1e-3
+     - tt, fast
+     - 0.0053
+     - +0.004
+     - 163 (CPU)
+
+The bench takes reltol 1e-3.
+
+1.2 chain
+---------
+
+The figure is sinad_db (dB). The step was swept on a copy of the bench with caspian_buffer alone,
+whose held samples do not depend on caspian_ready, with the same stimulus, record and post script,
+on the transmission-gate variant. The reltol rows ran ``signoff sim signoff/caspian.toml -D
+sampler=boot chain --corner CORNER --at speed=S -j 1``, and those marked from the kit notes ran the
+same bench at that time. At tt the figure lies 29 to 43 dB above the row and scatters by up to 0.35
+dB between neighbouring steps with no trend, so only ss_hot, the worst corner, resolves 0.1 dB.
+
+The sweeps are given in the following table (sinad_db in dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - reltol
+     - Corner and mode
+     - Figure
+     - Change
+     - Seconds a run
+   * - 1/200 of a period
+     - 1e-4
+     - tt, fast
+     - 85.119
+     - reference
+     -
+   * - 1/100
+     - 1e-4
+     - tt, fast
+     - 84.780
+     - -0.34
+     -
+   * - 1/50
+     - 1e-4
+     - tt, fast
+     - 85.171
+     - +0.05
+     -
+   * - 1/25
+     - 1e-4
+     - tt, fast
+     - 84.874
+     - -0.25
+     -
+   * - 1/200
+     - 1e-4
+     - tt, low power
+     - 98.446
+     - reference
+     -
+   * - 1/100
+     - 1e-4
+     - tt, low power
+     - 98.727
+     - +0.28
+     -
+   * - 1/50
+     - 1e-4
+     - tt, low power
+     - 98.399
+     - -0.05
+     -
+   * - 1/25
+     - 1e-4
+     - tt, low power
+     - 98.579
+     - +0.13
+     -
+   * - 1/200
+     - 1e-4
+     - ss_hot, fast
+     - 71.781
+     - reference
+     - 64 (wall)
+   * - 1/100
+     - 1e-4
+     - ss_hot, fast
+     - 71.807
+     - +0.03
+     - 45 (wall)
+   * - 1/50
+     - 1e-4
+     - ss_hot, fast
+     - 71.837
+     - +0.06
+     - 38 (wall)
+   * - 1/25
+     - 1e-4
+     - ss_hot, fast
+     - 71.828
+     - +0.05
+     - 34 (wall)
+   * - 1/200
+     - 1e-4
+     - ss_hot, low power
+     - 80.898
+     - reference
+     -
+   * - 1/100
+     - 1e-4
+     - ss_hot, low power
+     - 80.890
+     - -0.01
+     -
+   * - 1/50
+     - 1e-4
+     - ss_hot, low power
+     - 80.889
+     - -0.01
+     -
+   * - 1/25
+     - 1e-4
+     - ss_hot, low power
+     - 80.886
+     - -0.01
+     -
+   * - 1/25
+     - 1e-4
+     - tt, fast, bootstrapped
+     - 87.24 (kit notes)
+     - reference
+     -
+   * - 1/25
+     - 3e-4
+     - tt, fast, bootstrapped
+     - 87.164
+     - -0.08
+     - 96 (CPU)
+   * - 1/25
+     - 1e-3
+     - tt, fast, bootstrapped
+     - 87.07 (kit notes)
+     - -0.17
+     - 42 % below 1e-4
+   * - 1/25
+     - 1e-4
+     - ss_hot, fast, bootstrapped
+     - 83.598
+     - reference
+     - 136 (CPU)
+   * - 1/25
+     - 3e-4
+     - ss_hot, fast, bootstrapped
+     - 83.458
+     - -0.14
+     - 105 (CPU)
+   * - 1/25
+     - 1e-3
+     - ss_hot, fast, bootstrapped
+     - 83.41 (kit notes)
+     - -0.19
+     -
+   * - 1/25
+     - 1e-4
+     - ss_hot, low power, bootstrapped
+     - 90.774
+     - reference
+     - 139 (CPU)
+   * - 1/25
+     - 3e-4
+     - ss_hot, low power, bootstrapped
+     - 90.070
+     - -0.70
+     - 99 (CPU)
+
+The bench keeps 1/25 of a period and reltol 1e-4, because 3e-4 moved sinad_db at ss_hot by 0.14 dB
+in the fast mode and 0.70 dB in the low-power mode.
+
+The co-simulated caspian_ready costs more than a third of a chain run. With READY parked (ready_rtl
+set to 0 in a copy of the bench), a run at tt in the fast mode on the transmission-gate variant
+took 52.8 CPU seconds and 148 time points a period against 83.6 s and 254 points a period with
+Icarus, and sinad_db was 85.18 against 84.92 dB. The adc_bridge alone gives the same rise: in a
+plain RC deck with a clock, an adc_bridge and an inverter took 16,942 points against 9,897 without
+them, and ngspice then grows each step more slowly after the clock's breakpoints. A bridge delay of
+1 ns in place of 1 ps gave 87.0 s, the same as 1 ps.
+
+1.3 power
+---------
+
+The figure is power_mw (mW) at tt, the row's only corner. The first step rows drove PD through 1
+kohm with a 100 ps edge and the later ones through its route with a 2 ns edge, where some steps
+stopped with timestep too small (design failures, section 1.36). The step rows ran ``signoff sim
+signoff/caspian.toml power --corner tt --at speed=0,1`` on the transmission-gate variant, and the
+reltol rows ``signoff sim signoff/caspian.toml [-D sampler=boot] power --corner tt --at speed=S -j
+1``.
+
+The sweeps are given in the following table (power_mw in mW).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - reltol
+     - Corner and mode
+     - Figure
+     - Change
+     - Seconds a run
+   * - 1/100 of a period
+     - 1e-4
+     - fast, 1 kohm PD
+     - 2.4869
+     - reference
+     - 243 (wall)
+   * - 1/25
+     - 1e-4
+     - fast, 1 kohm PD
+     - 2.4868
+     - -0.004 %
+     - 178 (wall)
+   * - 1/10
+     - 1e-4
+     - fast, 1 kohm PD
+     - 2.4867
+     - -0.008 %
+     - 174 (wall)
+   * - 1/100
+     - 1e-4
+     - low power, 1 kohm PD
+     - 0.34876
+     - reference
+     - 247 (wall)
+   * - 1/10
+     - 1e-4
+     - low power, 1 kohm PD
+     - 0.34875
+     - -0.003 %
+     - 193 (wall)
+   * - 1/50 (4 ns)
+     - 1e-4
+     - low power
+     - 0.34885
+     - reference
+     -
+   * - 1/25 (8 ns)
+     - 1e-4
+     - low power
+     - stopped at 4.7 us on CLK
+     -
+     -
+   * - 1/20 (10 ns)
+     - 1e-4
+     - low power
+     - 0.34885
+     - none
+     -
+   * - 1/10 (20 ns)
+     - 1e-4
+     - low power
+     - stopped at 6.3 us on IBIAS
+     -
+     -
+   * - 1/50
+     - 1e-4
+     - fast, bootstrapped
+     - 2.48969
+     - reference
+     - 311 (CPU)
+   * - 1/50
+     - 3e-4
+     - fast, bootstrapped
+     - 2.48923
+     - -0.02 %
+     - 226 (CPU)
+   * - 1/50
+     - 1e-3
+     - fast, bootstrapped
+     - 2.48896
+     - -0.03 %
+     - 147 (CPU)
+   * - 1/50
+     - 1e-4
+     - low power, bootstrapped
+     - 0.35082
+     - reference
+     - 360 (CPU)
+   * - 1/50
+     - 3e-4
+     - low power, bootstrapped
+     - 0.350623
+     - -0.06 %
+     - 246 (CPU)
+   * - 1/50
+     - 1e-3
+     - low power, bootstrapped
+     - 0.350322
+     - -0.14 %
+     - 173 (CPU)
+   * - 1/50
+     - 1e-4
+     - fast
+     - 2.47604
+     - reference
+     - 246 (CPU)
+   * - 1/50
+     - 1e-3
+     - fast
+     - 2.47555
+     - -0.02 %
+     - 143 (CPU)
+
+The bench takes 1/50 of a period and reltol 3e-4. reltol 1e-3 moved the low-power figure by 0.14 %,
+past the 0.1 % bound.
+
+1.4 mismatch
+------------
+
+The figure is the worst thd_db (dBc) of two samples at ss_cold, the row's corner, with the best
+sample and the offset sigma beside it. The record holds 7 cycles in 256 points at 4 MHz, and the
+bootstrapped bench adds a 30 ns hold phase. The runs were ``signoff sim signoff/caspian.toml [-D
+sampler=boot] mismatch --corner ss_cold --samples 2``, with ``-j 1`` for the reltol rows, whose
+seconds are those of both samples. At ss_cold every bootstrapped run falls back to ngspice's
+transient operating point (design failures, section 2.6), and these runs did too.
+
+The sweeps are given in the following table (fast mode).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - reltol
+     - Corner and mode
+     - Figure
+     - Change
+     - Seconds a run
+   * - 50 ps
+     - 1e-4
+     - ss_cold
+     - -80.208 (best -81.469, sigma 0.316 mV)
+     - reference
+     - 54 a sample (wall)
+   * - 200 ps
+     - 1e-4
+     - ss_cold
+     - -80.209 (-81.469, 0.316 mV)
+     - -0.001
+     - 15 a sample (wall)
+   * - 400 ps
+     - 1e-4
+     - ss_cold
+     - -80.209 (-81.469, 0.316 mV)
+     - -0.001
+     - 7 a sample (wall)
+   * - 500 ps
+     - 1e-4
+     - ss_cold
+     - -80.209 (-81.470, 0.316 mV)
+     - -0.001
+     - 6 a sample (wall)
+   * - 1 ns
+     - 1e-4
+     - ss_cold
+     - -80.400 (-81.696, 0.316 mV)
+     - -0.19
+     - 3 a sample (wall)
+   * - 50 ps
+     - 1e-4
+     - ss_cold, bootstrapped
+     - -85.307 (-85.423, 1.405 mV)
+     - reference
+     - 72 a sample (wall)
+   * - 500 ps
+     - 1e-4
+     - ss_cold, bootstrapped
+     - -85.308 (-85.426, 1.405 mV)
+     - -0.001
+     - 11 a sample (wall)
+   * - 1 ns
+     - 1e-4
+     - ss_cold, bootstrapped
+     - -84.565 (-84.787, 1.405 mV)
+     - +0.74
+     - 7 a sample (wall)
+   * - 500 ps
+     - 1e-4
+     - ss_cold
+     - -81.536 (sigma 1.346 mV)
+     - reference
+     - 20 (CPU)
+   * - 500 ps
+     - 1e-3
+     - ss_cold
+     - -81.536 (sigma 1.346 mV)
+     - 0.000
+     - 20 (CPU)
+   * - 500 ps
+     - 1e-4
+     - ss_cold, bootstrapped
+     - -86.325 (-86.491, 1.346 mV)
+     - reference
+     - 36 (CPU)
+   * - 500 ps
+     - 1e-3
+     - ss_cold, bootstrapped
+     - -86.324 (-86.491, 1.346 mV)
+     - +0.001
+     - 24 (CPU)
+   * - 500 ps
+     - 1e-4
+     - tt, bootstrapped
+     - -88.133 (sigma 1.414 mV)
+     - reference
+     - 26 (CPU)
+   * - 500 ps
+     - 1e-3
+     - tt, bootstrapped
+     - -88.134 (sigma 1.414 mV)
+     - -0.001
+     - 24 (CPU)
+
+The benches take 500 ps and reltol 1e-3. On the bootstrapped variant at ss_cold, reltol 1e-3 also
+let the operating point converge, so its runs no longer fall back to a transient operating point.
+On the transmission-gate variant the step limit, not reltol, sets the steps, and its runs cost the
+same.
+
+1.5 thd
 -------
 
-The thd record (17 cycles in 1024 points at 4.25 MHz) is resampled linearly from the simulator's
-points, so the step also sets a resampling error of (2 pi fin h)^2 / 8 of the tone. The sweep is
-given in the following table.
+The figure is thd_db (dBc). The record (17 cycles in 1024 points at 4.25 MHz) is resampled linearly
+from the simulator's points, so the step also sets a resampling error of (2 pi fin h)^2 / 8 of the
+tone, which stays below -90 dBc at 500 ps at every corner. The bootstrapped bench adds a 30 ns hold
+phase at its start. The runs were ``signoff sim signoff/caspian.toml [-D sampler=boot] thd --corner
+CORNER``, with ``-j 1`` for the reltol rows.
+
+The sweeps are given in the following table (thd_db in dBc, fast mode).
 
 .. list-table::
    :header-rows: 1
 
    * - Step limit
-     - thd_db, tt (dBc)
-     - Seconds, tt
-     - thd_db, ss_hot (dBc)
-     - Seconds, ss_hot
+     - reltol
+     - Corner and mode
+     - Figure
+     - Change
+     - Seconds a run
    * - 50 ps
+     - 1e-4
+     - tt
      - -85.704
-     - 128
-     - -73.242
-     - 147
+     - reference
+     - 128 (wall)
    * - 200 ps
+     - 1e-4
+     - tt
      - -85.704
-     - 31
-     - -73.242
-     - 53
+     - 0.000
+     - 31 (wall)
    * - 500 ps
+     - 1e-4
+     - tt
      - -85.705
-     - 12
-     - -73.243
-     - 12
+     - -0.001
+     - 12 (wall)
    * - 1 ns
+     - 1e-4
+     - tt
      - -85.708
-     - 6
-     - -73.244
-     - 11
+     - -0.004
+     - 6 (wall)
    * - 2 ns
-     - refused by the post script (step too coarse for the tone)
-     - 3
+     - 1e-4
+     - tt
+     - refused by the post script (step too coarse)
      -
-     -
+     - 3 (wall)
+   * - 50 ps
+     - 1e-4
+     - ss_hot
+     - -73.242
+     - reference
+     - 147 (wall)
+   * - 200 ps
+     - 1e-4
+     - ss_hot
+     - -73.242
+     - 0.000
+     - 53 (wall)
+   * - 500 ps
+     - 1e-4
+     - ss_hot
+     - -73.243
+     - -0.001
+     - 12 (wall)
+   * - 1 ns
+     - 1e-4
+     - ss_hot
+     - -73.244
+     - -0.002
+     - 11 (wall)
+   * - 50 ps
+     - 1e-4
+     - tt, bootstrapped
+     - -88.228
+     - reference
+     - 154 (wall)
+   * - 200 ps
+     - 1e-4
+     - tt, bootstrapped
+     - -88.228
+     - 0.000
+     - 45 (wall)
+   * - 500 ps
+     - 1e-4
+     - tt, bootstrapped
+     - -88.229
+     - -0.001
+     - 19 (wall)
+   * - 1 ns
+     - 1e-4
+     - tt, bootstrapped
+     - -88.232
+     - -0.004
+     - 11 (wall)
+   * - 50 ps
+     - 1e-4
+     - ss_hot, bootstrapped
+     - -84.121
+     - reference
+     - 154 (wall)
+   * - 200 ps
+     - 1e-4
+     - ss_hot, bootstrapped
+     - -84.122
+     - -0.001
+     - 46 (wall)
+   * - 500 ps
+     - 1e-4
+     - ss_hot, bootstrapped
+     - -84.122
+     - -0.001
+     - 19 (wall)
+   * - 1 ns
+     - 1e-4
+     - ss_hot, bootstrapped
+     - -84.125
+     - -0.004
+     - 10 (wall)
+   * - 500 ps
+     - 1e-4
+     - ss_hot
+     - -73.079
+     - reference
+     - 23 (CPU)
+   * - 500 ps
+     - 1e-3
+     - ss_hot
+     - -73.079
+     - 0.000
+     - 21 (CPU)
+   * - 500 ps
+     - 1e-4
+     - tt, bootstrapped
+     - -88.2297
+     - reference
+     - 28 (CPU)
+   * - 500 ps
+     - 1e-3
+     - tt, bootstrapped
+     - -88.2303
+     - -0.0006
+     - 24 (CPU)
+   * - 500 ps
+     - 1e-4
+     - ss_hot, bootstrapped
+     - -84.1251
+     - reference
+     - 23 (CPU)
+   * - 500 ps
+     - 1e-3
+     - ss_hot, bootstrapped
+     - -84.1255
+     - -0.0004
+     - 21 (CPU)
 
-The bench takes 500 ps, which keeps the resampling error below -90 dBc at every corner. The
-model bench's transistor THD run (model/tracking.sp) takes the same step.
+The bootstrapped bench prints the droop of the switch gate over the record, as the fall of GP - SFP
+(or GN - SFN, whichever is larger) between the record's first instant and its end, which lie at the
+same phase of the tone. The figures of its 500 ps runs are given in the following table.
 
-1.2 mismatch
-------------
+.. list-table::
+   :header-rows: 1
 
-The mismatch record holds 7 cycles in 256 points at 4 MHz. Two samples at ss_cold gave the
-figures in the following table.
+   * - Corner
+     - Vgs at the record's start (V)
+     - Droop over the 4 us record (mV)
+   * - tt
+     - 1.065
+     - 3.7
+   * - ss_hot
+     - 0.966
+     - 2.3
+   * - ff_hot
+     - 1.138
+     - 131.1
+
+At ff_hot the gate falls by about 33 mV/us, about 0.4 mV in each of the record's 320 track phases.
+A record of 5 cycles in 128 points at 4.25 MHz, 1.18 us long after 0.2 us of settling, keeps the
+harmonics up to the ninth in distinct bins below Nyquist and cuts the droop at ff_hot to 40.8 mV. A
+trial of it gave -88.843 dBc at ff_hot against -88.728 dBc from the full record, and -84.122 dBc at
+ss_hot from both. The bench keeps the full record, so that both variants' thd_db come from the same
+record.
+
+The benches take 500 ps and reltol 1e-3.
+
+1.6 thdnyq
+----------
+
+The figure is thd_db (dBc) of 9 cycles in 256 points at 18.5 MHz after a 30 ns hold phase and 0.2
+us of settling. Harmonics 2 to 9 fall in bins 18 to 81, none folded. Starting the record at 0.1 us
+or 0.15 us moved thd_db by at most 0.04 dB (tt and ss_hot, bootstrapped variant). The runs were
+``signoff sim signoff/caspian.toml [-D sampler=boot] thdnyq --corner CORNER``.
+
+The sweep is given in the following table (thd_db in dBc, fast mode).
 
 .. list-table::
    :header-rows: 1
 
    * - Step limit
-     - Worst thd_db (dBc)
-     - Best thd_db (dBc)
-     - offset sigma (mV)
-     - Seconds a sample
+     - reltol
+     - Corner and mode
+     - Figure
+     - Change
+     - Seconds a run
+   * - 20 ps
+     - 1e-4
+     - tt, bootstrapped
+     - -87.433
+     - reference
+     - 68 (wall)
    * - 50 ps
-     - -80.208
-     - -81.469
-     - 0.316
-     - 54
+     - 1e-4
+     - tt, bootstrapped
+     - -87.433
+     - 0.000
+     - 30 (wall)
+   * - 100 ps
+     - 1e-4
+     - tt, bootstrapped
+     - -87.429
+     - +0.004
+     - 15 (wall)
    * - 200 ps
-     - -80.209
-     - -81.469
-     - 0.316
-     - 15
-   * - 400 ps
-     - -80.209
-     - -81.469
-     - 0.316
-     - 7
-   * - 500 ps
-     - -80.209
-     - -81.470
-     - 0.316
-     - 6
-   * - 1 ns
-     - -80.400
-     - -81.696
-     - 0.316
-     - 3
+     - 1e-4
+     - tt, bootstrapped
+     - -87.450
+     - -0.017
+     - 8 (wall)
+   * - 20 ps
+     - 1e-4
+     - ss_hot, bootstrapped
+     - -83.164
+     - reference
+     - 64 (wall)
+   * - 50 ps
+     - 1e-4
+     - ss_hot, bootstrapped
+     - -83.164
+     - 0.000
+     - 28 (wall)
+   * - 100 ps
+     - 1e-4
+     - ss_hot, bootstrapped
+     - -83.167
+     - -0.003
+     - 15 (wall)
+   * - 200 ps
+     - 1e-4
+     - ss_hot, bootstrapped
+     - -83.163
+     - +0.001
+     - 8 (wall)
+   * - 20 ps
+     - 1e-4
+     - tt, transmission gate
+     - -76.495
+     - reference
+     - 64 (wall)
+   * - 200 ps
+     - 1e-4
+     - tt, transmission gate
+     - -76.483
+     - +0.012
+     - 7 (wall)
+   * - 20 ps
+     - 1e-4
+     - ss_hot, transmission gate
+     - -60.758
+     - reference
+     - 64 (wall)
+   * - 200 ps
+     - 1e-4
+     - ss_hot, transmission gate
+     - -60.762
+     - -0.004
+     - 6 (wall)
 
-A 1 ns step moved the worst sample by 0.19 dB, past the bound, so the bench takes 500 ps.
+The benches take 200 ps and reltol 1e-4. Their runs cost 6 to 8 s, too little to sweep reltol. The
+bootstrapped bench prints the gate's droop over its record: 0.73 mV (tt), 0.56 mV (ss_hot) and 17.1
+mV (ff_hot).
 
-1.3 step
+1.7 step
 --------
 
-The step bench runs 301 us with CLK held high. Its figures are given in the following table.
+The figure is tail_lsb (LSB). The bench runs 301 us with CLK held high. The runs were ``signoff sim
+signoff/caspian.toml [-D sampler=boot] step --corner CORNER``, the first eight before the bench
+gained its 30 ns hold phase and read its tail at SFP - SFN.
+
+The sweep is given in the following table (fast mode).
 
 .. list-table::
    :header-rows: 1
 
    * - Step limit
-     - tail_lsb, tt
-     - tail_lsb, ss_hot
-     - Seconds, ss_hot
+     - reltol
+     - Corner and mode
+     - Figure
+     - Change
+     - Seconds a run
    * - 50 ns
+     - 1e-4
+     - tt
      - 7.2472
-     - 8.4353
-     - 6
+     - reference
+     -
    * - 200 ns
+     - 1e-4
+     - tt
      - 7.2473
-     - 8.4353
-     - 2
+     - +0.0001
+     -
    * - 1 us
+     - 1e-4
+     - tt
      - 7.2478
-     - 8.4353
-     - 1
+     - +0.0006
+     -
    * - 3 us
+     - 1e-4
+     - tt
      - 7.2478
+     - +0.0006
+     -
+   * - 50 ns
+     - 1e-4
+     - ss_hot
      - 8.4353
-     - 1
-
-The bench keeps its 1 us step. Its cost is already small.
-
-1.4 power
----------
-
-The power bench carries caspian_ready's transistors over 72 settling periods and 16 recorded
-periods at tt. Its figures are given in the following table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step limit
-     - power_mw, fast
-     - Seconds, fast
-     - power_mw, low power
-     - Seconds, low power
-   * - 1/100 of a period
-     - 2.4869
-     - 243
-     - 0.34876
-     - 247
-   * - 1/25 of a period
-     - 2.4868
-     - 178
+     - reference
+     - 6 (wall)
+   * - 200 ns
+     - 1e-4
+     - ss_hot
+     - 8.4353
+     - 0
+     - 2 (wall)
+   * - 1 us
+     - 1e-4
+     - ss_hot
+     - 8.4353
+     - 0
+     - 1 (wall)
+   * - 3 us
+     - 1e-4
+     - ss_hot
+     - 8.4353
+     - 0
+     - 1 (wall)
+   * - 1 us
+     - 1e-4
+     - tt, with the hold phase
+     - 7.2743
      -
+     - 1.9 (ngspice)
+   * - 1 us
+     - 1e-4
+     - tt, bootstrapped
+     - 7.2745
      -
-   * - 1/10 of a period
-     - 2.4867
-     - 174
-     - 0.34875
-     - 193
+     - 1 to 2 (wall)
+   * - 1 us
+     - 1e-4
+     - ss_hot, bootstrapped
+     - 8.4362
+     -
+     - 1 to 2 (wall)
+   * - 1 us
+     - 1e-4
+     - ff_hot, bootstrapped
+     - 6.6901
+     -
+     - 1 to 2 (wall)
 
-The logic's edges force short steps whatever the limit, so a longer step saves at most about a
-quarter of the run. These runs drove PD through 1 kohm with a 100 ps edge. Once PD was driven
-through its route with a 2 ns edge, the low-power run at 1/10 of a period stopped at 6.3 us with
-timestep too small on IBIAS in the first clean-clone CI run, and a second sweep gave the figures
-in the following table (tt, low-power mode).
+The bench keeps 1 us and reltol 1e-4. A whole ``signoff sim`` run of it at tt took 4.6 CPU seconds,
+most of them the core's extraction, so reltol was not swept.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Step limit
-     - power_mw, low power
-   * - 4 ns (1/50 of a period)
-     - 0.34885
-   * - 8 ns (1/25)
-     - stopped at 4.7 us, timestep too small on CLK
-   * - 10 ns (1/20)
-     - 0.34885
-   * - 20 ns (1/10)
-     - stopped at 6.3 us, timestep too small on IBIAS
-
-The bench takes 1/50 of a period, the longest step below the first that stopped. With it the runs
-gave 2.476 mW in 234 s (fast) and 0.34885 mW in 247 s (low power), two at once.
-
-1.5 chain
----------
-
-The chain's step was swept on a copy of the bench with caspian_buffer alone, whose held samples
-do not depend on caspian_ready. The copy ran the same stimulus and record, and the same post
-script read it. The figures are given in the following table (sinad_db in dB, seconds a run).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step limit (of a period)
-     - tt, fast
-     - tt, low power
-     - ss_hot, fast
-     - ss_hot, low power
-     - Seconds, ss_hot fast
-   * - 1/200
-     - 85.119
-     - 98.446
-     - 71.781
-     - 80.898
-     - 64
-   * - 1/100
-     - 84.780
-     - 98.727
-     - 71.807
-     - 80.890
-     - 45
-   * - 1/50
-     - 85.171
-     - 98.399
-     - 71.837
-     - 80.889
-     - 38
-   * - 1/25
-     - 84.874
-     - 98.579
-     - 71.828
-     - 80.886
-     - 34
-
-At ss_hot, the worst corner of the function rows, 1/25 of a period moved sinad_db by 0.05 dB
-(fast) and 0.01 dB (low power) against 1/200. At tt the figure lies 29 to 43 dB above the row and
-scatters by up to 0.35 dB between neighbouring steps with no trend, the finest step included, so
-it cannot resolve 0.1 dB there. The bench takes 1/25 of a period. The same copy ran in 34 to 75 s
-against about 4 minutes for the bench with caspian_ready's transistors.
-
-1.6 sequencing, pdlimit and powerdown
+1.8 sequencing, pdlimit and powerdown
 -------------------------------------
 
-These benches were swept after the first CI run of this release, which took 779 s in ``make
-check`` on a slower day than the 658 s of the run before it. The figures are given in the
-following table (seconds a run, three or five at once).
+These benches were swept after the first CI run of the first release. The runs were ``signoff sim
+signoff/caspian.toml BENCH --corner CORNER`` on the transmission-gate variant, three or five at
+once. Sequencing takes 200 ns rather than 1 us so that its 1 us supply ramp still holds five
+points. At tt the same steps moved no figure by more than 0.1 %.
+
+The sweeps are given in the following table (fast mode).
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench and figure
-     - Corner
-     - Fine step
-     - Chosen step
-     - Coarser step
-   * - sequencing, lv_stress_v (V)
-     - ss_cold
-     - 0.89915 at 50 ns, 66 s
-     - 0.89920 at 200 ns, 24 s
-     - 0.89938 at 1 us, 10 s
-   * - sequencing, vddl_backfeed_ua
-     - ff_hot
-     - 0.0039446 at 50 ns, 63 s
-     - 0.0039446 at 200 ns, 20 s
-     - 0.0039446 at 1 us, 7 s
-   * - pdlimit, follower_1v9_v (V)
-     - ff_hot
-     - 1.1465 at 100 ns, 35 s
-     - 1.1465 at 1 us, 6 s
+   * - Step limit
+     - reltol
+     - Corner and mode
+     - Figure
+     - Change
+     - Seconds a run
+   * - 50 ns
+     - 1e-4
+     - sequencing, ss_cold
+     - lv_stress_v 0.89915 V
+     - reference
+     - 66 (wall)
+   * - 200 ns
+     - 1e-4
+     - sequencing, ss_cold
+     - 0.89920 V
+     - +0.05 mV
+     - 24 (wall)
+   * - 1 us
+     - 1e-4
+     - sequencing, ss_cold
+     - 0.89938 V
+     - +0.23 mV
+     - 10 (wall)
+   * - 50 ns
+     - 1e-4
+     - sequencing, ff_hot
+     - vddl_backfeed_ua 0.0039446
+     - reference
+     - 63 (wall)
+   * - 200 ns
+     - 1e-4
+     - sequencing, ff_hot
+     - 0.0039446
+     - 0
+     - 20 (wall)
+   * - 1 us
+     - 1e-4
+     - sequencing, ff_hot
+     - 0.0039446
+     - 0
+     - 7 (wall)
+   * - 100 ns
+     - 1e-4
+     - pdlimit, ff_hot
+     - follower_1v9_v 1.1465 V
+     - reference
+     - 35 (wall)
+   * - 1 us
+     - 1e-4
+     - pdlimit, ff_hot
+     - 1.1465 V
+     - 0
+     - 6 (wall)
+   * - 50 ps
+     - 1e-4
+     - powerdown, ff_hot
+     - pd_drift_mv 1.17559
+     - reference
+     - 35 (wall)
+   * - 200 ps
+     - 1e-4
+     - powerdown, ff_hot
+     - 1.17565
+     - +0.00006 mV
+     - 10 (wall)
+   * - 1 ns
+     - 1e-4
+     - powerdown, ff_hot
+     - 1.17629
+     - +0.0007 mV
+     - 3 (wall)
+   * - 50 ps
+     - 1e-4
+     - powerdown, ff_hot
+     - lv_stress_v 1.33175 V
+     - reference
      -
-   * - powerdown, pd_drift_mv
-     - ff_hot
-     - 1.17559 at 50 ps, 35 s
-     - 1.17565 at 200 ps, 10 s
-     - 1.17629 at 1 ns, 3 s
-   * - powerdown, lv_stress_v (V)
-     - ff_hot
-     - 1.33175 at 50 ps
-     - 1.33226 at 200 ps
-     - 1.33234 at 1 ns
-   * - powerdown, lv_stress_v (V)
-     - ff_cold
-     - 1.33641 at 50 ps
-     - 1.33638 at 200 ps
-     - 1.33490 at 1 ns
+   * - 200 ps
+     - 1e-4
+     - powerdown, ff_hot
+     - 1.33226 V
+     - +0.51 mV
+     -
+   * - 1 ns
+     - 1e-4
+     - powerdown, ff_hot
+     - 1.33234 V
+     - +0.59 mV
+     -
+   * - 50 ps
+     - 1e-4
+     - powerdown, ff_cold
+     - lv_stress_v 1.33641 V
+     - reference
+     -
+   * - 200 ps
+     - 1e-4
+     - powerdown, ff_cold
+     - 1.33638 V
+     - -0.03 mV
+     -
+   * - 1 ns
+     - 1e-4
+     - powerdown, ff_cold
+     - 1.33490 V
+     - -1.51 mV
+     -
 
-Sequencing takes 200 ns rather than 1 us so that its 1 us supply ramp still holds five points.
-At tt the same steps moved no figure by more than 0.1 %.
+The benches keep 200 ns, 1 us and 200 ps, with reltol 1e-4. Their runs cost 3 to 25 s, so reltol
+was not swept.
 
-1.7 start-up
-------------
-
-The start-up bench's step is a tenth of a period, held to 5 ns. A fifth of a period in the fast
-mode gave the same cycles and stress figures at tt and ff_hot in 172 to 175 s against 154 to
-172 s, and a cap of 10 or 20 ns in the low-power mode gave the same figures in 162 to 173 s
-against 184 s, because the clock's breakpoints, not the limit, set the step after release. The
-step stays. The run after a 1 us wait now runs in the fast mode alone, whose figures were the
-larger at every corner in the first CI run (GP 122 to 133 mV off VB 80 periods after release
-against 75 to 90 mV in the low-power mode), which took a low-power run at tt from about 160 s to
-102 s.
-
-1.8 ac, bootstrapped variant
+1.9 ac, bootstrapped variant
 ----------------------------
 
 No operating point holds the bootstrap charge, so the variant's bandwidth comes from a transient.
@@ -304,10 +1158,150 @@ applied at the sources. The frequency response is the ratio of the Fourier trans
 edges (OUTP - OUTN over SRCP - SRCN), each taken exactly from the simulator's piecewise-linear
 points, and bw_hz is its -3 dB frequency against the step's own gain. The record must be at rest
 before the step and settled at its end, or the figure is refused. The coupling corner still comes
-from .ac, with the clock held high as in the transmission-gate bench.
+from .ac, with the clock held high as in the transmission-gate bench. The runs were ``signoff sim
+signoff/caspian.toml -D sampler=boot ac --corner CORNER --at speed=S``.
+
+The step sweep is given in the following table (bw_hz in MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - reltol
+     - Corner and mode
+     - Figure
+     - Change
+     - Seconds a run
+   * - 5 ps
+     - 1e-4
+     - tt, fast
+     - 283.13
+     - reference
+     - 41 (wall)
+   * - 10 ps
+     - 1e-4
+     - tt, fast
+     - 283.11
+     - -0.01 %
+     - 21 (wall)
+   * - 20 ps
+     - 1e-4
+     - tt, fast
+     - 283.10
+     - -0.01 %
+     - 11 (wall)
+   * - 50 ps
+     - 1e-4
+     - tt, fast
+     - 283.12
+     - 0.00 %
+     - 5 (wall)
+   * - 100 ps
+     - 1e-4
+     - tt, fast
+     - 283.51
+     - +0.13 %
+     - 3 (wall)
+   * - 5 ps
+     - 1e-4
+     - ss_hot, fast
+     - 255.20
+     - reference
+     - 41 (wall)
+   * - 10 ps
+     - 1e-4
+     - ss_hot, fast
+     - 255.20
+     - 0.00 %
+     - 20 (wall)
+   * - 20 ps
+     - 1e-4
+     - ss_hot, fast
+     - 255.18
+     - -0.01 %
+     - 11 (wall)
+   * - 50 ps
+     - 1e-4
+     - ss_hot, fast
+     - 255.21
+     - 0.00 %
+     - 5 (wall)
+   * - 100 ps
+     - 1e-4
+     - ss_hot, fast
+     - 255.58
+     - +0.15 %
+     - 3 (wall)
+   * - 20 ps
+     - 1e-4
+     - tt, low power
+     - 126.23
+     - reference
+     - 37 (wall)
+   * - 50 ps
+     - 1e-4
+     - tt, low power
+     - 126.25
+     - +0.02 %
+     - 15 (wall)
+   * - 100 ps
+     - 1e-4
+     - tt, low power
+     - 126.38
+     - +0.12 %
+     - 9 (wall)
+   * - 200 ps
+     - 1e-4
+     - tt, low power
+     - 126.90
+     - +0.53 %
+     - 5 (wall)
+   * - 500 ps
+     - 1e-4
+     - tt, low power
+     - 129.00
+     - +2.2 %
+     - 3 (wall)
+   * - 20 ps
+     - 1e-4
+     - ss_hot, low power
+     - 106.04
+     - reference
+     - 40 (wall)
+   * - 50 ps
+     - 1e-4
+     - ss_hot, low power
+     - 106.06
+     - +0.02 %
+     - 16 (wall)
+   * - 100 ps
+     - 1e-4
+     - ss_hot, low power
+     - 106.16
+     - +0.11 %
+     - 11 (wall)
+   * - 200 ps
+     - 1e-4
+     - ss_hot, low power
+     - 106.55
+     - +0.48 %
+     - 5 (wall)
+   * - 500 ps
+     - 1e-4
+     - ss_hot, low power
+     - 108.48
+     - +2.3 %
+     - 3 (wall)
+
+The bench takes 50 ps, within 0.02 % of the finest step. The low-power sweep ran with 150 ns of
+track before the step and 300 ns after it. Both were then cut to 100 ns and 150 ns, which still
+hold more than twelve time constants at 20 MHz, the lowest bandwidth that bw_low allows, and a
+low-power run takes 9 to 10 s (tt, ss_hot and ff_hot, two at once) against about 5 s in the fast
+mode.
 
 The same deck was run on the transmission-gate variant (bench acstep) beside that variant's .ac
-bench, at the chosen step of 50 ps. The two bandwidths are given in the following table (MHz).
+bench at 50 ps. The two bandwidths are given in the following table (MHz). The step gain matched
+the .ac gain at 1 MHz within 0.0002 dB at every point.
 
 .. list-table::
    :header-rows: 1
@@ -341,404 +1335,261 @@ bench, at the chosen step of 50 ps. The two bandwidths are given in the followin
      - 110.49
      - -0.05 %
 
-The step gain matched the .ac gain at 1 MHz within 0.0002 dB at every point of the table.
+The step must be small enough to keep the stack linear. On the transmission-gate variant at tt, a 5
+mV, 20 mV and 80 mV differential step gave 257.93, 257.93 and 257.95 MHz in the fast mode, and
+111.29, 111.22 and 109.96 MHz in the low-power mode, where the largest step lost 1.2 % against .ac.
+The bench keeps 20 mV.
 
-The step must be small enough to keep the stack linear. On the transmission-gate variant at tt, a
-5 mV, 20 mV and 80 mV differential step gave 257.93, 257.93 and 257.95 MHz in the fast mode, and
-111.29, 111.22 and 109.96 MHz in the low-power mode, where the largest step lost 1.2 % against
-.ac. The bench keeps 20 mV, 0.07 % below .ac in the low-power mode.
+1.10 holdstep, bootstrapped variant
+-----------------------------------
 
-The step limit was swept on the bootstrapped variant. The bandwidths are given in the following
-table (MHz, with seconds a run).
+The figure is hold_step_mv (mV). The bench holds for 30 ns, tracks until 200 ns, holds again and
+steps the input at 250 ns. The runs were ``signoff sim signoff/caspian.toml -D sampler=boot
+holdstep --corner CORNER``.
+
+The sweep is given in the following table (fast mode).
 
 .. list-table::
    :header-rows: 1
 
    * - Step limit
-     - tt, fast
-     - ss_hot, fast
-     - tt, low power
-     - ss_hot, low power
+     - reltol
+     - Corner and mode
+     - Figure
+     - Change
+     - Seconds a run
    * - 5 ps
-     - 283.13 (41 s)
-     - 255.20 (41 s)
-     -
-     -
-   * - 10 ps
-     - 283.11 (21 s)
-     - 255.20 (20 s)
-     -
-     -
-   * - 20 ps
-     - 283.10 (11 s)
-     - 255.18 (11 s)
-     - 126.23 (37 s)
-     - 106.04 (40 s)
-   * - 50 ps
-     - 283.12 (5 s)
-     - 255.21 (5 s)
-     - 126.25 (15 s)
-     - 106.06 (16 s)
-   * - 100 ps
-     - 283.51 (3 s)
-     - 255.58 (3 s)
-     - 126.38 (9 s)
-     - 106.16 (11 s)
-   * - 200 ps
-     -
-     -
-     - 126.90 (5 s)
-     - 106.55 (5 s)
-   * - 500 ps
-     -
-     -
-     - 129.00 (3 s)
-     - 108.48 (3 s)
-
-A longer step raises the figure, by 0.11 to 0.15 % at 100 ps, so the bench takes 50 ps, which stays
-within 0.02 % of the finest step. The low-power sweep ran with 150 ns of track before the step and
-300 ns after it. Both were then cut to 100 ns and 150 ns, which still hold more than twelve time
-constants at 20 MHz, the lowest bandwidth that bw_low allows, and a low-power run at 50 ps takes 9
-to 10 s (tt, ss_hot and ff_hot, two at once) against about 5 s in the fast mode.
-
-1.9 thd, bootstrapped variant
------------------------------
-
-The bench is the transmission-gate thd bench with a 30 ns hold phase at its start. Its step sweep
-is given in the following table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step limit
-     - thd_db, tt (dBc)
-     - Seconds, tt
-     - thd_db, ss_hot (dBc)
-     - Seconds, ss_hot
-   * - 50 ps
-     - -88.228
-     - 154
-     - -84.121
-     - 154
-   * - 200 ps
-     - -88.228
-     - 45
-     - -84.122
-     - 46
-   * - 500 ps
-     - -88.229
-     - 19
-     - -84.122
-     - 19
-   * - 1 ns
-     - -88.232
-     - 11
-     - -84.125
-     - 10
-
-The bench takes 500 ps, as the transmission-gate bench does.
-
-The bench prints the droop of the switch gate over the record, as the fall of GP - SFP (or
-GN - SFN, whichever is larger) between the record's first instant and its end, which lie at the
-same phase of the tone. The figures of the 500 ps runs are given in the following table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Vgs at the record's start (V)
-     - Droop over the 4 us record (mV)
-   * - tt
-     - 1.065
-     - 3.7
-   * - ss_hot
-     - 0.966
-     - 2.3
-   * - ff_hot
-     - 1.138
-     - 131.1
-
-At ff_hot the gate falls by about 33 mV/us, so the 4 us record is long against the droop: it holds
-about 320 fast-mode track phases, each of which loses about 0.4 mV. A record of 5 cycles in 128
-points at 4.25 MHz, 1.18 us long after 0.2 us of settling, keeps the harmonics up to the ninth in
-distinct bins below Nyquist and cuts the droop at ff_hot to 40.8 mV. A trial of it gave
--88.843 dBc at ff_hot against -88.728 dBc from the full record, and -84.122 dBc at ss_hot from
-both, in less than a third of the simulated time. The bench keeps the full record for now, so that
-both variants' thd_db come from the same record.
-
-1.10 thd_nyquist
-----------------
-
-The Nyquist THD record holds 9 cycles in 256 points at 18.5 MHz after a 30 ns hold phase and
-0.2 us of settling, 0.49 us in all. Harmonics 2 to 9 fall in bins 18 to 81, none folded. Starting
-the record at 0.1 us or 0.15 us moved thd_db by at most 0.04 dB (tt and ss_hot, bootstrapped
-variant). Both variants run the same stimulus and record. The sweep is given in the following
-table (thd_db in dBc, seconds a run).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step limit
-     - Bootstrapped, tt
-     - Bootstrapped, ss_hot
-     - Transmission gate, tt
-     - Transmission gate, ss_hot
-   * - 20 ps
-     - -87.433 (68 s)
-     - -83.164 (64 s)
-     - -76.495 (64 s)
-     - -60.758 (64 s)
-   * - 50 ps
-     - -87.433 (30 s)
-     - -83.164 (28 s)
-     -
-     -
-   * - 100 ps
-     - -87.429 (15 s)
-     - -83.167 (15 s)
-     -
-     -
-   * - 200 ps
-     - -87.450 (8 s)
-     - -83.163 (8 s)
-     - -76.483 (7 s)
-     - -60.762 (6 s)
-
-The benches take 200 ps, which moved thd_db by at most 0.02 dB and which the post script's
-resampling check still accepts at 18.5 MHz. The bootstrapped bench prints the gate's droop over
-its record: 0.73 mV (tt), 0.56 mV (ss_hot) and 17.1 mV (ff_hot).
-
-1.11 mismatch, bootstrapped variant
------------------------------------
-
-The bench is the transmission-gate mismatch bench with a 30 ns hold phase at its start. Two
-samples at ss_cold gave the figures in the following table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step limit
-     - Worst thd_db (dBc)
-     - Best thd_db (dBc)
-     - offset sigma (mV)
-     - Seconds a sample
-   * - 50 ps
-     - -85.307
-     - -85.423
-     - 1.405
-     - 72
-   * - 500 ps
-     - -85.308
-     - -85.426
-     - 1.405
-     - 11
-   * - 1 ns
-     - -84.565
-     - -84.787
-     - 1.405
-     - 7
-
-A 1 ns step moved the worst sample by 0.74 dB, so the bench takes 500 ps. The 30 samples of the row
-then took 10 to 12 s each, two at once.
-
-1.12 holdstep, bootstrapped variant
------------------------------------
-
-The bench holds for 30 ns, tracks until 200 ns, holds again and steps the input at 250 ns. Its
-figures are given in the following table (hold_step_mv, seconds a run).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step limit
+     - 1e-4
      - tt
-     - ff_hot
-   * - 5 ps
-     - 2.4170e-5 (81 s)
-     - 1.6416e-4 (79 s)
+     - 2.4170e-5
+     - reference
+     - 81 (wall)
    * - 20 ps
-     - 2.4179e-5 (23 s)
-     - 1.6413e-4 (20 s)
+     - 1e-4
+     - tt
+     - 2.4179e-5
+     - +0.04 %
+     - 23 (wall)
    * - 50 ps
-     - 2.4152e-5 (10 s)
-     - 1.6412e-4 (9 s)
+     - 1e-4
+     - tt
+     - 2.4152e-5
+     - -0.07 %
+     - 10 (wall)
    * - 100 ps
-     - 2.4178e-5 (6 s)
-     - 1.6410e-4 (5 s)
+     - 1e-4
+     - tt
+     - 2.4178e-5
+     - +0.03 %
+     - 6 (wall)
+   * - 5 ps
+     - 1e-4
+     - ff_hot
+     - 1.6416e-4
+     - reference
+     - 79 (wall)
+   * - 20 ps
+     - 1e-4
+     - ff_hot
+     - 1.6413e-4
+     - -0.02 %
+     - 20 (wall)
+   * - 50 ps
+     - 1e-4
+     - ff_hot
+     - 1.6412e-4
+     - -0.02 %
+     - 9 (wall)
+   * - 100 ps
+     - 1e-4
+     - ff_hot
+     - 1.6410e-4
+     - -0.04 %
+     - 5 (wall)
 
-The bench takes 100 ps, which moved the figure by under 0.1 %.
+The bench takes 100 ps.
 
-1.13 step, both variants
-------------------------
+1.11 model and switch, bootstrapped variant
+-------------------------------------------
 
-The step bench now starts with a 30 ns hold phase and reads its tail at SFP - SFN, the follower
-outputs, behind either sampler. Its step limit stays at 1 us. On the transmission-gate variant at
-tt, tail_lsb was 7.2744 LSB before the change and 7.2743 LSB after it. The bootstrapped variant
-gave 7.2745 LSB (tt), 8.4362 LSB (ss_hot) and 6.6901 LSB (ff_hot), in 1 to 2 s a run.
+The model bench's two transients keep the steps of their sweeps, which the model document records
+in its section 4.1, and the switch bench's sweep is tabulated in the switch sizing note, section
+8.7. Their figures against the finest step are given in the following table. The runs were
+``signoff sim signoff/caspian.toml -D sampler=boot model`` and ``... switch --corner CORNER``.
 
-1.14 model, bootstrapped variant
---------------------------------
+.. list-table::
+   :header-rows: 1
 
-The model bench's two transients of the bootstrapped variant keep the steps of their sweeps,
-which the model document records in its section 4.1. The tracking THD run keeps 500 ps, which
-moved thd_db by under 0.01 dB against 200 ps at tt and ss_hot (19 to 20 s a run against 45 to
-46 s). The switch run keeps 100 ps, which moved Ron at 0.5 V by under 0.01 ohm and the tracking
-capacitance by under 0.1 % against 20 ps at tt (6 s a run against 18 s).
+   * - Step limit
+     - reltol
+     - Corner and mode
+     - Figure
+     - Change
+     - Seconds a run
+   * - 200 ps
+     - 1e-4
+     - model THD run, tt and ss_hot
+     - thd_db
+     - reference
+     - 45 to 46 (wall)
+   * - 500 ps
+     - 1e-4
+     - model THD run, tt and ss_hot
+     - thd_db
+     - under 0.01 dB
+     - 19 to 20 (wall)
+   * - 20 ps
+     - 1e-4
+     - model switch run, tt
+     - Ron at 0.5 V, tracking capacitance
+     - reference
+     - 18 (wall)
+   * - 100 ps
+     - 1e-4
+     - model switch run, tt
+     - Ron at 0.5 V, tracking capacitance
+     - under 0.01 ohm, under 0.1 %
+     - 6 (wall)
+   * - 5 ps
+     - 1e-4
+     - switch staircase, tt and ff_hot
+     - pedestal span
+     - reference
+     - 41 to 42 (wall)
+   * - 10 ps
+     - 1e-4
+     - switch staircase, tt
+     - pedestal span
+     - 0.003 mV
+     - 28 to 29 (wall)
+   * - 10 ps
+     - 1e-4
+     - switch staircase, ff_hot
+     - pedestal span
+     - 0.005 mV, stress under 2 mV
+     - 28 to 29 (wall)
+   * - 20 ps
+     - 1e-4
+     - switch staircase, ff_hot
+     - pedestal span
+     - 0.055 mV
+     -
+   * - 50 ps
+     - 1e-4
+     - switch clock stops, tt and ff_hot
+     - switch power
+     - reference
+     -
+   * - 100 ps
+     - 1e-4
+     - switch clock stops, tt and ff_hot
+     - switch power
+     - under 0.4 %
+     -
 
-1.15 switch, bootstrapped variant
----------------------------------
-
-The variant's switch bench takes a 10 ps step limit on its staircase of samples (four times as
-much on the Ron runs) and 100 ps on its clock stops. Against 5 ps, 10 ps moved the span of the
-common-mode pedestal by 0.003 mV at tt and 0.005 mV at ff_hot, its part off a straight line by
-0.0002 mV, and the stress by under 2 mV, in 28 to 29 s a run against 41 to 42 s. 20 ps moved the
-ff_hot span by 0.055 mV. On the stops, 100 ps moved the switch power by under 0.4 % against 50 ps
-at tt and ff_hot. The sweep itself is tabulated in the switch sizing note, section 8.7.
+The model runs keep 500 ps and 100 ps. The switch bench keeps 10 ps on its staircase (four times as
+much on the Ron runs) and 100 ps on its clock stops.
 
 2. CI time
 ==========
 
-The cost of each bench in the spec checks of both variants is given in the following table, from
-the clean-clone CI run of 2026-12-22 with up to eight runs at once on 8 cores. Seconds are the
-wall time of each run, from its deck's writing to its log's last line, so they grow with the
-load. The model, logic and flow commands are not listed.
+``make check`` runs pytest, then the two variants' runs of signoff/caspian.toml and the drawn
+core's run side by side. Each run gets ``-j`` of half the cores plus a quarter (6 of 8 cores, 3 of
+4, 1 of 2), so that one variant's tail fills cores that the other leaves idle, while a two-core
+machine runs exactly one simulation a core. Each run's output is printed whole when it ends, and a
+failed run fails the target. The flow runs in its own run's folder, because both variants run it at
+the same time. ``.ci/run`` prints the wall time of ``make check`` and its CPU seconds, the user and
+sys time of every child.
+
+The clean-clone CI run of the second release took 1,743 s and 11,430 CPU seconds on 8 cores. The
+CPU seconds of the bootstrapped run by bench, and the estimate after the changes above, are given
+in the following table. The estimate scales each bench by the ratio of one run's CPU seconds after
+and before the change, at the corners of section 1, and was not run as a whole.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs, tg
-     - Sum (s), tg
-     - Longest (s), tg
-     - Runs, boot
-     - Sum (s), boot
-     - Longest (s), boot
+     - Runs
+     - CPU seconds in CI
+     - Ratio of one run
+     - Estimate (CPU seconds)
    * - startup
      - 10
-     - 1,318
-     - 152
-     - 10
-     - 2,259
-     - 282
+     - 1,954
+     - 0.69 to 0.78
+     - about 1,450
    * - chain
      - 10
-     - 1,258
-     - 147
-     - 10
-     - 1,595
-     - 200
+     - 1,468
+     - 1 (reltol kept)
+     - 1,468
+   * - clocking
+     - 5
+     - 672
+     - not swept
+     - 672
    * - power
      - 2
-     - 525
-     - 270
-     - 2
-     - 715
-     - 376
+     - 654
+     - 0.73 fast, 0.68 low power
+     - about 460
    * - mismatch
      - 30
-     - 284
-     - 12
-     - 30
-     - 525
-     - 29
-   * - clocking
-     - -
-     - -
-     - -
-     - 5
-     - 782
-     - 169
+     - 547
+     - 0.67
+     - about 370
    * - startup_logic
      - 1
-     - 301
-     - 301
-     - 1
-     - 385
-     - 385
-   * - switch
-     - 5
-     - 85
-     - 18
-     - 5
-     - 159
-     - 34
+     - about 385
+     - 0.46
+     - about 180
    * - thd
      - 5
-     - 110
-     - 24
-     - 5
-     - 113
-     - 32
-   * - pdlimit
-     - 5
-     - 29
-     - 7
-     - 5
-     - 173
-     - 150
-   * - sequencing
-     - 5
-     - 78
-     - 18
-     - 5
-     - 94
-     - 23
-   * - holdstep
-     - 5
-     - 110
-     - 23
-     - 5
-     - 61
-     - 24
-   * - ac
-     - 10
-     - 10
+     - about 113
+     - 0.88
+     - about 100
+   * - the rest
+     -
+     - about 860
      - 1
-     - 10
-     - 132
-     - 32
-   * - powerdown
-     - 5
-     - 57
-     - 12
-     - 5
-     - 85
-     - 25
-   * - thdnyq
-     - 5
-     - 38
-     - 8
-     - 5
-     - 71
-     - 24
-   * - op
-     - 10
-     - 7
-     - 1
-     - 10
-     - 91
-     - 38
-   * - step
-     - 5
-     - 8
-     - 2
-     - 5
-     - 31
-     - 21
-   * - noise
-     - 5
-     - 2
-     - 1
-     - -
-     - -
-     - -
+     - about 860
+   * - Run
+     -
+     - 6,653
+     -
+     - about 5,560
 
-``make check`` took 1,870 s: 654 s for the transmission-gate run (spec check 579 s, faults
-75 s), 1,193 s for the bootstrapped run (spec check 1,072 s, faults 119 s) and 14 s for the
-drawn core. That is 70 s over the 30 minutes that CI aims at. The bootstrapped run costs more for
-three reasons: its cell adds clock edges to every clocked transient (start-up, chain, power),
-its clock-stop bench is new, and at ss_cold its operating points fall back to a 300 us transient
-(design failures, section 2.6), which more than doubles each mismatch sample there. The start-up
-rows of both variants come first among the rows, because signoff starts runs in their order; an
-earlier run with the start-up rows after the variant's own took 2,083 s. The longest single run
-was the bootstrapped variant's transistor start-up at tt (385 s).
+CI's time by run is given in the following table. The transmission-gate run's estimate applies the
+same ratios to its benches (start-up 0.74, power 0.70, start-up logic 0.66, thd 0.92) to the
+seconds of the clean clone's run by bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall (s), clean clone
+     - CPU seconds, clean clone
+     - CPU seconds, estimate
+   * - Transmission gate
+     - 610
+     - 3,857
+     - about 3,300
+   * - Bootstrapped
+     - 1,104
+     - 6,653
+     - about 5,560
+   * - Drawn core, pytest and the rest
+     - 16 (drawn core)
+     - 920
+     - unchanged
+   * - ``make check``
+     - 1,743
+     - 11,430
+     - about 9,780
+
+The estimate stays above the 7,200 CPU seconds that a two-core machine allows in an hour. The
+largest lever left is the chain bench, whose co-simulated caspian_ready costs about 37 % of each of
+its 20 runs (section 1.2), about 960 CPU seconds over both variants. The flow (80 CPU seconds in
+``signoff sim signoff/caspian.toml flow -j 1`` on one core), the logic bench and the model bench
+run once in each variant with the same result for the first two.

@@ -699,6 +699,18 @@ first, as the other decks do. The bootstrap comparison deck (bootstrap.sp) had l
 its static pins the same way, "unknown subckt ... sar_route", since the pins moved to
 benches/pins.inc, and now includes that file.
 
+1.38 Start-up stress read lower once READY ran apart
+----------------------------------------------------
+
+An adc_bridge in the circuit makes ngspice take about 1.7 times the steps, so the start from 0 V,
+the only start with caspian_ready in Icarus, cost more than the other two starts together. A trial
+ran caspian_ready alone on the pins for READY's rise and parked READY in every start. The rows kept
+their counts and READY its edge, but the track cell's stress in the low-power mode at ff_cold
+(transmission-gate variant, reltol 3e-4) fell from 1.34440 V to 1.34309 V, because the peak after
+release had been caught by the denser steps of the run with the bridge. The bench went back to
+Icarus in the first start. Run: ``signoff sim signoff/caspian.toml startup --corner ff_cold --at
+speed=0``.
+
 2. Bootstrapped sampler
 =======================
 
