@@ -17,6 +17,10 @@
 .param edge     = 100p
 .param tmax     = {0.02/fclk}
 
+* reltol 1e-3 moved the low-power figure by 0.14 %, 3e-4 by 0.06 % (CI time note,
+* section 1.3)
+.options reltol=3e-4
+
 * ---- rails and bias ---------------------------------------------------------------
 VDD     VDD        0  {vdd}
 VDDL    VDDL       0  {vddl}
