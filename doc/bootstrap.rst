@@ -39,8 +39,13 @@ table.
    * - c, plain
      - caspian_sf with both drains on VDD
      - a plain follower, no bootstrap stack
+   * - d, isolated
+     - as built, with M1 of each side in its own isolated p-well (the kit's isolbox, 40 x 40 um,
+       deep n-well on VDD) and its bulk on its source
+     - a study of the follower's static THD, with no layout behind it
 
-All three are driven from one differential source (0.5 Vppd at 1.4 V, 500 ohm per leg into each
+Fixture d was added after sections 3 to 7 were run, and its figures are in section 8 alone.
+Every fixture is driven from one differential source (0.5 Vppd at 1.4 V, 500 ohm per leg into each
 fixture) with CLK held high and SPEED high (fast mode). After 0.5 us of settling, a coherent record
 of 1024 points is taken at each tone: 17 cycles of 4.25 MHz and 37 cycles of 18.5 MHz. THD counts
 harmonics 2 to 9, as in the thd bench. The testbench is the [[bench]] bootstrap of the sign-off
@@ -267,7 +272,7 @@ does not follow the input, so static linearity is that of the plain follower. Fi
 state at speed. At 4.25 MHz its SFP - SFN figures lie 0.8 to 3.8 dB above those of the plain
 follower on VDD, and its gain is about 1 % below that of the bootstrapped buffer.
 
-6. Behind the bootstrapped switch
+7. Behind the bootstrapped switch
 =================================
 
 The same three fixtures were run with the bootstrapped sampler (``signoff sim signoff/caspian.toml
@@ -375,3 +380,264 @@ tone, so the follower stack now sets the output's THD. The coupling of GP (a aga
 the whole technique. At 18.5 MHz the follower's own THD is -83.4 dBc at ss_hot here against
 -95.8 dBc behind the transmission gate. The lower Ron puts the 1 pF load more directly on SFP, which
 is an inference from these figures, not a separate run.
+
+8. M1 in isolated p-wells
+=========================
+
+Behind the bootstrapped switch the output follows SFP - SFN, and every fixture of section 7 gives
+nearly the same THD, so a term common to all three sets the follower's own linearity. Fixture d
+takes M1's body effect away: each side's M1 sits in an isolated p-well with its bulk on its source,
+while the rest of the stack is as built. Its figures come from ``signoff sim
+signoff/caspian.toml -D sampler=boot bootstrap --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out
+build/sweeps/bootstrap_boot`` and the same command with ``-D sampler=tg`` (schematic, 2026-12-22,
+the bootstrapped cell as repaired after design review finding 41). THD in dBc behind the
+bootstrapped switch is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tone (MHz)
+     - OUT, a
+     - OUT, b
+     - OUT, c
+     - OUT, d
+     - SF, a
+     - SF, b
+     - SF, c
+     - SF, d
+   * - tt
+     - 4.25
+     - -88.2
+     - -87.2
+     - -88.6
+     - -104.7
+     - -88.2
+     - -87.1
+     - -88.6
+     - -104.8
+   * - tt
+     - 18.5
+     - -87.5
+     - -86.7
+     - -88.1
+     - -101.9
+     - -87.6
+     - -86.7
+     - -88.1
+     - -103.6
+   * - ss_cold
+     - 4.25
+     - -86.5
+     - -84.0
+     - -87.2
+     - -100.6
+     - -86.5
+     - -84.0
+     - -87.2
+     - -101.0
+   * - ss_cold
+     - 18.5
+     - -85.5
+     - -83.4
+     - -86.5
+     - -95.7
+     - -85.7
+     - -83.5
+     - -86.7
+     - -98.6
+   * - ss_hot
+     - 4.25
+     - -84.1
+     - -81.2
+     - -84.9
+     - -97.9
+     - -84.1
+     - -81.2
+     - -84.9
+     - -98.0
+   * - ss_hot
+     - 18.5
+     - -83.3
+     - -80.6
+     - -84.3
+     - -95.1
+     - -83.4
+     - -80.7
+     - -84.3
+     - -96.7
+   * - ff_cold
+     - 4.25
+     - -90.9
+     - -90.3
+     - -91.1
+     - -110.5
+     - -90.9
+     - -90.3
+     - -91.1
+     - -110.5
+   * - ff_cold
+     - 18.5
+     - -90.2
+     - -89.8
+     - -90.5
+     - -107.0
+     - -90.3
+     - -89.9
+     - -90.5
+     - -108.5
+   * - ff_hot
+     - 4.25
+     - -88.7
+     - -88.1
+     - -88.9
+     - -107.4
+     - -88.6
+     - -88.1
+     - -88.9
+     - -107.1
+   * - ff_hot
+     - 18.5
+     - -88.0
+     - -87.7
+     - -88.4
+     - -104.8
+     - -88.0
+     - -87.6
+     - -88.3
+     - -105.7
+
+Without body effect the follower's gain rises from 0.81 to 0.996 (fundamental 249 against 202 mV
+at tt), and THD of the output falls by 10 to 20 dB at every corner and tone, to -97.9 dBc at
+ss_hot at 4.25 MHz and -95.1 dBc at 18.5 MHz. Body effect of M1 is therefore the static term that
+sets the follower's THD, and channel-length modulation, which the drain bootstrap cancels, lies
+below it. Fixtures a, b and c repeat the figures of section 7 within 0.2 dB.
+
+The same fixtures behind the transmission gate are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tone (MHz)
+     - OUT, a
+     - OUT, b
+     - OUT, c
+     - OUT, d
+     - SF, a
+     - SF, b
+     - SF, c
+     - SF, d
+   * - tt
+     - 4.25
+     - -85.8
+     - -85.2
+     - -86.0
+     - -84.2
+     - -88.4
+     - -87.3
+     - -88.8
+     - -102.8
+   * - tt
+     - 18.5
+     - -76.5
+     - -76.6
+     - -76.5
+     - -71.1
+     - -90.1
+     - -88.9
+     - -90.7
+     - -88.8
+   * - ss_cold
+     - 4.25
+     - -82.7
+     - -81.4
+     - -79.2
+     - -58.3
+     - -86.4
+     - -84.0
+     - -87.5
+     - -96.2
+   * - ss_cold
+     - 18.5
+     - -71.5
+     - -71.3
+     - -66.9
+     - -45.6
+     - -85.2
+     - -83.2
+     - -91.8
+     - -68.1
+   * - ss_hot
+     - 4.25
+     - -73.1
+     - -73.0
+     - -73.0
+     - -78.4
+     - -84.6
+     - -81.5
+     - -85.4
+     - -99.9
+   * - ss_hot
+     - 18.5
+     - -60.7
+     - -61.0
+     - -60.6
+     - -65.7
+     - -96.3
+     - -89.3
+     - -97.0
+     - -86.9
+   * - ff_cold
+     - 4.25
+     - -90.9
+     - -90.3
+     - -91.1
+     - -106.4
+     - -91.0
+     - -90.3
+     - -91.1
+     - -111.4
+   * - ff_cold
+     - 18.5
+     - -90.2
+     - -89.8
+     - -90.8
+     - -93.1
+     - -90.8
+     - -90.4
+     - -90.9
+     - -109.9
+   * - ff_hot
+     - 4.25
+     - -88.6
+     - -88.0
+     - -88.8
+     - -105.0
+     - -88.6
+     - -88.1
+     - -88.8
+     - -106.4
+   * - ff_hot
+     - 18.5
+     - -87.7
+     - -87.4
+     - -87.9
+     - -99.6
+     - -87.9
+     - -87.6
+     - -88.2
+     - -107.7
+
+Behind the transmission gate fixture d is worse at the output at tt and ss_cold (-58.3 dBc at
+ss_cold at 4.25 MHz) and better at ss_hot and the fast corners, although its SFP - SFN is better
+at 4.25 MHz at every corner. Without body effect
+SFP sits 0.12 to 0.16 V higher (0.592 against 0.471 V at ss_cold, read from the same run's record)
+and swings 25 % more, which moves the gate's Ron curve and lowers M1's Vds. Both causes are
+inferences from these figures, not separate runs.
+
+The isolated well's junction loads SFP. The kit's isolbox model gives about 0.97 fF/um2 at zero
+bias for the well to deep n-well junction, so a 40 x 40 um box adds the order of 1 pF to a node
+that the bandwidth budget holds at 0.4 pF. Neither the bandwidth nor the step tail of fixture d was
+run, and the common-centroid pair would need a well per side. The study changes nothing in the
+product, and any change of the follower needs its own review first.
