@@ -54,5 +54,10 @@ Xw8    SFN  VSS  cparasitic c=5f
 * clock lines across both sides
 Xw9    TRK  VSS  cparasitic c=10f
 Xw10   TRKB VSS  cparasitic c=10f
+* follower node to held node across each switch. The kit's MOS model has no
+* drain-source capacitance, so this estimate stands until the switch cells are drawn
+* and extracted.
+Xw11   SFP  OUTP cparasitic c=0.2f
+Xw12   SFN  OUTN cparasitic c=0.2f
 
 .ends caspian_sampler
