@@ -7,19 +7,19 @@
 * Timing
 * ============================================================================
 * The clock is high at the operating point, where a held node would float, and low
-* from 1 ns. It runs at 40 MHz from 30 ns, stops high for 2 us at 60 periods, runs 12
-* periods, stops low for 2 us, runs 12 periods, and then samples a tone at 18.5 MHz
-* for 20 periods. Each stop begins and ends in the middle of a phase, so the clock
-* never steps.
+* from 1 ns. It runs at 40 MHz from 30 ns, stops high for 5 us at 60 periods (the
+* longest high stop of the operating rules), runs 12 periods, stops low for 2 us, runs
+* 12 periods, and then samples a tone at 18.5 MHz for 20 periods. Each stop begins and
+* ends in the middle of a phase, so the clock never steps.
 .param period = 25n
 .param tfirst = 30n
+.param stoph  = 200
 .param stop   = 80
-.param tstop  = {stop*period}
 .param thigh  = {tfirst+60*period+0.25*period}
-.param tresh  = {thigh+tstop}
-.param tlow   = {tfirst+(72+stop)*period+0.75*period}
-.param tresl  = {tlow+tstop}
-.param ttone  = {tfirst+(144+2*stop)*period}
+.param tresh  = {thigh+stoph*period}
+.param tlow   = {tfirst+(72+stoph)*period+0.75*period}
+.param tresl  = {tlow+stop*period}
+.param ttone  = {tfirst+(144+stoph+stop)*period}
 .param tend   = {ttone+20*period}
 .param fin    = 18.5e6
 
@@ -61,12 +61,12 @@ Bheld   held  0  v=v(outp)-v(outn)
 .save v(held) v(gate_high)
 .param lsb = {0.5/1024}
 .meas tran before_high find v(held) at={tfirst+60*period-0.1*period}
-.meas tran end_high    find v(held) at={tfirst+(61+stop)*period-0.1*period}
-.meas tran after_high  find v(held) at={tfirst+(62+stop)*period-0.1*period}
-.meas tran before_low  find v(held) at={tfirst+(73+stop)*period-0.1*period}
-.meas tran held_low    find v(held) at={tfirst+(73+2*stop)*period-0.1*period}
-.meas tran after_low   find v(held) at={tfirst+(74+2*stop)*period-0.1*period}
-.meas tran next_low    find v(held) at={tfirst+(75+2*stop)*period-0.1*period}
+.meas tran end_high    find v(held) at={tfirst+(61+stoph)*period-0.1*period}
+.meas tran after_high  find v(held) at={tfirst+(62+stoph)*period-0.1*period}
+.meas tran before_low  find v(held) at={tfirst+(73+stoph)*period-0.1*period}
+.meas tran held_low    find v(held) at={tfirst+(73+stoph+stop)*period-0.1*period}
+.meas tran after_low   find v(held) at={tfirst+(74+stoph+stop)*period-0.1*period}
+.meas tran next_low    find v(held) at={tfirst+(75+stoph+stop)*period-0.1*period}
 .meas tran stop_high_error_lsb  param='abs(end_high-before_high)/lsb'
 .meas tran after_high_error_lsb param='abs(after_high-before_high)/lsb'
 .meas tran after_low_error_lsb  param='abs(after_low-before_low)/lsb'
@@ -79,5 +79,19 @@ Bgate_high gate_high 0 v=min(v(lv_gp)-v(lv_sfp),v(lv_gn)-v(lv_sfn))
 .meas tran vgs_stop_start find v(gate_high) at={thigh+100n}
 .meas tran vgs_stop_end   find v(gate_high) at={tresh-1n}
 .meas tran droop_mv_per_us param='(vgs_stop_start-vgs_stop_end)*1e3/((tresh-1n)-(thigh+100n))*1e-6'
+
+* ---- forward bias of the cell's junctions once the clock runs -------------------------
+* The first hold edge is left out, because the operating point tracks with CB uncharged
+* and no clock edge has charged it yet.
+.meas tran boot_junction_forward_v max v(fw_all) from={tfirst}
+
+* ---- switch Vgs 5 ns into each track ------------------------------------------------
+* A 200 ps strobe 5 ns after each rising clock edge while the clock runs, so the stops
+* are left out. Outside the strobe the figure reads a value above any Vgs.
+VSTROBE strobe_raw 0 pulse(0 1 {tfirst+5n} 1p 1p 200p {period})
+Bstrobe strobe 0 v = ((time > thigh && time < tresh) || (time > tlow && time < tresl)) ? 0 : v(strobe_raw)
+Btrack_vgs track_vgs 0 v = v(strobe) > 0.5 ? min(v(lv_gp)-v(lv_sfp),v(lv_gn)-v(lv_sfn))/vddl : 2
+.save v(track_vgs)
+.meas tran boot_track_vgs min v(track_vgs) from={tfirst} to={tend}
 
 .end

@@ -86,9 +86,19 @@ Bst_xnrp2  st_xnrp2  0  v=max(max(abs(v(lv_trkd)-v(lv_nora)),abs(v(lv_trkd)-v(lv
 
 * ---- printed apart: boosted gates to bulk and junctions to the substrate -------------
 Bbt_gate     bt_gate     0  v=max(v(lv_gp),v(lv_gn))
-Bbt_junction bt_junction 0  v=max(max(v(lv_gp),v(lv_gn)),max(v(lv_tp),v(lv_tn)))
+Bbt_junction bt_junction 0  v=max(max(max(v(lv_gp),v(lv_gn)),max(v(lv_tp),v(lv_tn))),max(v(lv_xp),v(lv_xn)))
 Bbt_msvgd    bt_msvgd    0  v=max(v(lv_gp)-v(outp),v(lv_gn)-v(outn))
 .save v(bt_gate) v(bt_junction) v(bt_msvgd)
 .meas tran boot_gate_bulk_v max v(bt_gate)
 .meas tran boot_junction_v  max v(bt_junction)
 .meas tran boot_ms_vgd_v    max v(bt_msvgd)
+
+* ---- forward bias of every junction of the cell ------------------------------------
+* NMOS diffusions to the substrate, PMOS diffusions to their VDDL well or top-plate well,
+* and each top-plate well to the substrate
+Bfw_sub   fw_sub   0  v=-min(min(min(min(v(lv_trkn),v(lv_trkd)),min(v(lv_bot),v(lv_midp))),min(min(v(lv_midn),v(lv_bp)),min(v(lv_bn),v(lv_xp)))),min(min(min(v(lv_xn),v(lv_gp)),min(v(lv_gn),v(lv_sfp))),min(min(v(lv_sfn),v(outp)),min(v(outn),min(v(lv_tp),v(lv_tn))))))
+Bfw_vddl  fw_vddl  0  v=max(max(v(lv_trkn),v(lv_trkd)),max(v(lv_nora),v(lv_bot)))-v(vddl)
+Bfw_top   fw_top   0  v=max(max(max(v(vddl)-v(lv_tp),v(lv_gp)-v(lv_tp)),v(lv_xp)-v(lv_tp)),max(max(v(vddl)-v(lv_tn),v(lv_gn)-v(lv_tn)),v(lv_xn)-v(lv_tn)))
+Bfw_all   fw_all   0  v=max(max(v(fw_sub),v(fw_vddl)),v(fw_top))
+.save v(fw_all)
+.meas tran boot_junction_forward_all_v max v(fw_all)

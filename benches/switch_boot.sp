@@ -16,6 +16,7 @@
 .param ramp  = 0
 .param stair = 0
 .param force = 0
+.param ctrl  = 0
 
 * ---- rails ---------------------------------------------------------------------------
 * The cell draws from VDDL alone. The charge it takes from the follower side comes
@@ -41,8 +42,15 @@ VFHIGH   FHIGH    0  pwl(0 0 426n 0 426.05n 1 2437.5n 1 2437.55n 0)
 VFLOW    FLOW     0  pwl(0 0 2513.5n 0 2513.55n 1 3543.5n 1 3543.55n 0)
 BTRK     TRK_DRV  0  v = {vddl}*min(max(v(CLK), {ramp}*v(FHIGH)), 1 - {ramp}*v(FLOW))
 BTRKB    TRKB_DRV 0  v = {vddl} - v(TRK_DRV)
-RTRK     TRK_DRV  TRK    20
-RTRKB    TRKB_DRV TRKB   20
+RTRK     TRK_DRV  TRK    {20 + 1e12*ctrl}
+RTRKB    TRKB_DRV TRKB   {20 + 1e12*ctrl}
+
+* ---- the product's drivers: caspian_ctrl from a 100 ps clock, switched in by ctrl ------
+* With ctrl = 0 the clock waits a second, so its edges set no time steps.
+VCLKC    CLKC     0  pulse(0 {vddl} {25n + (1 - ctrl)*1} 100p 100p 12.4n 25n)
+Xctrl    CLKC VDDL 0 TRKC TRKBC ENLOC ENHIC PREC VDDL 0 caspian_ctrl
+RTRKC    TRKC     TRK    {1e12 - (1e12 - 1m)*ctrl}
+RTRKBC   TRKBC    TRKB   {1e12 - (1e12 - 1m)*ctrl}
 
 * ---- follower stand-in: 150 ohm and 0.3 pF a side -----------------------------------
 * The Ron analysis drives both sides through 1 ohm instead.
@@ -120,6 +128,9 @@ let pedn   = vector(16)
 let stgs   = vector(28)*0
 let stgd   = vector(28)*0
 let stds   = vector(28)*0
+let cgs    = vector(28)*0
+let cgd    = vector(28)*0
+let cds    = vector(28)*0
 let m      = 0
 let fwd    = vector(4)*0
 let junc   = vector(3)*0
@@ -246,6 +257,8 @@ echo "cb_ratio_charge = $&cbq"
 * m = 0: 16 samples at 40 MS/s over both modes' swings (pedestal, turn-on with the
 * held side 0.36 V away). m = 1: DC inputs, power over eight periods, a 2 us stop
 * with TRK high, a 1 us stop with TRK low holding full-scale steps of the input.
+* m = 2: the staircase again with TRK and TRKB from caspian_ctrl, whose edges and
+* TRKB's lag the ideal drive leaves out. Its stress is kept apart from the cell's own.
 save v(sfp) v(sfn) v(outp) v(outn) v(trk) v(trkb) v(vddl) v(trk_drv) v(trkb_drv) v(vs)
 + v(xdut.trkn) v(xdut.trkd) v(xdut.bot) v(xdut.nora)
 + v(xdut.gp) v(xdut.tp) v(xdut.xp) v(xdut.bp) v(xdut.midp)
@@ -253,17 +266,36 @@ save v(sfp) v(sfn) v(outp) v(outn) v(trk) v(trkb) v(vddl) v(trk_drv) v(trkb_drv)
 + i(vddl) i(vsfp) i(vsfn)
 alterparam force = 0
 alterparam vpoint = 0
-while m < 2
+while m < 3
   if m eq 0
     alterparam stair = 1
     alterparam ramp = 0
     reset
     tran 10p 426n 0 $&tstep
-  else
+  end
+  if m eq 1
     alterparam stair = 0
     alterparam ramp = 1
     reset
     tran 10p 3575n 0 $&tstepc
+  end
+  if m eq 2
+    * cell's own stress kept, driver run counted from zero
+    let k = 0
+    while k < 28
+      let cgs[k] = stgs[k]
+      let cgd[k] = stgd[k]
+      let cds[k] = stds[k]
+      let stgs[k] = 0
+      let stgd[k] = 0
+      let stds[k] = 0
+      let k = k + 1
+    end
+    alterparam stair = 1
+    alterparam ramp = 0
+    alterparam ctrl = 1
+    reset
+    tran 10p 426n 0 $&tstep
   end
 
   * ---- stress of every sg13_lv device, largest |Vgs|, |Vgd| and |Vds| --------------
@@ -376,6 +408,26 @@ while m < 2
   let edge[1] = mx(edge[1], vecmax(mx(-v(xdut.bp)*gphigh, -v(xdut.bn)*gnhigh)))
   let edge[2] = mx(edge[2], vecmax(mx(-v(xdut.bp), -v(xdut.bn))))
 
+  if m eq 2
+    * ---- drivers: overshoot of TRK and TRKB and Vgs 10 ns into each track ----------
+    let trkover = (vecmax(mx(v(trk), v(trkb))) - lv)*1000
+    let trkunder = vecmax(mx(-v(trk), -v(trkb)))*1000
+    let vgc = vector(16)
+    let vgsp = v(xdut.gp) - v(sfp)
+    let vgsn = v(xdut.gn) - v(sfn)
+    let k = 0
+    while k < 16
+      let x = 25e-9*(k + 1) + 10e-9
+      meas tran vcp find vgsp at=$&x
+      meas tran vcn find vgsn at=$&x
+      let vgc[k] = mx(-vcp, -vcn)
+      let k = k + 1
+    end
+    let vgsctrl = -vecmax(vgc)/lv
+    echo "ctrl_trk_overshoot_mv = $&trkover"
+    echo "ctrl_trk_undershoot_mv = $&trkunder"
+    echo "ctrl_vgs_min_ratio = $&vgsctrl"
+  end
   if m eq 0
     * ---- pedestal of each sample: 50 ps before TRK falls to 1.5 ns after ---------
     let k = 0
@@ -390,7 +442,8 @@ while m < 2
       let pedn[k] = (nb - na)*1000
       let k = k + 1
     end
-  else
+  end
+  if m eq 1
     * ---- power over periods 9 to 16 -------------------------------------------------
     let vsf = v(vs)[0]
     let itrk  = (v(trk_drv) - v(trk))/20
@@ -460,11 +513,15 @@ while m < 2
     meas tran gnlow max v(xdut.gn) from=2530n to=3540n
     let gatelow = mx(gplow, gnlow)*1000
     echo "gate_stopped_low_mv = $&gatelow"
-    meas tran hu1 find held at=2599n
-    meas tran hu2 find held at=2621n
-    meas tran hd1 find held at=2699n
-    meas tran hd2 find held at=2721n
-    let holdstep = mx(abs(hu2 - hu1), abs(hd2 - hd1))*1000
+    * The change is read as a vector difference from the held value at the last step
+    * before each input step, so a meas result's 7 digits never meet the 0.2 V level.
+    let nu = mean(time le 2599e-9)*length(time) - 1
+    let nd = mean(time le 2699e-9)*length(time) - 1
+    let dhu = held - held[nu]
+    let dhd = held - held[nd]
+    meas tran hu2 find dhu at=2621n
+    meas tran hd2 find dhd at=2721n
+    let holdstep = mx(abs(hu2), abs(hd2))*1000
     echo "hold_change_mv = $&holdstep"
     meas tran hlow find held at=3574n
     let x = abs(hlow - href)*1000
@@ -523,15 +580,23 @@ echo "pedestal_diff_less_line_low_mv = $&residl"
 * ---- stress report ------------------------------------------------------------------------
 let k = 0
 foreach dev xid1n xid1p xid2n xid2p xnrn1 xnrn2 xnrp1 xnrp2 xmsp xmtp xmpp xm6p xm5ap xm5bp xm4p xmbp xm8p xm7p xmsn xmtn xmpn xm6n xm5an xm5bn xm4n xmbn xm8n xm7n
-  let x = stgs[k]
+  let x = cgs[k]
   echo "vgs_{$dev}_v = $&x"
-  let x = stgd[k]
+  let x = cgd[k]
   echo "vgd_{$dev}_v = $&x"
-  let x = stds[k]
+  let x = cds[k]
   echo "vds_{$dev}_v = $&x"
   let k = k + 1
 end
-let lvstress = vecmax(mx(mx(stgs, stgd), stds))
+let lvctrl = vecmax(mx(mx(stgs, stgd), stds))
+let k = 0
+foreach dev xid1n xid1p xid2n xid2p xnrn1 xnrn2 xnrp1 xnrp2 xmsp xmtp xmpp xm6p xm5ap xm5bp xm4p xmbp xm8p xm7p xmsn xmtn xmpn xm6n xm5an xm5bn xm4n xmbn xm8n xm7n
+  let x = mx(mx(stgs[k], stgd[k]), stds[k])
+  echo "ctrl_{$dev}_v = $&x"
+  let k = k + 1
+end
+echo "lv_stress_ctrl_v = $&lvctrl"
+let lvstress = vecmax(mx(mx(cgs, cgd), cds))
 echo "lv_stress_v = $&lvstress"
 
 * Each p+ diffusion in the top-plate well, and the well itself to the substrate.
