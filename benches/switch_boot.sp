@@ -104,6 +104,10 @@ RFN      FN       OUTN   {1 + (1 - force)*1e12}
 
 XDUT     SFP SFN TRK TRKB OUTP OUTN VDDL 0 caspian_sampler
 
+* The held nodes float while TRK is low at the operating point, and without a start value
+* ngspice falls back to its transient operating point.
+.ic v(outp)=0.5 v(outn)=0.5
+
 .control
 set noaskquit
 * mx: larger of two vectors, point by point

@@ -789,3 +789,89 @@ failure. The mirror unit now runs in its own deck (model/unit.sp). At ff_hot the
 switch run also failed its settling test, because hot junctions leak 21 to 25 nA through the
 tracking sampler. A straight line through the window's end currents is now taken off, with 2 %
 of the peak allowed.
+
+2.10 Clock edges kicked every node of the release chain past its rail
+----------------------------------------------------------------------
+
+Design review finding 41 traced the 1.387 V of the switch bench at ff_cold to XID2P, XNRP2 and
+the devices on XP. Below those, about twenty further devices stood at 1.33 to 1.35 V on the same
+bench: BOT, TRKN, TRKD, NORA and XP each passed their rail by 20 to 67 mV through the gate-drain
+capacitance of the devices that drive them or that they drive, at a 50 ps edge, and the gate and
+MIDP fell 19 mV below VSS as TRKB's fall released XM7's channel charge. The review's three changes
+were tried on the staircase part of the switch bench alone, run by ngspice with signoff's start-up
+file at ff_cold (schematic sampler), and the following table gives the cell's largest figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Largest |Vgs|, |Vgd| or |Vds| (V)
+     - Largest device and cause
+   * - as built
+     - 1.387
+     - XID2P, TRKD below VSS as BOT falls
+   * - XID1N 1/0.13 um, the NOR's TRKD-gated PMOS at VDDL, 5 fF from XP to TP
+     - 1.596
+     - XNRP1, NORA floats once TRKD rises and takes XNRP2's channel charge
+   * - XID1N 1/0.13 um and 5 fF from XP to TP, NOR as built
+     - 1.424
+     - XID2P, TRKN falls sooner, so XID2N lets go of TRKD while BOT still falls
+   * - an inverter from TRKD in place of the NOR
+     - 1.404
+     - XID3N, BOT above VDDL as TRKD rises
+   * - 20 kohm in series with TRK inside the cell
+     - 1.422
+     - XID1N, the slowed TRK kicked by BP through XM5A's channel
+   * - hold capacitors, NOR and XID1N as built (kept)
+     - 1.345
+     - XNRP2 and the devices on the gate, a few mV each past the rail
+
+The kept cell holds TRKN (20 fF) and BOT and TRKD (40 fF each) to VSS, NORA to VDDL (20 fF) and XP
+to TP (15 fF), and cancels XM7's charge with 0.5 fF from TRK to MIDP, so the gate no longer falls
+below VSS at turn-on (-5 mV). Each kick is a share of a 1.32 V edge set by a capacitance ratio, so a
+larger hold capacitor makes it smaller but never zero, and at ff, where VDDL is itself 1.32 V, any
+kick past a rail exceeds the limit. Even TRK, driven by the bench's ideal source through 20 ohm,
+passes VDDL by 0.2 mV. boot_switch_lv_stress is 1.3448 V at ff_cold and 1.3436 V at ff_hot
+(``signoff sim signoff/caspian.toml -D sampler=boot switch --corner ff_cold``, and ``--corner
+ff_hot``, schematic sampler), and the four stress rows stay unmet without out_of_reach. The same
+bench's run through caspian_ctrl gives 1.3468 V at ff_cold, with TRK and TRKB 26.8 mV above VDDL
+and 23.3 mV below VSS. On the clocking bench at ff_hot the drivers give 1.3807 V in both modes and
+the cell's own devices 1.3529 V (``clocking --corner ff_hot --at speed=0`` and ``speed=1``,
+schematic sampler with the extracted core).
+
+2.11 Parked clock drained the boosted island
+--------------------------------------------
+
+With the clock parked high at ff_hot the island lost about 14 nA (design review, finding 42), most
+of it through the 4/0.13 um charger. The charger is now 8/0.4 um, and the droop of Vgs falls from
+18.1 to 11.0 mV/us (switch bench, ff_hot) and is 10.5 mV/us on the clocking bench at ff_hot. A
+longer XM7 was tried and leaks more in this kit, whose short devices have the higher threshold.
+With TRK parked, SFP at 0.7 V and the device currents read at the end of 3 us at ff_hot (a deck of
+the sampler alone, run by ngspice with signoff's start-up file), XM7 at 1 um wide carried 1.86 nA
+at 0.13 um, 5.3 nA at 0.2 um, 12.7 nA at 0.5 um and 11.7 nA at 1 um, so it stays 1/0.13 um. The
+rest of the loss is the charger (2.3 nA), XM7 and MS's own gate current (1.2 nA). A 4/0.4 um
+charger leaked half as much but refilled the top plate too slowly at turn-on, and BP fell 0.1 V below
+VSS (XM5A's Vgs 1.418 V at ff_hot). The longest high clock stop is set at 5 us, where the clocking
+bench at ff_hot gives restart_error_lsb 0.052 LSB (fast mode) and 0.068 LSB (low-power mode), and the
+largest forward bias of any junction of the cell 0.151 V and 0.145 V.
+
+2.12 Turn-on race and the gate load of the charger
+--------------------------------------------------
+
+XM4 is now 1/0.13 um in place of 4/0.13 um, so the bottom plate rises slower than XMPP lifts the
+gate (design review, finding 43). A stronger XMPP (1 um) was tried instead and pulled BP to
+-0.15 V at turn-on at ff_hot (staircase deck as in section 2.10), so it was not kept. The longer
+charger adds its gate to the gate node, and the charge ratio CB/(Cg + Cx) falls from 11.3 to 9.8
+at ff_hot. boot_switch_vgs is 0.860 VDDL at ff_hot (switch bench), and the lowest Vgs 5 ns into a
+track through caspian_ctrl is 0.865 VDDL in the fast mode and 0.861 VDDL in the low-power mode
+(clocking bench, ff_hot). The charge that a turn-on returns to VDDL was not measured.
+
+2.13 Hold rows with the switch's drain-source coupling
+------------------------------------------------------
+
+The kit's MOS model has no drain-source capacitance, so both samplers now carry an estimated
+0.2 fF from each follower node to its held node (design review, finding 44), and the switch bench
+reads the change of OUTP - OUTN as a vector difference. boot_switch_hold is 0.097 mV at ff_cold
+(from 0.0001 mV), and hold_step on the bootstrapped variant 0.0788 mV at ff_hot and 0.0787 mV at
+tt (``signoff sim signoff/caspian.toml -D sampler=boot holdstep --corner tt,ff_hot``, schematic
+sampler with the extracted core).
