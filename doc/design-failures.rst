@@ -827,7 +827,7 @@ file at ff_cold (schematic sampler), and the following table gives the cell's la
      - XNRP2 and the devices on the gate, a few mV each past the rail
 
 The kept cell holds TRKN (20 fF) and BOT and TRKD (40 fF each) to VSS, NORA to VDDL (20 fF) and XP
-to TP (15 fF), and cancels XM7's charge with 0.5 fF from TRK to MIDP, so the gate no longer falls
+to TP (15 fF), and cancels XM7's charge with 1 fF from TRK to MIDP, so the gate no longer falls
 below VSS at turn-on (-5 mV). Each kick is a share of a 1.32 V edge set by a capacitance ratio, so a
 larger hold capacitor makes it smaller but never zero, and at ff, where VDDL is itself 1.32 V, any
 kick past a rail exceeds the limit. Even TRK, driven by the bench's ideal source through 20 ohm,

@@ -524,10 +524,10 @@ side repeats the OUTP side with N names (GN, TN, BN, XN, MIDN).
      - Bootstrap capacitor, 0.79 pF typical, top plate on TP.
    * - XMTP
      - sg13_lv_pmos
-     - 4 / 0.13
-     - 1
+     - 8 / 0.4
+     - 2
      - TP GP VDDL TP
-     - Charger, on while the gate is low.
+     - Charger, on while the gate is low. Long for little leakage with the clock parked high.
    * - XMPP
      - sg13_lv_pmos
      - 0.5 / 0.13
@@ -554,10 +554,10 @@ side repeats the OUTP side with N names (GN, TN, BN, XN, MIDN).
      - Keeps XMPP on while the gate is high, weaker than XM6P.
    * - XM4P
      - sg13_lv_nmos
-     - 4 / 0.13
-     - 2
+     - 1 / 0.13
+     - 1
      - BP GP SFP VSS
-     - Bottom plate onto SFP.
+     - Bottom plate onto SFP, narrow so that BP rises slower than the gate.
    * - XMBP
      - sg13_lv_nmos
      - 2 / 0.13
@@ -600,10 +600,36 @@ side repeats the OUTP side with N names (GN, TN, BN, XN, MIDN).
      - 1
      - NORA TRK, BOT TRKD
      - NOR pull-ups in series.
+   * - XCTN, XCTD, XCBT
+     - cap_cmim
+     - 3.65 x 3.65, 5.16 x 5.16, 5.16 x 5.16
+     -
+     - TRKN, TRKD, BOT to VSS
+     - Hold capacitors against clock-edge kicks, 20, 40 and 40 fF.
+   * - XCNA
+     - cap_cmim
+     - 3.65 x 3.65
+     -
+     - NORA VDDL
+     - Hold capacitor, 20 fF.
+   * - XCXP
+     - cap_cmim
+     - 3.16 x 3.16
+     -
+     - XP TP
+     - Holds XP against XM5AP's kick at TRK's rise, 15 fF.
+   * - XCKP
+     - cap_cmim
+     - 0.82 x 0.82
+     -
+     - TRK MIDP
+     - Cancels the charge that XM7P leaves on the gate as TRKB falls, 1 fF.
 
 The estimated loads are those of the first cut with the bottom-plate load raised to 5 % of the
 larger CB (40 fF on each of BP and BN), 12 fF on each top plate, 3 fF on each gate line, 20 fF on
-each held node, 5 fF on each follower node and 10 fF on each of TRK and TRKB.
+each held node, 5 fF on each follower node and 10 fF on each of TRK and TRKB. The kit's MOS model
+has no drain-source capacitance, so 0.2 fF from each follower node to its held node stands for
+it until the switch cells are drawn and extracted.
 
 8.2 Switch bench
 ----------------
@@ -647,8 +673,8 @@ its node voltages at every step.
 8.3 Figures
 -----------
 
-The figures of the chosen size are given in the following table (signoff sim signoff/caspian.toml
--D sampler=boot switch --corner C, schematic).
+The figures of the first cut, before the repairs of section 8.9, are given in the following
+table (signoff sim signoff/caspian.toml -D sampler=boot switch --corner C, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -771,9 +797,8 @@ The figures of the chosen size are given in the following table (signoff sim sig
 
 Ron, its flatness, Vgs, both CB ratios, the hold change and the power meet their budgets at every
 corner. Ron rises by 7 % at most over a swing at ss_cold because Vgs falls with SFP at the slope
-above and the body effect raises the threshold. The held differential changes by at most 0.2 uV
-after a full-scale step in hold, because the gate sits on the discharge pair and MS has no path
-from SFP to the held node but its own off channel. The sample that ends a 2 us stop with TRK high
+above and the body effect raises the threshold. The first cut's hold change had no drain-source
+coupling of MS in it, which the device model lacks (section 8.9 gives the figure with it). The sample that ends a 2 us stop with TRK high
 is already right, within 0.014 mV of the sample before the stop, although the gate droops by up to
 18 mV/us at ff_hot, 36 mV over the stop. With TRK held low the gate stays within 2 mV of VSS, as it does while PD
 is high. The stress figure misses the 1.32 V limit at ff_cold and ff_hot (section 8.5).
@@ -969,10 +994,102 @@ CB ratios moved by under 0.2 % over the sweep. A run takes 26 s to 30 s at each 
 8.8 What was not run
 --------------------
 
-The switch bench drives TRK and TRKB from ideal 50 ps edges, not from caspian_ctrl's drivers,
-whose own overshoot and 25 ps of skew are left to the benches of the whole buffer. The follower is
+The switch bench judges the cell on ideal 50 ps edges. Its run through caspian_ctrl's drivers is
+printed apart and judged by no row, and ss_hot was not run after the repairs. The follower is
 the stand-in of section 2, and the common modes come from the operating-point tables, not from a
 follower in the bench. No mismatch run was made, so the 25 mV margin on each swing is an
 allowance, not a result. The slope-based CB ratio assumes both sides equal, because it fits the
 points of both. The cell's layout is not drawn, so every load on its nodes is an estimate. THD,
 bandwidth and the held samples of the whole chain are left to their own benches.
+
+8.9 Repaired cell
+-----------------
+
+After the design review (findings 41 to 44) the release chain and XP carry hold capacitors, the
+charger is 8/0.4 um, XM4 is 1/0.13 um and 1 fF from TRK cancels XM7's charge at turn-on
+(design failures, sections 2.10 to 2.13). The figures are given in the following table
+(signoff sim signoff/caspian.toml -D sampler=boot switch --corner C, schematic, no transient
+operating point in any run). The driver rows come from the bench's run through caspian_ctrl.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Ron, largest over both swings (ohm)
+     - 90.4
+     - 119.5
+     - 70.6
+     - 84.6
+   * - Ron departure from its common-mode value (%)
+     - 5.1
+     - 7.6
+     - 4.0
+     - 3.2
+   * - Vgs, lowest over VDDL
+     - 0.887
+     - 0.902
+     - 0.872
+     - 0.860
+   * - CB/(Cg + Cx), every charge on the gate
+     - 12.4
+     - 14.5
+     - 10.5
+     - 9.8
+   * - Pedestal, common part, largest (mV)
+     - 11.2
+     - 8.5
+     - 14.7
+     - 14.7
+   * - Held change after a full-scale step in hold (mV)
+     - 0.097
+     - 0.097
+     - 0.097
+     - 0.097
+   * - Power of both switches at 40 MS/s (mW)
+     - 0.043
+     - 0.034
+     - 0.051
+     - 0.055
+   * - Gate droop with TRK held high (mV/us)
+     - 0.82
+     - 0.37
+     - 2.1
+     - 11.0
+   * - Stress, largest of any sg13_lv device, ideal drive (V)
+     - 1.264
+     - 1.225
+     - 1.345
+     - 1.344
+   * - Stress through caspian_ctrl (V)
+     - 1.256
+     - 1.213
+     - 1.347
+     - 1.341
+   * - TRK or TRKB past VDDL through caspian_ctrl (mV)
+     - 30.1
+     - 60.6
+     - 26.8
+     - 20.6
+   * - Vgs 10 ns into each track through caspian_ctrl, lowest over VDDL
+     - 0.885
+     - 0.899
+     - 0.870
+     - 0.858
+   * - Gate to bulk of MS, largest (V)
+     - 1.90
+     - 1.74
+     - 2.01
+     - 2.05
+
+The held change is now set by the estimated 0.2 fF across each switch and is the same at every
+corner. The longer charger adds gate area to the gate node, so Vgs at ff_hot is 0.860 VDDL
+against 0.871 for the first cut. The stress still passes 1.32 V at ff_cold and ff_hot by up to
+25 mV, each figure a clock-edge kick through a capacitance ratio on a node held at a rail that is
+itself 1.32 V. The largest gate-to-bulk figure of the variant is 2.05 V on this bench at ff_hot.
+Each run takes 71 s to 87 s of CPU, against 31 s at ff_cold before the run through caspian_ctrl
+was added, whose cells stay in the deck for every analysis.
