@@ -6,25 +6,30 @@
 * ============================================================================
 * Timing
 * ============================================================================
-* The clock is high at the operating point, where a held node would float, and low
-* from 1 ns. It runs at 40 MHz from 30 ns, stops high for 5 us at 60 periods (the
-* longest high stop of the operating rules), runs 12 periods, stops low for 2 us, runs
-* 12 periods, and then samples a tone at 18.5 MHz for 20 periods. Each stop begins and
-* ends in the middle of a phase, so the clock never steps.
+* The clock is high at the operating point, where a held node would float, and falls at
+* 1 ns on a 100 ps edge like every other. It runs at 40 MHz from 30 ns, stops high for
+* 5 us after nrun periods (the longest high stop of the operating rules), runs nmid
+* periods, stops low for 2 us, runs nafter periods, and then samples a tone at 18.5 MHz
+* for 20 periods. Each stop begins and ends in the middle of a phase, so the clock never
+* steps.
 .param period = 25n
 .param tfirst = 30n
+.param nrun   = 20
+.param nmid   = 4
+.param nafter = 4
 .param stoph  = 200
 .param stop   = 80
-.param thigh  = {tfirst+60*period+0.25*period}
+.param thigh  = {tfirst+(nrun+0.25)*period}
 .param tresh  = {thigh+stoph*period}
-.param tlow   = {tfirst+(72+stoph)*period+0.75*period}
+.param tlow   = {tfirst+(nrun+nmid+stoph+0.75)*period}
 .param tresl  = {tlow+stop*period}
-.param ttone  = {tfirst+(144+stoph+stop)*period}
+.param ttone  = {tfirst+(nrun+nmid+stoph+stop+nafter)*period}
 .param tend   = {ttone+20*period}
 .param fin    = 18.5e6
 
-* one clock period in 25 steps, as in the chain bench
-.param tmax   = {period/25}
+* step limit from a sweep at ff_hot and ss_cold, where any reltol above signoff's 1e-4
+* moved a figure past its rule (switch sizing, section 8.10)
+.param tmax   = 10n
 
 * ============================================================================
 * Stimulus
@@ -40,10 +45,17 @@ RSRCN   SRCN  INN   500
 
 * ---- sample clock with its two stops ----------------------------------------------
 VRAW    CLK_RAW 0   pulse(0 {vddl} {tfirst} 100p 100p {0.5*period-100p} {period})
-BCLK    CLK_DRV 0   v = time < 1n ? vddl : (time > thigh && time < tresh) ? vddl : ((time > tlow && time < tresl) ? 0 : v(clk_raw)))
+BCLK    CLK_DRV 0   v = time < 1.1n ? vddl*min(1, (1.1n - time)/100p) : (time > thigh && time < tresh) ? vddl : ((time > tlow && time < tresl) ? 0 : v(clk_raw)))
 RCLK    CLK_DRV CLK 100
 
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
+
+* While the switches track at the operating point, each gate and its top plate float above
+* VDDL less a threshold, and so does NORA between its two off PMOS. At ss_cold ngspice then
+* falls back to its transient operating point. The gates start at VDDL with CB uncharged,
+* and rshunt (1 pA/V at every node) holds the rest.
+.options rshunt=1e12
+.ic v(xdut.xsampler.gp)={vddl} v(xdut.xsampler.tp)={vddl} v(xdut.xsampler.gn)={vddl} v(xdut.xsampler.tn)={vddl}
 
 .tran 10p {tend} 0 {tmax}
 
@@ -60,13 +72,13 @@ XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
 Bheld   held  0  v=v(outp)-v(outn)
 .save v(held) v(gate_high)
 .param lsb = {0.5/1024}
-.meas tran before_high find v(held) at={tfirst+60*period-0.1*period}
-.meas tran end_high    find v(held) at={tfirst+(61+stoph)*period-0.1*period}
-.meas tran after_high  find v(held) at={tfirst+(62+stoph)*period-0.1*period}
-.meas tran before_low  find v(held) at={tfirst+(73+stoph)*period-0.1*period}
-.meas tran held_low    find v(held) at={tfirst+(73+stoph+stop)*period-0.1*period}
-.meas tran after_low   find v(held) at={tfirst+(74+stoph+stop)*period-0.1*period}
-.meas tran next_low    find v(held) at={tfirst+(75+stoph+stop)*period-0.1*period}
+.meas tran before_high find v(held) at={tfirst+(nrun-0.1)*period}
+.meas tran end_high    find v(held) at={tfirst+(nrun+stoph+0.9)*period}
+.meas tran after_high  find v(held) at={tfirst+(nrun+stoph+1.9)*period}
+.meas tran before_low  find v(held) at={tfirst+(nrun+nmid+stoph+0.9)*period}
+.meas tran held_low    find v(held) at={tfirst+(nrun+nmid+stoph+stop+0.9)*period}
+.meas tran after_low   find v(held) at={tfirst+(nrun+nmid+stoph+stop+1.9)*period}
+.meas tran next_low    find v(held) at={tfirst+(nrun+nmid+stoph+stop+2.9)*period}
 .meas tran stop_high_error_lsb  param='abs(end_high-before_high)/lsb'
 .meas tran after_high_error_lsb param='abs(after_high-before_high)/lsb'
 .meas tran after_low_error_lsb  param='abs(after_low-before_low)/lsb'

@@ -1093,3 +1093,176 @@ against 0.871 for the first cut. The stress still passes 1.32 V at ff_cold and f
 itself 1.32 V. The largest gate-to-bulk figure of the variant is 2.05 V on this bench at ff_hot.
 Each run takes 71 s to 87 s of CPU, against 31 s at ff_cold before the run through caspian_ctrl
 was added, whose cells stay in the deck for every analysis.
+
+8.10 Clocking bench step limit and reltol
+----------------------------------------
+
+The clocking bench had run at a 1 ns step limit with signoff's reltol of 1e-4, and cost about
+150 s of CPU a run at ff_hot. Its clock now falls at 1 ns on a 100 ps edge, as every later edge
+does, in place of a step. After the low stop it runs 4 periods before the tone (nafter), where the
+timing had run 71, and 4 between the stops (nmid, was 12) and 20 before the high stop (nrun, was
+60). The 5 us high stop, the 2 us low stop and the 20 periods of the tone are unchanged. A
+deck's own ``.options reltol`` after signoff's line takes effect, as the CPU seconds below show.
+
+The sweep is given in the following table (``signoff sim signoff/caspian.toml -D sampler=boot
+clocking --corner C --at speed=1``, schematic sampler and caspian_ctrl with the extracted core, on
+copies of the tree with the step limit and reltol set in the deck). Full is the run as it was with
+the new first edge, short the shortened run. Each move is against the reference of its corner
+(the short run at 1 ns and 1e-4; the full runs against the full run at 1 ns), over every figure
+the bench prints in volts. The limits are 0.1 LSB for restart_error_lsb, 1 mV for the stress and
+junction figures and 0.002 VDDL for boot_track_vgs. CPU seconds are ngspice's analysis time with
+two runs at once on a machine shared with other work, so they vary by about 10 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - reltol
+     - Run
+     - Corner
+     - boot_stress_v (V)
+     - restart_error_lsb (LSB)
+     - boot_junction_forward_v (V)
+     - boot_track_vgs (VDDL)
+     - Largest move of any other figure
+     - CPU (s)
+   * - 1 ns
+     - 1e-4
+     - full
+     - ff_hot
+     - 1.3492
+     - 0.0524
+     - 0.1514
+     - 0.8647
+     - reference
+     - 170
+   * - 5 ns
+     - 1e-4
+     - full
+     - ff_hot
+     - 1.3492
+     - 0.0535
+     - 0.1514
+     - 0.8647
+     - 0.7 mV
+     - 156
+   * - 5 ns
+     - 3e-4
+     - full
+     - ff_hot
+     - 1.3496
+     - 0.0527
+     - 0.1496
+     - 0.8648
+     - 2.1 mV
+     - 122
+   * - 5 ns
+     - 1e-3
+     - full
+     - ff_hot
+     - 1.3493
+     - 0.0533
+     - 0.1474
+     - 0.8647
+     - 9.3 mV
+     - 96
+   * - 1 ns
+     - 1e-4
+     - short
+     - ff_hot
+     - 1.3492
+     - 0.0524
+     - 0.1514
+     - 0.8647
+     - none
+     - 67
+   * - 5 ns
+     - 1e-4
+     - short
+     - ff_hot
+     - 1.3492
+     - 0.0535
+     - 0.1514
+     - 0.8647
+     - 0.7 mV
+     - 60
+   * - 10 ns (kept)
+     - 1e-4
+     - short
+     - ff_hot
+     - 1.3492
+     - 0.0535
+     - 0.1514
+     - 0.8647
+     - 0.7 mV
+     - 63
+   * - 10 ns
+     - 2e-4
+     - short
+     - ff_hot
+     - 1.3494
+     - 0.0524
+     - 0.1494
+     - 0.8647
+     - 2.0 mV
+     - 57
+   * - 5 ns
+     - 3e-4
+     - short
+     - ff_hot
+     - 1.3496
+     - 0.0527
+     - 0.1496
+     - 0.8648
+     - 2.1 mV
+     - 50
+   * - 10 ns
+     - 3e-4
+     - short
+     - ff_hot
+     - 1.3496
+     - 0.0527
+     - 0.1496
+     - 0.8648
+     - 2.1 mV
+     - 58
+   * - 5 ns
+     - 5e-4
+     - short
+     - ff_hot
+     - 1.3495
+     - 0.0555
+     - 0.1494
+     - 0.8647
+     - 4.4 mV
+     - 55
+   * - 1 ns
+     - 1e-4
+     - short
+     - ss_cold
+     - 1.1462
+     - 0.0029
+     - 0.1228
+     - 0.9055
+     - reference
+     - 91
+   * - 10 ns (kept)
+     - 1e-4
+     - short
+     - ss_cold
+     - 1.1462
+     - 0.0102
+     - 0.1225
+     - 0.9055
+     - 0.4 mV
+     - 77
+
+Shortening the run moved no figure by more than 2e-6 LSB. Any reltol above 1e-4 moved the
+junction figure, the cell's stress figures and the track_n inverter's by 1.4 mV to 9 mV, so
+reltol stays at 1e-4, and the step limit is 10 ns, the largest tried. The sweep ran before the
+bench's operating point was given a start state (rshunt and .ic on the gates and top plates),
+which removed the fallback to the transient operating point at ss_cold. With the start state the
+bench at ff_hot in the fast mode moves by at most 0.7 mV and 0.001 LSB from 10 ns to 1 ns (68 s
+of CPU at 1 ns). Its ten runs at the five corners and both speeds took 59 s to 69 s of CPU each,
+one at a time beside one other run (``signoff sim signoff/caspian.toml -D sampler=boot clocking
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at speed=0,1``), against about 150 s before.
