@@ -875,3 +875,62 @@ reads the change of OUTP - OUTN as a vector difference. boot_switch_hold is 0.09
 (from 0.0001 mV), and hold_step on the bootstrapped variant 0.0788 mV at ff_hot and 0.0787 mV at
 tt (``signoff sim signoff/caspian.toml -D sampler=boot holdstep --corner tt,ff_hot``, schematic
 sampler with the extracted core).
+
+2.14 caspian_ctrl's drivers pass the rails at ff
+-----------------------------------------------
+
+With the cell repaired, TRK and TRKB from caspian_ctrl pass VDDL and VSS by up to 27 mV at ff,
+through the gate-drain capacitance of the last inverters against their own on-resistance. Three
+changes aimed at the drivers were each run on the switch bench's run through caspian_ctrl
+(lv_stress_ctrl_v, ``signoff sim signoff/caspian.toml -D sampler=boot switch --corner ff_cold``)
+and on the clocking bench (``clocking --corner ff_hot --at speed=1``), on copies of the tree with
+the change, schematic sampler and caspian_ctrl with the extracted core. The following table gives
+the figures. The clocking figures are the drivers' own devices, from the bench with its 10 ns step
+limit and shortened run, before its operating point was given a start state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - lv_stress_ctrl_v, ff_cold (V)
+     - TRK above VDDL and below VSS, ff_cold (mV)
+     - Drivers on the clocking bench, ff_hot (V)
+   * - as built
+     - 1.3468
+     - 26.8 and 23.3
+     - 1.3400
+   * - u_gate sg13g2_nand2_1 in place of sg13g2_nand2_2
+     - 1.3368
+     - 16.1 and 13.5
+     - 1.3338
+   * - 500 ohm of rppd in series with TRK and TRKB inside caspian_buffer
+     - 1.3419
+     - 21.9 and 20.0
+     - 1.339
+   * - 40 fF from each of TRK and TRKB to VSS inside caspian_buffer
+     - 1.3463
+     - 26.3 and 23.6
+     - 1.3398
+
+None was kept. The weaker first stage gains 10 mV but still passes 1.32 V, because VDDL is itself
+1.32 V at ff, and it moves the sampling edges of both variants, whose rows were not rerun with it.
+The series resistor filters only the sampler's side, and the load does not change the ratio of
+gate-drain current to on-resistance that sets the overshoot. The records are boot_drivers-1 to -3
+among the attempt records.
+
+The 1.3807 V of the clocking bench in section 2.10 came from its clock, which fell at 1 ns in one
+step. With a 100 ps edge there, as at every later edge, the drivers give 1.3466 V at ff_cold and
+1.3401 V at ff_hot over both modes (``signoff sim signoff/caspian.toml -D sampler=boot clocking
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at speed=0,1``, schematic sampler with the extracted
+core). The row is now set by the cell's XMTP and XM8P at the first hold edge, 1.3518 V at ff_hot
+in the low-power mode, where the gate falls 32 mV below VSS, because the operating point tracks
+with CB uncharged. The powerdown bench starts the same way and gives 1.3495 V at ff_hot
+(``powerdown --corner ff_cold,ff_hot --at speed=1``). The start-up bench, whose rails ramp with
+PD high, gives 1.3471 V at ff_cold in the fast mode (``startup --corner ff_cold --at speed=1``),
+set by the TRKB and TRK inverters, with the cell's own devices at 1.3426 V (XNRP2). ff_hot and the
+low-power mode of the start-up bench were not run.
+
+boot_switch_lv_stress is out of reach with the records of section 2.10, and
+boot_stress_startup_v with the driver records, because the drivers set it. boot_stress_pd_v and
+boot_stress_clocking_v are left without out_of_reach, because the first hold edge of the cell sets
+them and no attempt has been aimed at it.
