@@ -877,7 +877,7 @@ tt (``signoff sim signoff/caspian.toml -D sampler=boot holdstep --corner tt,ff_h
 sampler with the extracted core).
 
 2.14 caspian_ctrl's drivers pass the rails at ff
------------------------------------------------
+------------------------------------------------
 
 With the cell repaired, TRK and TRKB from caspian_ctrl pass VDDL and VSS by up to 27 mV at ff,
 through the gate-drain capacitance of the last inverters against their own on-resistance. Three
