@@ -6,8 +6,8 @@
 * ============================================================================
 * Timing
 * ============================================================================
-* The clock is high at the operating point, where a held node would float, and falls at
-* 1 ns on a 100 ps edge like every other. It runs at 40 MHz from 30 ns, stops high for
+* The clock is low at the operating point, so each CB starts charged to VDDL as in hold,
+* and the held nodes start from .ic. It runs at 40 MHz from 30 ns, stops high for
 * 5 us after nrun periods (the longest high stop of the operating rules), runs nmid
 * periods, stops low for 2 us, runs nafter periods, and then samples a tone at 18.5 MHz
 * for 20 periods. Each stop begins and ends in the middle of a phase, so the clock never
@@ -45,17 +45,14 @@ RSRCN   SRCN  INN   500
 
 * ---- sample clock with its two stops ----------------------------------------------
 VRAW    CLK_RAW 0   pulse(0 {vddl} {tfirst} 100p 100p {0.5*period-100p} {period})
-BCLK    CLK_DRV 0   v = time < 1.1n ? vddl*min(1, (1.1n - time)/100p) : (time > thigh && time < tresh) ? vddl : ((time > tlow && time < tresl) ? 0 : v(clk_raw)))
+BCLK    CLK_DRV 0   v = (time > thigh && time < tresh) ? vddl : ((time > tlow && time < tresl) ? 0 : v(clk_raw))
 RCLK    CLK_DRV CLK 100
 
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN VDD VDDL 0 caspian_buffer
 
-* While the switches track at the operating point, each gate and its top plate float above
-* VDDL less a threshold, and so does NORA between its two off PMOS. At ss_cold ngspice then
-* falls back to its transient operating point. The gates start at VDDL with CB uncharged,
-* and rshunt (1 pA/V at every node) holds the rest.
-.options rshunt=1e12
-.ic v(xdut.xsampler.gp)={vddl} v(xdut.xsampler.tp)={vddl} v(xdut.xsampler.gn)={vddl} v(xdut.xsampler.tn)={vddl}
+* The held nodes float in hold, and without a start value ngspice falls back to its
+* transient operating point.
+.ic v(outp)=0.7 v(outn)=0.7
 
 .tran 10p {tend} 0 {tmax}
 
@@ -93,8 +90,6 @@ Bgate_high gate_high 0 v=min(v(lv_gp)-v(lv_sfp),v(lv_gn)-v(lv_sfn))
 .meas tran droop_mv_per_us param='(vgs_stop_start-vgs_stop_end)*1e3/((tresh-1n)-(thigh+100n))*1e-6'
 
 * ---- forward bias of the cell's junctions once the clock runs -------------------------
-* The first hold edge is left out, because the operating point tracks with CB uncharged
-* and no clock edge has charged it yet.
 .meas tran boot_junction_forward_v max v(fw_all) from={tfirst}
 
 * ---- switch Vgs 5 ns into each track ------------------------------------------------

@@ -1098,8 +1098,8 @@ was added, whose cells stay in the deck for every analysis.
 ----------------------------------------
 
 The clocking bench had run at a 1 ns step limit with signoff's reltol of 1e-4, and cost about
-150 s of CPU a run at ff_hot. Its clock now falls at 1 ns on a 100 ps edge, as every later edge
-does, in place of a step. After the low stop it runs 4 periods before the tone (nafter), where the
+150 s of CPU a run at ff_hot. Its clock had fallen at 1 ns in one step, and the sweep below
+ran with that edge on 100 ps, as every later edge is. After the low stop it runs 4 periods before the tone (nafter), where the
 timing had run 71, and 4 between the stops (nmid, was 12) and 20 before the high stop (nrun, was
 60). The 5 us high stop, the 2 us low stop and the 20 periods of the tone are unchanged. A
 deck's own ``.options reltol`` after signoff's line takes effect, as the CPU seconds below show.
@@ -1259,10 +1259,12 @@ two runs at once on a machine shared with other work, so they vary by about 10 %
 
 Shortening the run moved no figure by more than 2e-6 LSB. Any reltol above 1e-4 moved the
 junction figure, the cell's stress figures and the track_n inverter's by 1.4 mV to 9 mV, so
-reltol stays at 1e-4, and the step limit is 10 ns, the largest tried. The sweep ran before the
-bench's operating point was given a start state (rshunt and .ic on the gates and top plates),
-which removed the fallback to the transient operating point at ss_cold. With the start state the
-bench at ff_hot in the fast mode moves by at most 0.7 mV and 0.001 LSB from 10 ns to 1 ns (68 s
-of CPU at 1 ns). Its ten runs at the five corners and both speeds took 59 s to 69 s of CPU each,
-one at a time beside one other run (``signoff sim signoff/caspian.toml -D sampler=boot clocking
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at speed=0,1``), against about 150 s before.
+reltol stays at 1e-4, and the step limit is 10 ns, the largest tried. The sweep ran with the
+operating point tracking, where each gate, its top plate and NORA float, and at ss_cold ngspice
+fell back to its transient operating point. The bench now starts in hold with each CB charged and
+the held nodes from .ic, so no run falls back. With a start state of that kind (rshunt and the
+gates at VDDL) the bench at ff_hot in the fast mode moved by at most 0.7 mV and 0.001 LSB from
+10 ns to 1 ns (68 s of CPU at 1 ns). The ten runs of the final bench at the five corners and both
+speeds took 66 s to 76 s of CPU each, two at a time on the shared machine (``signoff sim
+signoff/caspian.toml -D sampler=boot clocking --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at
+speed=0,1 -j 2``), against about 150 s before.
