@@ -919,18 +919,20 @@ gate-drain current to on-resistance that sets the overshoot. The records are boo
 among the attempt records.
 
 The 1.3807 V of the clocking bench in section 2.10 came from its clock, which fell at 1 ns in one
-step. With a 100 ps edge there, as at every later edge, the drivers give 1.3466 V at ff_cold and
-1.3401 V at ff_hot over both modes (``signoff sim signoff/caspian.toml -D sampler=boot clocking
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at speed=0,1``, schematic sampler with the extracted
-core). The row is now set by the cell's XMTP and XM8P at the first hold edge, 1.3518 V at ff_hot
-in the low-power mode, where the gate falls 32 mV below VSS, because the operating point tracks
-with CB uncharged. The powerdown bench starts the same way and gives 1.3495 V at ff_hot
-(``powerdown --corner ff_cold,ff_hot --at speed=1``). The start-up bench, whose rails ramp with
+step from an operating point that tracked with CB uncharged. That first hold edge also took the
+gate 30 mV below VSS (XMTP and XM8P at 1.3518 V at ff_hot). The bench now starts in hold with CB
+charged and runs its clock on 100 ps edges only. The row is then set by caspian_ctrl's TRKB
+inverter and the XM7 that TRKB drives, 1.3466 V at ff_cold and 1.3401 V at ff_hot over both
+modes, with the cell's own devices at 1.3414 V at most (XNRP2, ff_cold) (``signoff sim
+signoff/caspian.toml -D sampler=boot clocking --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at
+speed=0,1``, schematic sampler with the extracted core). The start-up bench, whose rails ramp with
 PD high, gives 1.3471 V at ff_cold in the fast mode (``startup --corner ff_cold --at speed=1``),
-set by the TRKB and TRK inverters, with the cell's own devices at 1.3426 V (XNRP2). ff_hot and the
-low-power mode of the start-up bench were not run.
+set by the same inverters, with the cell's own devices at 1.3426 V (XNRP2). Its ff_hot and
+low-power runs were not made. The powerdown bench still starts by tracking with CB uncharged and
+gives 1.3495 V at ff_hot and 1.3492 V at ff_cold (``powerdown --corner ff_cold,ff_hot --at
+speed=1``), set by XMTP and XM8P at that first hold edge, with the drivers at 1.3463 V.
 
 boot_switch_lv_stress is out of reach with the records of section 2.10, and
-boot_stress_startup_v with the driver records, because the drivers set it. boot_stress_pd_v and
-boot_stress_clocking_v are left without out_of_reach, because the first hold edge of the cell sets
-them and no attempt has been aimed at it.
+boot_stress_clocking_v and boot_stress_startup_v with the driver records, because the drivers set
+them and the cell's own share is the kick of that row. boot_stress_pd_v is left without
+out_of_reach, because the first hold edge from its bench's start state sets it.
