@@ -1,17 +1,18 @@
 * caspian-driver powerdown_boot: PD asserted while the bootstrapped switches track
 
-* ---- clock: tracking at the operating point, a hold phase, then held high ----------
-* The clock is high at the operating point, because a held node floats at DC and at
-* ss_cold the operating point then fails into a transient one that leaves GP off its
-* DC level. The hold from 1 ns charges the bootstrap capacitors, which no operating
-* point can.
-VCLK    CLK_DRV 0   pwl(0 {vddl} 1n {vddl} 1.1n 0 30n 0 30.1n {vddl})
+* ---- clock: hold at the operating point, then held high -----------------------------
+* The clock is low at the operating point, so each CB starts charged to VDDL as it is
+* after any hold, and the first track finds the cell as the product does. The held
+* nodes float in hold and start from .ic.
+VCLK    CLK_DRV 0   pwl(0 0 30n 0 30.1n {vddl})
 RCLK    CLK_DRV CLK 100
 
 .include benches/powerdown.inc
 .include benches/probes_buffer.inc
 .include benches/probes_boot_buffer.inc
 .include benches/lvstress_boot.inc
+
+.ic v(outp)=0.7 v(outn)=0.7
 
 * ---- switch gates after PD rises -----------------------------------------------------
 * PD must open the switches at once and leave their gates at VSS.
