@@ -948,3 +948,16 @@ boot_switch_lv_stress is out of reach with the records of section 2.10, and
 boot_stress_clocking_v and boot_stress_startup_v with the driver records, because the drivers set
 them and the cell's own share is the kick of that row. boot_stress_pd_v is left without
 out_of_reach, because the first hold edge from its bench's start state sets it.
+
+2.15 Power-down bench tracked with CB uncharged
+-----------------------------------------------
+
+The powerdown bench of the variant held CLK high at its operating point, where no clock edge had
+charged either CB, and its hold from 1 ns then took XMTP and XM8P to 1.3495 V at ff_hot at the
+first hold edge. No product state gives that edge, because PD holds the switches in hold while the
+rails come up, and the charger fills CB then. The bench now starts in hold with CLK low, so each CB
+starts charged to VDDL, and the held nodes start from .ic. boot_stress_pd_v is then 1.3466 V at
+ff_cold and 1.3400 V at ff_hot, set by caspian_ctrl's TRKB inverter and the XM7 that it drives on
+the first rise of TRK, with the cell's own devices at 1.3411 V (XNRP2). pd_hold is 0.0081 mV at
+ff_hot (``signoff sim signoff/caspian.toml -D sampler=boot powerdown --corner ff_cold,ff_hot,tt``,
+schematic sampler with the extracted core, with ngspice's rshunt at 1e12 ohm).
