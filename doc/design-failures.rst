@@ -946,8 +946,9 @@ speed=1``), set by XMTP and XM8P at that first hold edge, with the drivers at 1.
 
 boot_switch_lv_stress is out of reach with the records of section 2.10, and
 boot_stress_clocking_v and boot_stress_startup_v with the driver records, because the drivers set
-them and the cell's own share is the kick of that row. boot_stress_pd_v is left without
-out_of_reach, because the first hold edge from its bench's start state sets it.
+them and the cell's own share is the kick of that row. boot_stress_pd_v was left without
+out_of_reach while the first hold edge from its bench's start state set it, and section 2.15
+gives it the driver records once that start was mended.
 
 2.15 Power-down bench tracked with CB uncharged
 -----------------------------------------------

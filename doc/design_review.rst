@@ -15,7 +15,10 @@ requirements and the plan. A second reading of the plan added cases 11 and 12. T
 was then re-run with variants (cases 13 to 16), and the plan for the core, the model and the logic
 was read against short simulations (cases 17 to 21). The second landing was read by four
 reviewers, each with short decks, mutants and queries on scratch copies (cases 22 to 35), and the
-plan for the second release by one more (cases 36 to 40). Each finding is listed below with its
+plan for the second release by one more (cases 36 to 40). Two reviewers then read the
+bootstrapped variant with probes in private copies (cases 41 to 49), and one more read the plan for
+a DC-tracked gate bias (cases 50 to 52), with case 53 from the bootstrap comparison behind the
+bootstrapped switch. Each finding is listed below with its
 failing case, its severity, the fix taken and the test or run that covers it. Where the covering
 run is later work, the item is on the pending list of the sign-off configuration.
 
@@ -375,3 +378,98 @@ run is later work, the item is on the pending list of the sign-off configuration
        within 7.1 % (ss_cold). MS's Vgd stays at or below 1.20 V, and the stress rows are unmet at
        the fast corners by the release chain and caspian_ctrl's drivers (design failures,
        section 2.7).
+   * - 41
+     - At ff_cold, on every rise of TRK, XID2P of the bottom-plate release sees 1.387 V because
+       TRKD dips to -67 mV while the slow XID1N leaves TRKN halfway, NORA floats and is kicked
+       through XNRP1, and XP is held only by the 0.5 um XM6P against XM5A's edge. The four
+       out-of-reach records of the variant's stress rows had aimed at other devices.
+     - Wrong out-of-reach records
+     - @F41@
+     - @C41@
+   * - 42
+     - With the clock parked high at ff_hot the boosted island loses 14 nA (the charger XMTP and
+       the discharge XM7 the most), so Vgs droops 18 mV/us, the switch is nearly off after about
+       40 us, and after a stop of more than about 20 us the next hold edge forward-biases the top
+       plate's well by more than 0.5 V.
+     - Silent loss of tracking
+     - @F42@
+     - @C42@
+   * - 43
+     - At turn-on the 4 um XM4 lifts BP faster than GP follows TP through the 0.5 um XMPP, so TP
+       runs above VDDL and XMTP returns 10 to 16 fC to VDDL at ff_hot, 21 mV of the 28 mV margin
+       of boot_switch_vgs.
+     - Margin rests on a race
+     - @F43@
+     - @C43@
+   * - 44
+     - The kit's MOS model has no drain-source capacitance and the schematic had no wire load from
+       SFP to OUTP, so hold_step (0.00014 mV) and boot_switch_hold (0.0002 mV) could not fail. With
+       0.2 fF from each follower node to its held node hold_step read 0.079 mV at ff_hot.
+     - Rows that cannot fail
+     - @F44@
+     - @C44@
+   * - 45
+     - With the held and boosted nodes floating at DC, most of the variant's runs at ss_cold fell
+       back to ngspice's transient operating point, and op_gate_bias at ss_cold (0.15 mV) was the
+       residue of that fallback.
+     - Figures not what their rows say
+     - @F45@
+     - @C45@
+   * - 46
+     - The low-power mode's stress was never run at full scale with the real driver, and the
+       junction list left out XP and XN, so the documents gave gate-to-bulk 1.93 V against 2.07 V
+       on the switch bench at ff_hot.
+     - Documented stress too low
+     - @F46@
+     - @C46@
+   * - 47
+     - Three figures of the variant in the documents had no run behind them: the datasheet's
+       swapped pedestal of ff_cold and ff_hot, the model's thd_mismatch at ss_hot beside a row
+       judged at ss_cold, and the droop tables of the CI time note.
+     - Unsupported figures
+     - Every figure of the variant in README and datasheet taken again from the run that it names.
+     - @C47@
+   * - 48
+     - The variant's noise row was left open although the tracking path is linear and
+       time-invariant, so .noise about a state with each CB holding its tracked charge gives it.
+     - Blocks the variant's release
+     - @F48@
+     - @C48@
+   * - 49
+     - A clean-clone CI run took 1,743 s on 8 cores and 11,430 CPU seconds, about 95 minutes on a
+       two-core machine before the drawn blocks and the model's rows are added.
+     - Costs CI time
+     - @F49@
+     - @C49@
+   * - 50
+     - With GP fed from a DC-tracked level the coupling response is flat, so the coupling-corner
+       measurement finds no 3 dB fall, op_gate_bias compares GP with a VB that the variant no
+       longer uses, and short_rb goes blind.
+     - Blocks rows of a later variant
+     - The variant's coupling measurement reports the sweep's lowest frequency as an upper bound
+       when the gain stays within 3 dB of its peak, beside an op check of GP against LP, and the
+       variant gets its own circuit fault (RS at a tenth).
+     - Not built yet. The DC-tracked gate bias is later work, on the pending list
+       (dc-bias-variant).
+   * - 51
+     - With a fixed current the level shift follows the rppd corner, so at ss_hot with wcs rppd the
+       current source has 0.129 V of headroom at the top of the swing and tracks at k = 0.76.
+     - Step tail returns at the slow corners
+     - The current is set by a voltage across an rppd matched to RS, the shift is 0.45 to 0.50 V,
+       and tracking is judged as abs(k - a) at most 0.02 over the swing.
+     - Not built yet (dc-bias-variant). The step bench and a mismatch run of the variant will
+       cover it.
+   * - 52
+     - A level-shift current copied from IBIAS is zero in power-down, so GP is precharged 0.55 to
+       0.61 V low and needs about 17 us after release.
+     - Start-up regression
+     - The current source stays on in power-down, the inputs sit at their common mode for the last
+       5 Rb Cc of power-down, and a start-up run has the inputs at 1.9 V.
+     - Not built yet (dc-bias-variant). The variant's start-up rows will cover it.
+   * - 53
+     - Behind the bootstrapped switch the whole technique is 0.2 to 1.0 dB worse in THD than a
+       plain follower with its drain on VDD, so a static term common to every fixture sets the
+       follower's THD.
+     - Technique shows no benefit
+     - The datasheet states the comparison beside the technique. @F53@
+     - @C53@
