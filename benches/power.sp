@@ -21,6 +21,10 @@
 * section 1.3)
 .options reltol=3e-4
 
+* With rshunt on every node, the low-power run of the transmission-gate variant stopped
+* at tt with timestep too small on IBIAS. trtol=1 passes that point.
+.options trtol=1
+
 * ---- rails and bias ---------------------------------------------------------------
 VDD     VDD        0  {vdd}
 VDDL    VDDL       0  {vddl}

@@ -384,63 +384,97 @@ run is later work, the item is on the pending list of the sign-off configuration
        through XNRP1, and XP is held only by the 0.5 um XM6P against XM5A's edge. The four
        out-of-reach records of the variant's stress rows had aimed at other devices.
      - Wrong out-of-reach records
-     - @F41@
-     - @C41@
+     - Hold capacitors on the release chain (TRKN 20 fF, TRKD and BOT 40 fF to VSS, NORA 20 fF to
+       VDDL), 15 fF from XP to TP, and 1 fF from TRK to MIDP against XM7's channel charge. The
+       review's own levers made the figure worse (1.424 to 1.596 V, design failures, section
+       2.10). The switch bench also runs its staircase through caspian_ctrl. Three attempts on
+       caspian_ctrl's drivers gave 1.3338 V at best (section 2.14).
+     - Switch bench (row boot_switch_lv_stress): 1.3448 V at ff_cold in the CI run of 2026-12-22,
+       met at tt and the slow corners, unmet at ff and recorded as out of reach with three records
+       on the review's levers. boot_stress_clocking_v, boot_stress_pd_v and boot_stress_startup_v
+       (1.3466 to 1.3467 V at ff_cold) are set by caspian_ctrl's TRKB inverter and out of reach
+       with the three driver records. VDDL is itself 1.32 V at the fast corners.
    * - 42
      - With the clock parked high at ff_hot the boosted island loses 14 nA (the charger XMTP and
        the discharge XM7 the most), so Vgs droops 18 mV/us, the switch is nearly off after about
        40 us, and after a stop of more than about 20 us the next hold edge forward-biases the top
        plate's well by more than 0.5 V.
      - Silent loss of tracking
-     - @F42@
-     - @C42@
+     - Charger XMTP 8/0.4 um in place of 4/0.13 um, so the droop at ff_hot falls from 18.1 to
+       11.0 mV/us. A longer XM7 leaks more in this kit and stays 1/0.13 um. The longest high clock
+       stop is 5 us, an operating rule of the README and the datasheet.
+     - Clocking bench with a 5 us high stop in both modes: boot_restart at most 0.053 LSB
+       (ff_hot) and the new row boot_junction_forward_v (at most 0.3 V) at 0.151 V (ff_hot) in the
+       CI run of 2026-12-22.
    * - 43
      - At turn-on the 4 um XM4 lifts BP faster than GP follows TP through the 0.5 um XMPP, so TP
        runs above VDDL and XMTP returns 10 to 16 fC to VDDL at ff_hot, 21 mV of the 28 mV margin
        of boot_switch_vgs.
      - Margin rests on a race
-     - @F43@
-     - @C43@
+     - XM4 1/0.13 um in place of 4/0.13 um, so the bottom plate rises slower than the gate follows
+       the top plate. The charge ratio is reported as a capacitance ratio no longer. The charge that
+       a turn-on returns to VDDL was not measured.
+     - New row boot_track_vgs on the clocking bench through caspian_ctrl (lowest Vgs 5 ns into
+       each track, at least 0.85 VDDL): 0.861 VDDL at ff_hot in the low-power mode, and
+       boot_switch_vgs 0.860 VDDL at ff_hot, both in the CI run of 2026-12-22.
    * - 44
      - The kit's MOS model has no drain-source capacitance and the schematic had no wire load from
        SFP to OUTP, so hold_step (0.00014 mV) and boot_switch_hold (0.0002 mV) could not fail. With
        0.2 fF from each follower node to its held node hold_step read 0.079 mV at ff_hot.
      - Rows that cannot fail
-     - @F44@
-     - @C44@
+     - An estimated 0.2 fF wire load from each follower node to its held node in both samplers,
+       until the switch cells are drawn and extracted. The switch bench reads the change of
+       OUTP - OUTN as a vector difference.
+     - hold_step 0.101 mV (tg) and 0.080 mV (boot), and boot_switch_hold 0.097 mV, all at most
+       0.24 mV, in the CI run of 2026-12-22.
    * - 45
      - With the held and boosted nodes floating at DC, most of the variant's runs at ss_cold fell
        back to ngspice's transient operating point, and op_gate_bias at ss_cold (0.15 mV) was the
        residue of that fallback.
      - Figures not what their rows say
-     - @F45@
-     - @C45@
+     - ngspice's rshunt of 1e12 ohm at every node, .ic on the held nodes of the benches that
+       start in hold, and a transient operating point with a step of zero, so a DC solution that
+       fails is an error. The op bench reads GP - VB and the supply current at the end of its own
+       transient. Design failures, section 2.6, is corrected.
+     - Every run log of the clean-clone CI run of 2026-12-22, both variants: none holds
+       "Transient op" (grep). op_gate_bias is at most 0.050 mV at every corner and both speeds.
    * - 46
      - The low-power mode's stress was never run at full scale with the real driver, and the
        junction list left out XP and XN, so the documents gave gate-to-bulk 1.93 V against 2.07 V
        on the switch bench at ff_hot.
      - Documented stress too low
-     - @F46@
-     - @C46@
+     - boot_stress_clocking_v and boot_restart run at both speeds, and XP and XN join the junction
+       list.
+     - Clocking bench at both speeds. The largest gate-to-bulk figure is 2.05 V on the switch
+       bench at ff_hot, and the datasheet gives it with its bench.
    * - 47
      - Three figures of the variant in the documents had no run behind them: the datasheet's
        swapped pedestal of ff_cold and ff_hot, the model's thd_mismatch at ss_hot beside a row
        judged at ss_cold, and the droop tables of the CI time note.
      - Unsupported figures
      - Every figure of the variant in README and datasheet taken again from the run that it names.
-     - @C47@
+     - README and datasheet figures of the variant, each naming the CI run of 2026-12-22 or its
+       own sweep.
    * - 48
      - The variant's noise row was left open although the tracking path is linear and
        time-invariant, so .noise about a state with each CB holding its tracked charge gives it.
      - Blocks the variant's release
-     - @F48@
-     - @C48@
+     - The variant's noise bench reads each CB's voltage after a hold phase, sets it at DC through
+       a noiseless 1 kohm resistor, and runs .noise from 1 kHz to 1 GHz. A split-band check
+       (.noise below 20 MHz, a seeded transient above it) was run once at tt (noise note).
+     - Row noise on the variant: 92.8 uVrms at ff_hot in the CI run of 2026-12-22, an estimate from
+       .noise with the charge set at DC. The split-band check gave 85.3 against 82.6 uV at tt.
    * - 49
      - A clean-clone CI run took 1,743 s on 8 cores and 11,430 CPU seconds, about 95 minutes on a
        two-core machine before the drawn blocks and the model's rows are added.
      - Costs CI time
-     - @F49@
-     - @C49@
+     - reltol swept per bench (1e-3 in startup_logic, mismatch and thd, 3e-4 in the start-up and
+       power decks), the clocking bench shortened at a 10 ns step, the fallback transients gone,
+       both variants' runs side by side in ``make check``, and .ci/run printing wall and CPU time
+       (CI time note).
+     - CI's printed time: 1,663 s and 9,833 CPU seconds for ``make check`` in the clean-clone run
+       of 2026-12-22 on 8 cores. The 30 minutes are met and the 7,200 CPU seconds are not. The
+       chain and start-up benches take about half of it.
    * - 50
      - With GP fed from a DC-tracked level the coupling response is flat, so the coupling-corner
        measurement finds no 3 dB fall, op_gate_bias compares GP with a VB that the variant no
@@ -471,5 +505,7 @@ run is later work, the item is on the pending list of the sign-off configuration
        plain follower with its drain on VDD, so a static term common to every fixture sets the
        follower's THD.
      - Technique shows no benefit
-     - The datasheet states the comparison beside the technique. @F53@
-     - @C53@
+     - The datasheet states the comparison beside the technique. A fourth fixture with M1 in isolated p-wells, bulk on source, shows body effect of M1 as the
+       static term: 10 to 20 dB less THD behind the bootstrapped switch at every corner
+       (schematic). Any change of the follower needs its own review first.
+     - Bootstrap note, sections 7 and 8 (``make bootstrap-corners``, outside CI).
