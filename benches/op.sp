@@ -8,7 +8,7 @@
 .param tend  = 1u
 
 * 1, 5, 20 and 50 ns gave the same figures at ss_cold (caspian-driver: design
-* failures, section 2.10)
+* failures, section 2.16)
 .param tmax  = 20n
 
 * ---- input at its common mode, 500 ohm per leg ----------------------------------

@@ -17,6 +17,14 @@
 .param edge     = 100p
 .param tmax     = {0.02/fclk}
 
+* reltol 1e-3 moved the low-power figure by 0.14 %, 3e-4 by 0.06 % (CI time note,
+* section 1.3)
+.options reltol=3e-4
+
+* With rshunt on every node, the low-power run of the transmission-gate variant stopped
+* at tt with timestep too small on IBIAS. trtol=1 passes that point.
+.options trtol=1
+
 * ---- rails and bias ---------------------------------------------------------------
 VDD     VDD        0  {vdd}
 VDDL    VDDL       0  {vddl}
@@ -42,10 +50,6 @@ RCLK    CLK_DRV CLK 100
 * caspian_ready stays transistors, so the figure includes its power
 XDUT    INP INN IBIAS CLK SPEED PD OUTP OUTN READY VDD VDDL 0 caspian_top
 
-* With rshunt on every node, the low-power run of the transmission-gate variant stopped at
-* 6.1 us at tt with timestep too small on IBIAS. trtol=1 passed that point (caspian-driver:
-* design failures, section 2.10).
-.option trtol=1
 .tran 100p {settle+record} 0 {tmax}
 
 * only what the measures read is kept, because the whole IP has about 1,000 nodes
