@@ -97,6 +97,9 @@ The supplies and PD must be sequenced as follows.
    but the bootstrap gates are still up to 133 mV (ss_hot, fast mode) off VB 80 periods later.
 4. After PD falls, the output is valid when READY rises. SPEED is a static pin, and after any
    change of it READY stays low for a whole count.
+5. With the bootstrapped switch (section 12), CLK must not stay high for more than 5 us at a
+   time. While the clock is parked high the boosted gate droops by leakage, by up to 11 mV/us at
+   ff_hot, and the clocking bench checks the first samples after a 5 us stop in both modes.
 
 In normal operation every input step costs a tail that decays with Rb Cc (28 us typical),
 because below the coupling corner the drain of M1 no longer follows the input (section 6).
@@ -176,7 +179,7 @@ model bench in the same run, its worst over the corners.
      - ss_hot
    * - boot_corner
      - at most 10 kHz
-     - 7.15 kHz
+     - 7.16 kHz
      - 7.14 kHz
      - ff_cold
    * - thd_fast
@@ -211,7 +214,7 @@ model bench in the same run, its worst over the corners.
      - tt
    * - function_tt
      - at least 56 dB
-     - 84.9 dB
+     - 85.0 dB
      - 63.6 dB (SNDR with noise)
      - tt, fast mode
    * - function
@@ -249,11 +252,11 @@ The project's own rows are listed in the following table, from the same CI run (
      - ss_cold
    * - op_gate_bias
      - at most 10 mV
-     - 0.14 uV
-     - ff_hot
+     - 0.049 mV
+     - tt
    * - hold_step
      - at most 0.24 mV
-     - 0.034 mV
+     - 0.101 mV (with 0.2 fF of estimated drain-source coupling)
      - ff_hot
    * - pd_trk
      - at most 0.1 V
@@ -273,16 +276,16 @@ The project's own rows are listed in the following table, from the same CI run (
      - ss_hot
    * - startup_ready_logic
      - at most 1 LSB
-     - 0.0010 LSB (caspian_ready as transistors)
+     - 0.0053 LSB (caspian_ready as transistors)
      - tt, fast mode
    * - startup_cycles
      - at most 64 periods
      - 2 periods
-     - ss_cold and ss_hot, fast mode
+     - ss_cold, ss_hot and ff_hot, fast mode
    * - startup_ready
      - at most 1 LSB
-     - 0.010 LSB
-     - ss_cold
+     - 0.021 LSB
+     - tt, low-power mode
    * - lv_stress_startup_v
      - at most 1.32 V
      - 1.345 V, unmet, out of reach
@@ -380,13 +383,16 @@ switch stays within 1 dB of its 1 MHz figure up to 19 MHz, at -83.1 dBc (ss_hot)
 
 .. image:: thd_frequency.png
 
-What each part of the technique buys was measured with three fixtures built in the testbench
-from the leaf blocks (``make bootstrap-corners``, schematic). With M1 at 560/0.9 um the plain
-follower (M1's drains on VDD) is already as linear as the bootstrapped one at 4.25 MHz, and the
-stack and the AC coupling of the bootstrap gates together move the output THD by at most about
-1 dB at any corner. At the follower output alone the coupling buys 0.5 to 3 dB. At ss_hot the
-output THD is 11 dB above that of the follower outputs, so the switch sets it. The bootstrap
-note gives the whole table.
+What each part of the technique buys was measured with fixtures built in the testbench from
+the leaf blocks (``make bootstrap-corners``, schematic, bootstrap note). With M1 at 560/0.9 um the
+technique does not improve the output. Behind the bootstrapped switch, where the output follows
+the follower within 0.3 dB, the whole technique gives 0.2 to 1.0 dB worse THD than a plain
+follower with its drains on VDD at every corner, and the AC coupling of the bootstrap gates is
+worth 0.3 to 2.9 dB against a fixed gate. Behind the transmission gate the switch sets the
+output's THD at the slow corners. The term that sets the follower's THD is M1's body effect: the
+same stack with M1 in isolated p-wells, bulk on source, gives 10 to 20 dB less THD at every
+corner (-97.9 against -84.1 dBc at ss_hot, 4.25 MHz, schematic). That fixture is a study, not a
+part of the product, and its junction load on SFP was not simulated for bandwidth.
 
 Below the coupling corner (at most 7.15 kHz, section 4) the drain of M1 no longer follows the
 input, so static linearity is that of the plain follower.
@@ -455,7 +461,8 @@ bandwidth comes from a step response (section 12).
 
 ngspice has no periodic noise analysis, so the noise is an estimate from .noise on the tracking
 path with the switch held on, 1 kHz to 1 GHz, with noiseless source resistors. It is at most
-92.1 uVrms differential (section 5). The model adds the sampled kT/C of both loads and predicts
+92.1 uVrms differential with the transmission gate (section 5) and 92.8 uVrms with the
+bootstrapped switch (section 12.4). The model adds the sampled kT/C of both loads and predicts
 the sampler's SNDR (section 10).
 
 9. Power
@@ -575,6 +582,10 @@ the matching and the density table.
 .. image:: caspian_core_layout.png
    :height: 500
 
+For release 2, ``make release`` in a clean clone (2026-12-22, commit 7f3b347) gave SIGNOFF OPEN
+with exit 0 for both sampler variants and SIGNOFF PASS for the drawn core, so the release bars are
+met. The open rows of the bootstrapped variant are listed in section 12.4.
+
 Release 1 is cut from the CI run of 2026-12-22. ``make release`` (``signoff run --release`` on
 each configuration) gave SIGNOFF OPEN (exit 0) for the whole IP, whose only open items are the four rows below,
 and SIGNOFF PASS for the drawn core. The rows that are not met are listed in the following
@@ -606,9 +617,9 @@ stand at the release.
      - VDDL is itself 1.32 V at the fast corners, and the switch drivers' 100 ps edges pass it by
        up to 25 mV.
 
-The bootstrapped variant meets pd_hold, and its own open items are step_tail (the follower's, as
-above), its four stress rows at the fast corners and its noise row, which is not measured
-(section 12). Its sampler stays schematic, as does the transmission gate.
+The bootstrapped variant meets pd_hold and its noise row, and its own open items are step_tail
+(the follower's, as above) and its five stress rows at the fast corners, each recorded as out of
+reach (section 12.4). Its sampler stays schematic, as does the transmission gate.
 
 12. Bootstrapped sampling switch
 ================================
@@ -624,8 +635,14 @@ is pulled to VSS through a cascoded NMOS pair whose upper gate sits at VDDL. Whi
 is placed between SFP and the gate, so Vgs of MS stays near a fixed fraction of VDDL over the
 swing. The three PMOS devices on CB's top plate sit in a well tied to that plate. The bottom-plate
 switches of both sides share one release signal, NOR of TRK and TRK delayed by two inverters, so
-they close only after the gates have fallen and open as soon as TRK rises. The ports and the
-1 pF loads are those of the transmission-gate variant, and both variants share every other block.
+they close only after the gates have fallen and open as soon as TRK rises. Small cap_cmim hold
+capacitors on the release chain's nodes and from XP to the top plate keep the clock edges' kicks
+within 25 mV of the rails. The charger is 8/0.4 um, for low leakage while the clock is parked
+high, and the input-side NMOS is 1/0.13 um, so that the bottom plate rises slower than the gate
+follows the top plate at turn-on. The ports and the 1 pF loads are those of the
+transmission-gate variant, and both variants share every other block. Each sampler carries an
+estimated 0.2 fF from each follower node to its held node, because the kit's MOS model has no
+drain-source capacitance.
 
 No operating point holds CB's charge, so every tracking transient of the variant starts in a hold
 phase of about 29 ns, and its bandwidth comes from the response to a 20 mV differential step
@@ -639,7 +656,10 @@ modes (CI time note, section 1.8).
 The switch bench figures of the variant at each corner are given in the following table (switch
 bench of the CI run of 2026-12-22, schematic switch with a 150 ohm and 0.3 pF follower stand-in).
 Ron is read 10 ns into a track that follows the 12.5 ns hold of 40 MS/s, over each mode's swing
-(the corner's follower common mode plus and minus 0.15 V).
+(the corner's follower common mode plus and minus 0.15 V). The held-output change includes the
+estimated 0.2 fF drain-source load. The bench also drives its staircase through caspian_ctrl,
+whose TRKB lags TRK by a gate, and its lowest Vgs there is 0.0017 to 0.0023 VDDL below the ideal
+drive's (0.858 VDDL at ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -651,56 +671,57 @@ Ron is read 10 ns into a track that follows the 12.5 ns hold of 40 MS/s, over ea
      - ff_cold
      - ff_hot
    * - Largest Ron (ohm)
-     - 86.2
-     - 111.5
-     - 125.2
-     - 68.3
-     - 83.0
+     - 90.4
+     - 119.5
+     - 133.0
+     - 70.6
+     - 84.6
    * - Ron's largest departure from its value at the common mode (%)
-     - 4.8
-     - 7.1
-     - 5.8
-     - 3.8
-     - 3.3
+     - 5.1
+     - 7.6
+     - 6.2
+     - 4.0
+     - 3.2
    * - Lowest Vgs over VDDL
-     - 0.908
-     - 0.923
-     - 0.918
-     - 0.890
-     - 0.871
-   * - CB over the gate node and top-plate parasitic, from the charge
-     - 16.1
-     - 19.5
-     - 19.0
-     - 12.9
-     - 11.3
+     - 0.887
+     - 0.902
+     - 0.896
+     - 0.872
+     - 0.860
    * - Common-mode pedestal, largest (mV)
-     - 12.5
-     - 9.3
-     - 9.4
-     - 16.4
-     - 16.2
+     - 11.2
+     - 8.5
+     - 8.7
+     - 14.7
+     - 14.7
    * - Differential pedestal less its straight line, fast swing (mV)
-     - 0.047
-     - 0.031
-     - 0.035
-     - 0.068
-     - 0.071
+     - 0.030
+     - 0.022
+     - 0.021
+     - 0.049
+     - 0.048
+   * - Held OUTP - OUTN change after a full-scale follower step (mV)
+     - 0.097
+     - 0.097
+     - 0.097
+     - 0.097
+     - 0.097
    * - Power of both switches at 40 MS/s (mW)
-     - 0.031
-     - 0.024
-     - 0.025
-     - 0.039
      - 0.043
+     - 0.034
+     - 0.035
+     - 0.051
+     - 0.055
    * - Gate droop with the clock stopped high (mV/us)
-     - 0.94
-     - 0.35
-     - 0.64
-     - 2.7
-     - 18.1
+     - 0.83
+     - 0.38
+     - 0.76
+     - 2.1
+     - 11.0
 
-The differential pedestal is nearly a straight line in the signal, a gain error of at most
-0.27 %, so the variant has no charge dummies. Ron against the follower-side voltage of both
+The differential pedestal is nearly a straight line in the signal, at most 6.3 mV per volt of
+each side's offset from the common mode (ff_cold, low-power swing), a gain error of about 0.3 %,
+so the variant has no charge dummies. Ron against the follower-side voltage of both
 variants is shown below (``make plots``, schematic switch benches).
 
 .. image:: ron_voltage.png
@@ -722,11 +743,11 @@ section 4 for the transmission gate.
      - Corner
    * - bw_fast
      - at least 150 MHz
-     - 251 MHz (transient step)
+     - 249 MHz (transient step)
      - ss_hot
    * - bw_low
      - at least 20 MHz
-     - 105 MHz (transient step)
+     - 104 MHz (transient step)
      - ss_hot
    * - boot_corner
      - at most 10 kHz
@@ -746,56 +767,64 @@ section 4 for the transmission gate.
      - ss_cold, 30 samples
    * - noise
      - at most 200 uVrms
-     - not measured (section 12.4)
-     -
+     - 92.8 uVrms (estimate from .noise, charge set at DC)
+     - ff_hot
    * - power_fast
      - at most 3.8 mW
-     - 2.49 mW
+     - 2.50 mW
      - tt
    * - function
      - at least 56 dB
-     - 83.6 dB
+     - 83.9 dB
      - ss_hot, fast mode
    * - model_thd
      - at most 2 dB
-     - 0.07 dB
+     - 0.05 dB
      - ff_hot
    * - thd_nyquist (project)
      - at most -75 dBc
-     - -83.2 dBc
+     - -83.3 dBc
      - ss_hot
    * - boot_switch_ron (project)
      - at most 150 ohm
-     - 125 ohm
+     - 133 ohm
      - ss_hot
    * - boot_switch_ron_flat (project)
      - at most 15 %
-     - 7.1 %
+     - 7.6 %
      - ss_cold
    * - boot_switch_vgs (project)
      - at least 0.85 VDDL
-     - 0.871 VDDL
+     - 0.860 VDDL
      - ff_hot
    * - boot_switch_hold, hold_step (project)
      - at most 0.24 mV
-     - 0.0002 mV, 0.00014 mV
-     - ff_hot
+     - 0.097 mV, 0.080 mV
+     - ss_cold, ff_cold
    * - boot_switch_power (project)
      - at most 0.1 mW
-     - 0.043 mW
+     - 0.055 mW
      - ff_hot
    * - pd_hold (project)
      - at most 0.5 mV
-     - 0.0065 mV
+     - 0.0081 mV
      - ff_hot
    * - boot_pd_gate (project)
      - at most 0.1 V
-     - 27 uV
+     - 33 uV
      - ss_hot
    * - boot_restart (project)
      - at most 1 LSB
-     - 0.026 LSB
+     - 0.053 LSB (5 us stop)
+     - ff_hot, fast mode
+   * - boot_junction_forward_v (project)
+     - at most 0.3 V
+     - 0.151 V
      - ff_hot
+   * - boot_track_vgs (project)
+     - at least 0.85 VDDL
+     - 0.861 VDDL
+     - ff_hot, low-power mode
    * - step_tail (project)
      - at most 2 LSB
      - 8.4 LSB, unmet, out of reach
@@ -804,11 +833,14 @@ section 4 for the transmission gate.
      - at most 1.32 V
      - 0.898 V
      - ss_cold
-   * - boot_stress_clocking_v, boot_stress_pd_v, boot_stress_startup_v, boot_switch_lv_stress
-       (project)
+   * - boot_stress_clocking_v, boot_stress_pd_v, boot_stress_startup_v (project)
      - at most 1.32 V
-     - 1.381 V, 1.379 V, 1.380 V, 1.387 V, unmet, out of reach
-     - ff_cold and ff_hot
+     - 1.347 V each, unmet, out of reach
+     - ff_cold
+   * - boot_switch_lv_stress (project)
+     - at most 1.32 V
+     - 1.345 V, unmet, out of reach
+     - ff_cold
 
 The start-up, sequencing, power-down input and logic rows hold on the variant as they do on the
 transmission gate (sign-off report of the variant). The figures of both variants at each corner
@@ -847,25 +879,32 @@ are given in the following table (same CI run, fast mode).
      - -87.7
    * - THD at 18.5 MHz (dBc)
      - boot
-     - -87.4
-     - -85.3
-     - -83.2
-     - -90.3
+     - -87.5
+     - -85.4
+     - -83.3
+     - -90.2
      - -88.0
    * - Fast-mode bandwidth (MHz)
      - boot
+     - 278
+     - 268
+     - 249
+     - 300
      - 280
-     - 271
-     - 251
-     - 301
-     - 281
+   * - Low-power bandwidth (MHz)
+     - boot
+     - 125
+     - 123
+     - 104
+     - 144
+     - 123
    * - SINAD, fast mode (dB)
      - boot
-     - 87.2
-     - 85.5
-     - 83.6
-     - 90.4
-     - 88.1
+     - 87.4
+     - 86.0
+     - 83.9
+     - 90.6
+     - 88.3
    * - Model THD at 4.25 MHz (dBc)
      - boot
      - -88.2
@@ -878,17 +917,17 @@ At ss_hot the bootstrapped switch gains 11 dB at 4.25 MHz and 22 dB at 18.5 MHz 
 transmission gate, and its output THD is within 0.1 dB of the follower's own. The THD plot of
 section 5 shows both variants against frequency.
 
-12.4 Stress, power-down and clocking
-------------------------------------
+12.4 Stress, power-down, clocking and noise
+-------------------------------------------
 
 The variant's stress rows judge |Vgs|, |Vgd| and |Vds| of every sg13_lv device at every instant
-in tracking and hold at 40 MS/s, through a 2 us clock stop high and one low and an 18.5 MHz tone
-(clocking bench), with PD rising while the switches track (powerdown), from rail ramp-up through
-PD release (startup) and with VDDL absent (sequencing). Gate-to-bulk of MS, of the input-side
-NMOS and of the NMOS gated by the boosted node exceeds VDDL by design while their channels are
-inverted, and so do the junctions of the boosted gate and top plate to the substrate. The benches
-print those apart and no row judges them. The printed figures are given in the following table
-(same CI run).
+in tracking and hold at 40 MS/s, through a 5 us clock stop high and a 2 us stop low and an
+18.5 MHz tone in both modes (clocking bench), with PD rising while the switches track (powerdown),
+from rail ramp-up through PD release (startup), with VDDL absent (sequencing) and on the switch
+bench's staircase (switch). Gate-to-bulk of MS, of the input-side NMOS and of the NMOS gated by
+the boosted node exceeds VDDL by design while their channels are inverted, and so do the
+junctions of the boosted gate and top plate to the substrate. The benches print those apart and
+no row judges them. The printed figures are given in the following table (same CI run).
 
 .. list-table::
    :header-rows: 1
@@ -899,40 +938,56 @@ print those apart and no row judges them. The printed figures are given in the f
      - ss_hot
      - ff_cold
      - ff_hot
-   * - Boosted gate to bulk, highest
-     - 1.78
-     - 1.62
-     - 1.68
+   * - Gate of MS to bulk, highest, switch bench
      - 1.90
-     - 1.93
-   * - Boosted node to substrate, highest
-     - 1.79
-     - 1.62
-     - 1.68
-     - 1.90
-     - 1.93
-   * - Vgd of MS, highest of the start-up runs (the first track after PD release included)
-     - 1.11
-     - 1.01
-     - 1.01
-     - 1.20
-     - 1.18
+     - 1.74
+     - 1.80
+     - 2.01
+     - 2.05
+   * - Boosted gate to bulk, highest, clocking bench (both modes)
+     - 1.80
+     - 1.64
+     - 1.70
+     - 1.91
+     - 1.95
+   * - Boosted node to substrate, highest, clocking bench
+     - 1.80
+     - 1.64
+     - 1.70
+     - 1.91
+     - 1.95
+   * - Largest Vgs, Vgd or Vds of MS, start-up runs (the first track after PD release included)
+     - 1.08
+     - 1.00
+     - 1.07
+     - 1.17
+     - 1.15
+   * - Largest forward bias of any junction of the cell, clocking bench
+     - 0.113
+     - 0.123
+     - 0.094
+     - 0.151
+     - 0.151
 
-At ff_cold and ff_hot, where VDDL is itself 1.32 V, the judged stress reaches 1.38 V: the
-bottom-plate release and XP overshoot the rails at each clock edge through gate-drain
-capacitance, and caspian_ctrl's drivers, shared with the transmission-gate variant, pass 1.32 V by
-14 to 26 mV. Three attempts on the release are recorded (design failures, section 2.7), and the
-four rows stay unmet and out of reach. MS itself peaks at 1.20 V.
+At ff_cold and ff_hot, where VDDL is itself 1.32 V, the judged stress reaches 1.347 V. The edges of
+caspian_ctrl's drivers, shared with the transmission-gate variant, pass the rails by up to 27 mV,
+and the XM7 that TRKB drives sees that excess. The cell's own nodes pass a rail by at most 25 mV
+with the hold capacitors on its release chain (1.345 V on the switch bench at ff_cold), because a
+kick through a capacitance ratio never reaches zero. Three attempts on the drivers and three on
+the release chain are recorded (design failures, sections 2.10 and 2.14), and the five rows stay
+unmet and out of reach. MS itself peaks at 1.17 V.
 
-PD opens the switches at once and leaves their gates within 27 uV of VSS. With the clock stopped
-high the gate droops by leakage, by 18 mV/us at ff_hot, so a stop of some tens of microseconds
-leaves MS weakly on, with no node overstressed. The next hold recharges CB, and the first two
-samples after a 2 us stop, high or low, are within 0.026 LSB of the sample before it.
+PD opens the switches at once and leaves their gates within 33 uV of VSS. With the clock parked
+high the gate droops by leakage, by 11 mV/us at ff_hot and below 2.1 mV/us at the other corners
+(switch bench), which sets the operating rule of a 5 us longest high stop (section 3). After a
+5 us stop high or a 2 us stop low, the first two samples are within 0.053 LSB of the sample before
+it, and the lowest Vgs of MS 5 ns into any track through caspian_ctrl is 0.861 VDDL (ff_hot,
+low-power mode). The charge that a turn-on returns to VDDL was not measured.
 
-The noise row is not measured on this variant. .noise linearises about an operating point, which
-never holds CB's charge, and a transient with seeded sources over the row's band of 1 kHz to
-1 GHz needs about 1 ms of record at a 0.5 ns step, about a hundred thd runs a corner. The follower
-stack is the transmission gate's, whose noise is at most 92.1 uVrms, and the switch's own
-sampled noise is at most kT/C, 64 to 70 uV a side. That sum is a hand estimate, not a bench
-figure, and the row stays open for the variant on the pending list. The model gives 102 uVrms
-at worst for the variant (ff_hot, model bench of the same run), which judges nothing.
+The variant's noise is an estimate from .noise. While it tracks the path is linear and
+time-invariant, so the noise bench reads each CB's voltage after a hold phase, sets it at DC
+through a noiseless 1 kohm resistor, and runs .noise from 1 kHz to 1 GHz at OUTP - OUTN with
+noiseless source resistors. It gives 82.9, 74.8, 87.9, 79.3 and 92.8 uVrms at tt, ss_cold, ss_hot,
+ff_cold and ff_hot (same CI run). A split-band check at tt (.noise below 20 MHz, a seeded transient
+above it) gave 85.3 against 82.6 uVrms (noise note). The model gives 102 uVrms at worst (ff_hot,
+model bench of the same run), which judges nothing.

@@ -785,6 +785,10 @@ caspian_ctrl's own drivers pass 1.32 V there by 14 to 26 mV in either variant (s
 the rows boot_stress_pd_v, boot_stress_startup_v, boot_stress_clocking_v and boot_switch_lv_stress
 stay unmet at the fast corners. MS itself peaks at 1.18 to 1.20 V.
 
+Design review finding 41 later traced the excess to nodes that these attempts did not touch, so
+the three records no longer stand as the rows' out_of_reach. They are kept as history. Section
+2.10 gives the repaired release chain and section 2.14 the drivers, each with its own records.
+
 2.8 Measurement faults found while sizing
 -----------------------------------------
 

@@ -38,7 +38,7 @@ The blocks are listed in the following table. Each is one subcircuit in its own 
 | caspian_mirror | spice/caspian_mirror.spice | reference with rppd level shift, cascode, legs of weight 1 (ENLO) and 9 (ENHI), LV select switches, power-down keepers |
 | caspian_bias | spice/caspian_bias.spice | VB divider, Cc and Rb per side, HV precharge switches with their level shift |
 | caspian_sampler | spice/caspian_sampler.spice | transmission gates with wells on the follower side, charge dummies, well replicas, 1 pF loads |
-| caspian_sampler (boot) | spice/caspian_sampler_boot.spice | the second variant: bootstrapped sg13_lv NMOS switches, each with a 0.79 pF cap_cmim bootstrap capacitor, its charger and cascoded gate discharge, a shared bottom-plate release, 1 pF loads |
+| caspian_sampler (boot) | spice/caspian_sampler_boot.spice | the second variant: bootstrapped sg13_lv NMOS switches, each with a 0.79 pF cap_cmim bootstrap capacitor, its charger and cascoded gate discharge, a shared bottom-plate release with hold capacitors on its nodes, 1 pF loads |
 | caspian_ctrl | rtl/caspian_ctrl.sv | combinational decode and switch drivers, synthesised to sg13g2 cells |
 | caspian_ready | rtl/caspian_ready.sv | PD release and SPEED synchronisers, 64-cycle settle counter, READY from a register, synthesised to sg13g2 cells |
 | caspian_buffer | spice/caspian_buffer.spice | everything but caspian_ready, instantiated by the tracking benches |
@@ -76,6 +76,9 @@ The pins of caspian_top are listed in the following table.
   because below the coupling corner (at most 10 kHz) the drain of M1 no longer follows the input.
   A full-scale step leaves up to 8.4 LSB (ss_hot) 1 us after it (row step_tail, unmet). Static
   linearity below the coupling corner is that of the plain follower.
+- With the bootstrapped switch, CLK must not stay high for more than 5 us at a time. While the
+  clock is parked high the boosted gate droops by up to 11 mV/us (ff_hot, switch bench), and the
+  clocking bench shows the first samples after a 5 us stop within 0.053 LSB at every corner.
 
 ## 4. Results
 
@@ -95,59 +98,68 @@ its corner.
 
 | Row | Limit | tg, extracted core | boot, extracted core | Model, tg / boot | Bench |
 | --- | --- | --- | --- | --- | --- |
-| bw_fast | at least 150 MHz | 211 MHz (ss_hot) | 251 MHz (ss_hot) | 202 / 252 MHz | ac |
-| bw_low | at least 20 MHz | 91.3 MHz (ss_hot) | 105 MHz (ss_hot) | 96.2 / 114 MHz | ac |
-| boot_corner | at most 10 kHz | 7.15 kHz (ff_cold) | 7.14 kHz (ff_cold) | 7.14 / 7.14 kHz | ac |
+| bw_fast | at least 150 MHz | 211 MHz (ss_hot) | 249 MHz (ss_hot) | 202 / 250 MHz | ac |
+| bw_low | at least 20 MHz | 91.3 MHz (ss_hot) | 104 MHz (ss_hot) | 96.2 / 114 MHz | ac |
+| boot_corner | at most 10 kHz | 7.16 kHz (ff_cold) | 7.14 kHz (ff_cold) | | ac |
 | thd_fast | at most -60 dBc | -73.1 dBc (ss_hot) | -84.1 dBc (ss_hot) | -72.9 / -84.1 dBc | thd |
-| thd_mismatch | at most -60 dBc | -80.7 dBc (worst of 30, ss_cold) | -85.6 dBc (worst of 30, ss_cold) | -79.8 / -84.0 dBc | mismatch |
+| thd_mismatch | at most -60 dBc | -80.7 dBc (worst of 30, ss_cold) | -85.6 dBc (worst of 30, ss_cold) | -79.8 / -86.4 dBc (ss_cold) | mismatch |
 | offset_sigma | at most 4 mV | 0.66 mV (ss_cold) | 0.66 mV (ss_cold) | | mismatch |
-| noise | at most 200 uVrms | 92.1 uVrms (ss_hot, .noise) | not measured, open | 96.7 / 102 uVrms | noise |
-| power_fast | at most 3.8 mW | 2.48 mW (tt) | 2.49 mW (tt) | | power |
-| power_low (stretch) | at most 0.5 mW | 0.349 mW (tt) | 0.351 mW (tt) | | power |
-| function_tt | at least 56 dB | 84.9 dB (fast mode) | 87.2 dB (fast mode) | | chain |
-| function | at least 56 dB | 71.7 dB (ss_hot, fast) | 83.6 dB (ss_hot, fast) | | chain |
-| model_thd | at most 2 dB | 0.72 dB (ss_cold) | 0.07 dB (ff_hot) | | model |
+| noise | at most 200 uVrms | 92.1 uVrms (ss_hot) | 92.8 uVrms (ff_hot) | 96.7 / 102 uVrms | noise |
+| power_fast | at most 3.8 mW | 2.48 mW (tt) | 2.50 mW (tt) | | power |
+| power_low (stretch) | at most 0.5 mW | 0.349 mW (tt) | 0.352 mW (tt) | | power |
+| function_tt | at least 56 dB | 85.0 dB (fast mode) | 87.4 dB (fast mode) | | chain |
+| function | at least 56 dB | 71.7 dB (ss_hot, fast) | 83.9 dB (ss_hot, fast) | | chain |
+| model_thd | at most 2 dB | 0.72 dB (ss_cold) | 0.05 dB (ff_hot) | | model |
 | yield (stretch) | at least 99 % | | | 100 % / 100 % | model |
 | logic_bench, logic_reset | 0 | 0, 0 (RTL) | 0, 0 (RTL) | | logic |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 0.506, 0.386 ns (routed) | the same | | flow |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 0.795, 0.097 ns (routed) | the same | | flow |
 | flow_violations | 0 | 0 (routed) | 0 (routed) | | flow |
 | model_thd_pred (project) | at most -60 dBc | | | -72.9 / -84.1 dBc (ss_hot) | model |
-| thd_nyquist (project) | at most -75 dBc | -60.8 dBc (ss_hot, stretch, unjudged) | -83.2 dBc (ss_hot) | | thdnyq |
+| thd_nyquist (project) | at most -75 dBc | -60.8 dBc (ss_hot, stretch, unjudged) | -83.3 dBc (ss_hot) | | thdnyq |
 | switch_ron (project, tg) | at most 400 ohm | 342 ohm (ss_cold) | | | switch |
-| boot_switch_ron (project, boot) | at most 150 ohm | | 125 ohm (ss_hot) | | switch |
-| boot_switch_ron_flat (project, boot) | at most 15 % | | 7.1 % (ss_cold) | | switch |
-| boot_switch_vgs (project, boot) | at least 0.85 VDDL | | 0.871 VDDL (ff_hot) | | switch |
-| boot_switch_hold (project, boot) | at most 0.24 mV | | 0.0002 mV (ff_hot) | | switch |
-| boot_switch_power (project, boot) | at most 0.1 mW | | 0.043 mW (ff_hot) | | switch |
-| op_gate_bias (project) | at most 10 mV | 0.14 uV (ff_hot) | 0.15 mV (ss_cold) | | op |
-| hold_step (project) | at most 0.24 mV | 0.034 mV (ff_hot) | 0.00014 mV (ff_hot) | | holdstep |
+| boot_switch_ron (project, boot) | at most 150 ohm | | 133 ohm (ss_hot) | | switch |
+| boot_switch_ron_flat (project, boot) | at most 15 % | | 7.6 % (ss_cold) | | switch |
+| boot_switch_vgs (project, boot) | at least 0.85 VDDL | | 0.860 VDDL (ff_hot) | | switch |
+| boot_switch_hold (project, boot) | at most 0.24 mV | | 0.097 mV (ss_cold) | | switch |
+| boot_switch_power (project, boot) | at most 0.1 mW | | 0.055 mW (ff_hot) | | switch |
+| op_gate_bias (project) | at most 10 mV | 0.049 mV (tt) | 0.050 mV (ff_cold) | | op |
+| hold_step (project) | at most 0.24 mV | 0.101 mV (ff_hot) | 0.080 mV (ff_cold) | | holdstep |
 | pd_trk (project) | at most 0.1 V | 8.4 uV (ss_hot) | 4.6 uV (ff_hot) | | powerdown |
-| pd_hold (project) | at most 0.5 mV | 1.18 mV (ff_hot), unmet, out of reach | 0.0065 mV (ff_hot) | | powerdown |
-| boot_pd_gate (project, boot) | at most 0.1 V | | 27 uV (ss_hot) | | powerdown |
+| pd_hold (project) | at most 0.5 mV | 1.18 mV (ff_hot), unmet, out of reach | 0.0081 mV (ff_hot) | | powerdown |
+| boot_pd_gate (project, boot) | at most 0.1 V | | 33 uV (ss_hot) | | powerdown |
 | step_tail (project) | at most 2 LSB | 8.4 LSB (ss_hot), unmet, out of reach | 8.4 LSB (ss_hot), unmet, out of reach | 8.5 / 8.5 LSB | step |
-| startup_ready_logic (project) | at most 1 LSB | 0.0010 LSB (tt) | 0.0062 LSB (tt) | | startup_logic |
-| startup_cycles (project) | at most 64 periods | 2 (ss_hot) | 2 (ss_hot) | | startup |
-| startup_ready (project) | at most 1 LSB | 0.010 LSB (ss_cold) | 0.017 LSB (ff_hot) | | startup |
-| vddl_backfeed_ua (project) | at most 1 uA | 0.0039 uA (ff_hot) | 0.0016 uA (ff_hot) | | sequencing |
+| startup_ready_logic (project) | at most 1 LSB | 0.0053 LSB (tt) | 0.0007 LSB (tt) | | startup_logic |
+| startup_cycles (project) | at most 64 periods | 2 (ss_cold) | 2 (ss_cold) | | startup |
+| startup_ready (project) | at most 1 LSB | 0.021 LSB (tt) | 0.0086 LSB (ss_cold) | | startup |
+| vddl_backfeed_ua (project) | at most 1 uA | 0.0039 uA (ff_hot) | 0.0007 uA (ff_hot) | | sequencing |
 | pd_input_limit_v (project) | at most 1.32 V | 1.147 V (ff_hot) | 1.147 V (ff_hot) | | pdlimit |
-| boot_restart (project, boot) | at most 1 LSB | | 0.026 LSB (ff_hot) | | clocking |
+| boot_restart (project, boot) | at most 1 LSB | | 0.053 LSB (ff_hot, 5 us stop) | | clocking |
+| boot_junction_forward_v (project, boot) | at most 0.3 V | | 0.151 V (ff_hot) | | clocking |
+| boot_track_vgs (project, boot) | at least 0.85 VDDL | | 0.861 VDDL (ff_hot, low-power mode) | | clocking |
 | lv_stress_v, lv_stress_startup_v (project, tg) | at most 1.32 V | 1.336, 1.345 V (ff_cold), unmet, out of reach | | | powerdown, startup |
 | lv_stress_sequencing_v (project, tg) | at most 1.32 V | 0.899 V (ss_cold) | | | sequencing |
-| boot_stress_pd_v, boot_stress_startup_v, boot_stress_clocking_v (project, boot) | at most 1.32 V | | 1.379, 1.380, 1.381 V (ff_cold, ff_hot), unmet, out of reach | | powerdown, startup, clocking |
-| boot_switch_lv_stress (project, boot) | at most 1.32 V | | 1.387 V (ff_cold), unmet, out of reach | | switch |
+| boot_switch_lv_stress (project, boot) | at most 1.32 V | | 1.345 V (ff_cold), unmet, out of reach | | switch |
+| boot_stress_pd_v, boot_stress_startup_v, boot_stress_clocking_v (project, boot) | at most 1.32 V | | 1.347 V each (ff_cold), unmet, out of reach | | powerdown, startup, clocking |
 | boot_stress_sequencing_v (project, boot) | at most 1.32 V | | 0.898 V (ss_cold) | | sequencing |
 
 The bootstrapped switch takes 11 dB off the fast-mode THD at 4.25 MHz and 22 dB at 18.5 MHz at
 ss_hot, where the transmission gate's Ron into the 1 pF load set it, and its output THD is within
-0.1 dB of the follower's own. Its stress rows judge Vgs, Vgd and Vds of every sg13_lv device. The
-boosted gate reaches 1.93 V to bulk and the substrate (ff_hot), by design while the channels are
-inverted, so the benches print those figures apart and no row judges them. The stress rows of
-both variants miss only at the fast corners, where VDDL is itself 1.32 V and clock edges pass it.
-The variant's noise row is not measured, because .noise cannot linearise a switch whose charge no
-operating point holds and a seeded transient over 1 kHz to 1 GHz costs about a hundred thd runs
-a corner. It stays open on the pending list with that reason. The model's estimate for the
-variant, 102 uVrms at worst (ff_hot), is a model figure and judges nothing.
+0.1 dB of the follower's own. Its noise is an estimate from .noise about the tracking state, with
+each bootstrap capacitor's charge read from a transient in the same deck and set at DC through a
+noiseless resistor. A split-band check at tt (.noise below 20 MHz, a seeded transient above it)
+gave 85.3 against 82.6 uVrms (noise note). Its stress rows judge Vgs, Vgd and Vds of every
+sg13_lv device. The boosted gate reaches 2.05 V to bulk on the switch bench and 1.95 V on the
+clocking bench (ff_hot), by design while the channels are inverted, so the benches print those
+figures apart and no row judges them. The stress rows of both variants miss only at the fast
+corners, where VDDL is itself 1.32 V. There the clock edges of caspian_ctrl's drivers pass the rails
+by up to 27 mV, and the cell's own nodes by up to 25 mV after hold capacitors were added to its
+release chain (design failures, sections 2.10 and 2.14). Each such row carries three recorded
+attempts, on the cell's release chain or on the drivers.
+
+Every floating node has a defined DC state (ngspice's rshunt at 1e12 ohm, and .ic on the held
+nodes of the benches that start in hold), and ngspice's transient operating point is turned off,
+so a DC solution that fails stops the run. No run log of the CI run holds "Transient op".
 
 The drawn core alone is judged by `signoff run signoff/caspian_core.toml`: zero DRC errors, an
 LVS match, and bw_fast of the extracted core into caspian_bias and caspian_sampler of at least
@@ -160,13 +172,18 @@ stage in caspian_ready in both variants, the transmission gate's PMOS at a quart
 one side's bootstrap capacitor at a quarter in boot (it fails boot_switch_vgs at every corner),
 and a dummy wired as an M1 finger in the drawn core.
 
-CI (`bash .ci/run` in a clean clone with an empty HOME, on an 8-core machine) spent 1,870 s in
-`make check`, 70 s over the 30 minutes that CI aims at: 654 s for the tg sign-off run, 1,193 s
-for the boot run and 14 s for the drawn core, the rest in set-up and the tests. The start-up rows come first in both runs, because signoff
-starts runs in the order of the rows and the start-up runs are the longest. The boot run costs
-more than the tg run, because its cell adds edges to every clocked transient and its ss_cold
-runs take ngspice's transient operating point (design failures, section 2.6). The CI time note
-(doc/ci-time.rst) gives each bench's step sweep. CI has not been run on a 2-core machine.
+CI (`bash .ci/run` in a clean clone with an empty HOME, on an 8-core machine) spent 2,937 s in
+`make check` and 12,325 CPU seconds, both printed by .ci/run, while `make release` ran beside it
+on the same machine, so both figures are inflated by the shared cores. An earlier clean-clone run
+of the same benches, beside simulations that took two cores, took 1,663 s and 9,833 CPU seconds;
+its transmission-gate power run stopped in the low-power mode, which the power bench's trtol of 1
+now passes at about 900 CPU seconds more over both variants. Both variants and the drawn core run
+side by side, each `signoff run` with 6 of the 8 cores. The 7,200 CPU seconds that would let CI
+land on a two-core machine within an hour are not met: the chain and start-up benches take about
+half of the CPU time, the power bench another 15 %, and the bootstrapped variant's runs cost more
+than the transmission gate's because its cell adds edges to every clocked transient. The CI time
+note gives each bench's step and reltol sweep and CI's time by bench. CI has not been run on a
+two-core machine.
 
 ## 5. Sign-off
 
@@ -182,14 +199,14 @@ bootstrapped switch under its own report and its own pending keys (caspian-tg:..
 SIGNOFF PASS for caspian_core.
 
 `make release` runs `signoff run --release` on each configuration and variant, where an open item
-fails unless it is a row recorded as out of reach. For release 1 it gave SIGNOFF OPEN (exit 0) for
-the transmission-gate variant and SIGNOFF PASS for caspian_core (run of 2026-12-22 in a clean
-clone beside the locked files), and again SIGNOFF OPEN (exit 0) for the transmission-gate variant
-after the bootstrapped one was added (`signoff run --release signoff/caspian.toml`, 2026-12-22).
-The boot variant's noise row is open without such a record, so
-the variant cannot be released until that row is measured. signoff/pending also lists the parts
-of the second release that are not built yet: the model's further checks and the drawn sampler
-switches and bias network.
+fails unless it is a row recorded as out of reach. Release 1 gave SIGNOFF OPEN (exit 0) for the
+transmission-gate variant and SIGNOFF PASS for caspian_core. For release 2, `make release` in a
+clean clone beside the locked files (2026-12-22, commit 7f3b347) gave SIGNOFF OPEN with exit 0 for both
+variants and SIGNOFF PASS for caspian_core, so the release bars are met. Every open item of
+both variants is a row recorded as out of reach: step_tail, and the stress rows at the fast
+corners, with pd_hold on the transmission gate. signoff/pending also lists the parts that are not
+built yet: the model's further checks, the drawn sampler switches and bias network, and the
+DC-tracked gate bias.
 
 The project also needs the IHP SG13G2 kit under PDK_ROOT, ngspice, Yosys with read_slang, KLayout,
 Magic and Netgen, Icarus Verilog, OpenROAD with the stock OpenROAD-flow-scripts under FLOW_HOME,
@@ -209,7 +226,7 @@ targets, and none of them runs in CI. The sweeps keep their output under build/s
 | Target | What it runs |
 | --- | --- |
 | `make switch-corners`, `make op-corners` | the switch and operating-point benches at the five corners |
-| `make bootstrap-corners` | the bootstrap comparison (three fixtures, 4.25 and 18.5 MHz) at the five corners, for each sampler variant |
+| `make bootstrap-corners` | the bootstrap comparison (four fixtures, 4.25 and 18.5 MHz) at the five corners, for each sampler variant |
 | `make crossings` | the shortest benches at the crossing corners of sweeps/crossings.toml |
 | `make flow` | the logic through the stock OpenROAD flow, into build/flow |
 | `make release` | `signoff run --release` on every configuration, the bars of a release |
@@ -224,6 +241,7 @@ targets, and none of them runs in CI. The sweeps keep their output under build/s
 - doc/model.rst: the Python model, its parameters and its agreement with the transistors.
 - doc/design-failures.rst: design failures met so far, with cause and fix.
 - doc/ci-time.rst: the step sweeps behind each transient bench's step limit, and CI's time.
-- doc/bootstrap.rst: what the drain bootstrap buys at each corner, and THD near Nyquist.
+- doc/bootstrap.rst: what the drain bootstrap buys at each corner, THD near Nyquist, and M1 in isolated p-wells.
+- doc/noise.rst: the bootstrapped variant's noise estimate and its split-band check.
 - doc/crossings.rst: the shortest benches at the crossing corners.
 - doc/layout.rst: the drawn core, its matching and its extracted figures.
