@@ -920,7 +920,7 @@ section 5 shows both variants against frequency.
 12.4 Stress, power-down, clocking and noise
 -------------------------------------------
 
-The variant's stress rows judge |Vgs|, |Vgd| and |Vds| of every sg13_lv device at every instant
+The variant's stress rows judge the magnitudes of Vgs, Vgd and Vds of every sg13_lv device at every instant
 in tracking and hold at 40 MS/s, through a 5 us clock stop high and a 2 us stop low and an
 18.5 MHz tone in both modes (clocking bench), with PD rising while the switches track (powerdown),
 from rail ramp-up through PD release (startup), with VDDL absent (sequencing) and on the switch

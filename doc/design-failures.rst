@@ -227,7 +227,7 @@ corner in both modes (`signoff sim signoff/caspian.toml startup --corner C --at 
 schematic). The wait becomes an operating rule.
 
 1.10 Start-up bench runs in ngspice
-----------------------------------
+-----------------------------------
 
 The first start-up run stopped with timestep too small on the VDDL branch at the first rising clock
 edge (tt, fast mode), with a print step of 100 ps. A 10 ps print step clears it. After the control
@@ -294,7 +294,7 @@ reference conducts. The ac bench gave the same figures before and after at tt in
 ac --corner tt --at speed=0,1`, schematic).
 
 1.13 First core layouts failed three DRC rules
----------------------------------------------
+----------------------------------------------
 
 The first drawn core passed LVS, but DRC in ``signoff run signoff/caspian_core.toml --only
 drc,lvs`` found 24 TGO.e markers along the tops of the thick-oxide rows and one NW.e1 marker at
@@ -307,7 +307,7 @@ markers, because XKR's well then lay 0.18 um from the diffusion of XSR. Every ke
 1.5 um of space before its tap, and the same command reported no violation.
 
 1.14 Buses short of their trunks after the trunks moved
-------------------------------------------------------
+-------------------------------------------------------
 
 The Metal3 trunks first stood in a channel left of the ring. Moving them over the right of the
 array, where the cascode row leaves room, cut the area from 14,249 to 10,745 um2, but LVS then
@@ -331,7 +331,7 @@ already includes as VSS. ``signoff sim signoff/caspian.toml powerdown --corner t
 lv_stress_v of 1.243 V extracted and 1.246 V with ``--schematic``.
 
 1.16 Clock tree builder crashed on the switch drivers' clock
------------------------------------------------------------
+------------------------------------------------------------
 
 The first run of the logic through the OpenROAD flow stopped at clock tree synthesis with a
 segmentation fault in TritonCTS, after it had counted one macro sink and twelve register sinks on
@@ -777,7 +777,7 @@ it.
 2.7 Stress at the fast corners, three attempts
 ----------------------------------------------
 
-At ff_cold and ff_hot, where VDDL is itself 1.32 V, the cell's largest |Vgs|, |Vgd| or |Vds| is
+At ff_cold and ff_hot, where VDDL is itself 1.32 V, the cell's largest abs(Vgs), abs(Vgd) or abs(Vds) is
 1.387 V on the switch bench: XID2P's Vds as TRKD dips below VSS, XNRP2's Vgs, and the Vgd of XMPP,
 XM6P and XM5BP as XM5A kicks XP above VDDL, each through gate-drain capacitance at a 50 ps clock
 edge. Three attempts were made at ff_cold and none was kept (doc/attempts/boot_stress-1.rst to -3).
@@ -822,7 +822,7 @@ file at ff_cold (schematic sampler), and the following table gives the cell's la
    :header-rows: 1
 
    * - Change
-     - Largest |Vgs|, |Vgd| or |Vds| (V)
+     - Largest abs(Vgs), abs(Vgd) or abs(Vds) (V)
      - Largest device and cause
    * - as built
      - 1.387

@@ -1095,7 +1095,7 @@ Each run takes 71 s to 87 s of CPU, against 31 s at ff_cold before the run throu
 was added, whose cells stay in the deck for every analysis.
 
 8.10 Clocking bench step limit and reltol
-----------------------------------------
+-----------------------------------------
 
 The clocking bench had run at a 1 ns step limit with signoff's reltol of 1e-4, and cost about
 150 s of CPU a run at ff_hot. Its clock had fallen at 1 ns in one step, and the sweep below

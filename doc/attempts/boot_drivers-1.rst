@@ -3,7 +3,7 @@ boot_drivers, attempt 1: a weaker first stage
 =============================================
 
 Rows
-  boot_stress_clocking_v, boot_stress_pd_v and boot_stress_startup_v (largest |Vgs|, |Vgd| or |Vds| of an sg13_lv device of the bootstrapped variant, at most 1.32 V), where caspian_ctrl's TRK and TRKB drivers pass the rails at ff
+  boot_stress_clocking_v, boot_stress_pd_v and boot_stress_startup_v (largest abs(Vgs), abs(Vgd) or abs(Vds) of an sg13_lv device of the bootstrapped variant, at most 1.32 V), where caspian_ctrl's TRK and TRKB drivers pass the rails at ff
 
 Change
   u_gate made sg13g2_nand2_1 in place of sg13g2_nand2_2 (rtl/caspian_ctrl.sv and the cell check in synth/caspian_ctrl.tcl), so track_n reaches u_trk and u_split on a slower edge and couples less charge into TRK and TRKB through their gate-drain capacitance.

@@ -3,7 +3,7 @@ boot_drivers, attempt 2: an RC between the drivers and the sampler
 ==================================================================
 
 Rows
-  boot_stress_clocking_v, boot_stress_pd_v and boot_stress_startup_v (largest |Vgs|, |Vgd| or |Vds| of an sg13_lv device of the bootstrapped variant, at most 1.32 V), where caspian_ctrl's TRK and TRKB drivers pass the rails at ff
+  boot_stress_clocking_v, boot_stress_pd_v and boot_stress_startup_v (largest abs(Vgs), abs(Vgd) or abs(Vds) of an sg13_lv device of the bootstrapped variant, at most 1.32 V), where caspian_ctrl's TRK and TRKB drivers pass the rails at ff
 
 Change
   An rppd of about 500 ohm (1/1.9 um) in series with each of TRK and TRKB inside caspian_buffer, between caspian_ctrl and the sampler, so that the sampler sees the drivers' edges through a low-pass of about 500 ohm times the line's load. On the switch bench the same 500 ohm took the place of the 1 milliohm link from caspian_ctrl.

@@ -3,7 +3,7 @@ boot_drivers, attempt 3: a larger load on TRK and TRKB
 ======================================================
 
 Rows
-  boot_stress_clocking_v, boot_stress_pd_v and boot_stress_startup_v (largest |Vgs|, |Vgd| or |Vds| of an sg13_lv device of the bootstrapped variant, at most 1.32 V), where caspian_ctrl's TRK and TRKB drivers pass the rails at ff
+  boot_stress_clocking_v, boot_stress_pd_v and boot_stress_startup_v (largest abs(Vgs), abs(Vgd) or abs(Vds) of an sg13_lv device of the bootstrapped variant, at most 1.32 V), where caspian_ctrl's TRK and TRKB drivers pass the rails at ff
 
 Change
   A 40 fF cap_cmim (5.16 x 5.16 um) from each of TRK and TRKB to VSS inside caspian_buffer, and on the switch bench at the outputs of caspian_ctrl, to lower the share of each gate-drain kick on the line.

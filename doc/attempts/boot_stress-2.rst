@@ -6,7 +6,7 @@ Status
   Withdrawn as an out-of-reach record: design review finding 41 traced the excess to other nodes (design failures, section 2.7).
 
 Rows
-  boot_stress_pd_v, boot_stress_startup_v, boot_stress_clocking_v and boot_switch_lv_stress (largest |Vgs|, |Vgd| or |Vds| of an sg13_lv device of the bootstrapped variant, at most 1.32 V)
+  boot_stress_pd_v, boot_stress_startup_v, boot_stress_clocking_v and boot_switch_lv_stress (largest abs(Vgs), abs(Vgd) or abs(Vds) of an sg13_lv device of the bootstrapped variant, at most 1.32 V)
 
 Change
   XMB made 4 um in place of 2 um, to hold BP nearer VSS as the gate rises.

@@ -6,7 +6,7 @@ Status
   Withdrawn as an out-of-reach record: design review finding 41 traced the excess to other nodes (design failures, section 2.7).
 
 Rows
-  boot_stress_pd_v, boot_stress_startup_v, boot_stress_clocking_v and boot_switch_lv_stress (largest |Vgs|, |Vgd| or |Vds| of an sg13_lv device of the bootstrapped variant, at most 1.32 V)
+  boot_stress_pd_v, boot_stress_startup_v, boot_stress_clocking_v and boot_switch_lv_stress (largest abs(Vgs), abs(Vgd) or abs(Vds) of an sg13_lv device of the bootstrapped variant, at most 1.32 V)
 
 Change
   XID2 made smaller, and then the NOR devices longer, to slow the edges that couple through gate-drain capacitance. A third try made the NOR pull-downs smaller.

@@ -3,7 +3,7 @@ boot_switch_lv_stress, attempt 1: a strong XID1N, the NOR's PMOS at VDDL, XP hel
 =======================================================================================
 
 Row
-  boot_switch_lv_stress (largest |Vgs|, |Vgd| or |Vds| of an sg13_lv device of the bootstrapped cell on the switch bench, ideal 50 ps drive, at most 1.32 V)
+  boot_switch_lv_stress (largest abs(Vgs), abs(Vgd) or abs(Vds) of an sg13_lv device of the bootstrapped cell on the switch bench, ideal 50 ps drive, at most 1.32 V)
 
 Change
   The three changes of design review finding 41 together: XID1N made 1/0.13 um in place of 0.3/0.3 um, the NOR's TRKD-gated PMOS moved to the VDDL end, and 5 fF from XP to TP.

@@ -3,7 +3,7 @@ boot_switch_lv_stress, attempt 2: a strong XID1N and XP held, NOR as built
 ==========================================================================
 
 Row
-  boot_switch_lv_stress (largest |Vgs|, |Vgd| or |Vds| of an sg13_lv device of the bootstrapped cell on the switch bench, ideal 50 ps drive, at most 1.32 V)
+  boot_switch_lv_stress (largest abs(Vgs), abs(Vgd) or abs(Vds) of an sg13_lv device of the bootstrapped cell on the switch bench, ideal 50 ps drive, at most 1.32 V)
 
 Change
   Two of the changes of design review finding 41: XID1N made 1/0.13 um in place of 0.3/0.3 um and 5 fF from XP to TP, with the NOR as built.

@@ -3,7 +3,7 @@ boot_switch_lv_stress, attempt 3: XM5A from a slower edge of TRK
 ================================================================
 
 Row
-  boot_switch_lv_stress (largest |Vgs|, |Vgd| or |Vds| of an sg13_lv device of the bootstrapped cell on the switch bench, ideal 50 ps drive, at most 1.32 V)
+  boot_switch_lv_stress (largest abs(Vgs), abs(Vgd) or abs(Vds) of an sg13_lv device of the bootstrapped cell on the switch bench, ideal 50 ps drive, at most 1.32 V)
 
 Change
   The last lever of design review finding 41: 20 kohm in series with TRK inside the cell, so that XM5A and the release chain see a slower edge.
