@@ -1597,13 +1597,14 @@ run once in each variant with the same result for the first two.
 2.1 Measured by bench
 ---------------------
 
-CPU seconds of every ngspice run of two clean-clone runs of ``bash .ci/run`` were logged by a
+CPU seconds of every ngspice run of three clean-clone runs of ``bash .ci/run`` were logged by a
 wrapper placed ahead of ngspice on PATH outside the project (user and sys time of each run), and
 are added up by bench in the following table. Run A (2026-12-22, 22:53) shared the machine with
 simulations that took two cores, and its transmission-gate power run in the low-power mode stopped
-with timestep too small. Run B (2026-12-22, 23:34) carries the power bench's trtol of 1 and
-ran beside ``make release``, so most benches cost 15 to 30 % more CPU there than in run A. The
-model row counts the model bench's own decks, and the faults row the reruns of the faults check.
+with timestep too small. Runs B (23:34) and C (00:31) carry the power bench's trtol of 1 and give
+the same figures. Run B ran beside ``make release``, so most benches cost 15 to 30 % more CPU
+there, and run C had the machine to itself. The model row counts the model bench's own decks, and
+the faults rows the reruns of the faults check.
 
 .. list-table::
    :header-rows: 1
@@ -1613,189 +1614,232 @@ model row counts the model bench's own decks, and the faults row the reruns of t
      - Runs
      - CPU seconds, run A
      - CPU seconds, run B
+     - CPU seconds, run C
    * - caspian-boot
      - startup
      - 10
      - 1,569
      - 1,953
+     - 1,605
    * - caspian-boot
      - chain
      - 10
      - 1,553
      - 1,827
-   * - caspian-tg
-     - startup
-     - 10
-     - 911
-     - 1,147
+     - 1,573
    * - caspian-tg
      - chain
      - 10
      - 954
      - 1,084
+     - 960
+   * - caspian-tg
+     - startup
+     - 10
+     - 911
+     - 1,147
+     - 944
    * - caspian-boot
      - power
      - 2
      - 536
      - 1,056
+     - 839
    * - caspian-boot
      - clocking
      - 10
      - 629
      - 769
+     - 652
    * - caspian-tg
      - power
      - 2
      - 319
      - 712
-   * - both (model)
-     - model
-     - 65
-     - 390
-     - 467
+     - 577
    * - caspian-boot
      - faults
      - 10
      - 391
      - 442
+     - 415
+   * - both (model)
+     - model
+     - 65
+     - 390
+     - 467
+     - 389
    * - caspian-boot
      - switch
      - 5
      - 348
      - 389
+     - 379
    * - caspian-boot
      - mismatch
      - 30
      - 319
      - 346
+     - 305
    * - caspian-tg
      - mismatch
      - 30
      - 297
      - 287
+     - 286
    * - caspian-boot
      - startup_logic
      - 1
      - 213
      - 265
+     - 206
    * - caspian-tg
      - startup_logic
      - 1
      - 151
      - 200
+     - 150
    * - caspian-tg
      - holdstep
      - 5
      - 113
      - 119
+     - 105
    * - caspian-boot
      - thd
      - 5
      - 98
      - 107
+     - 97
    * - caspian-tg
      - thd
      - 5
      - 101
      - 92
-   * - caspian-tg
-     - sequencing
-     - 5
-     - 77
-     - 86
-   * - caspian-boot
-     - sequencing
-     - 5
-     - 68
-     - 85
+     - 95
    * - caspian-boot
      - ac
      - 10
      - 93
      - 84
+     - 90
+   * - caspian-boot
+     - sequencing
+     - 5
+     - 68
+     - 85
+     - 80
+   * - caspian-tg
+     - sequencing
+     - 5
+     - 77
+     - 86
+     - 79
    * - caspian-tg
      - switch
      - 5
      - 77
      - 82
+     - 75
    * - caspian-boot
      - powerdown
      - 5
      - 57
      - 73
+     - 70
    * - caspian-tg
      - powerdown
      - 5
      - 55
      - 58
+     - 54
    * - caspian-boot
      - thdnyq
      - 5
      - 42
      - 53
+     - 49
    * - caspian-tg
      - thdnyq
      - 5
      - 36
      - 45
-   * - caspian-tg
-     - pdlimit
-     - 5
-     - 31
-     - 36
+     - 41
    * - caspian-boot
      - holdstep
      - 5
      - 28
      - 33
+     - 29
+   * - caspian-tg
+     - pdlimit
+     - 5
+     - 31
+     - 36
+     - 25
    * - caspian-boot
      - pdlimit
      - 5
      - 22
      - 27
-   * - caspian-boot
-     - noise
-     - 5
-     - 15
-     - 21
+     - 25
    * - caspian-boot
      - op
      - 10
      - 18
      - 19
+     - 17
+   * - caspian-boot
+     - noise
+     - 5
+     - 15
+     - 21
+     - 14
    * - caspian-tg
      - op
      - 10
      - 12
+     - 11
      - 11
    * - caspian-boot
      - step
      - 5
      - 9
      - 10
-   * - caspian-tg
-     - step
-     - 5
-     - 11
-     - 8
+     - 9
    * - caspian-tg
      - ac
      - 10
      - 6
      - 6
+     - 8
+   * - caspian-tg
+     - step
+     - 5
+     - 11
+     - 8
+     - 7
    * - all ngspice runs
      -
-     - 339
+     -
      - 9,559
-     - 12,009
+     - 12,005
+     - 10,267
    * - ``make check``, printed by .ci/run
      -
      -
      - 9,833
      - 12,325
+     - 10,546
+   * - ``make check``, wall time (s)
+     -
+     -
+     - 1,663
+     - 2,937
+     - 1,608
 
-Run A took 1,663 s and run B 2,937 s of wall time in ``make check``. Neither meets the 7,200 CPU
-seconds. The start-up and chain benches take 50 % of run B's ngspice time, and the power bench
-with its trtol of 1 another 15 %. The levers not yet tried are the chain's co-simulated
-caspian_ready (about 37 % of each chain run, section 1.2), the unjudged 1 us-wait start of the
-start-up bench in every run, and the power bench's step and trtol, which were not swept together.
+Run C meets the 30 minutes on 8 cores and misses the 7,200 CPU seconds by 3,346. The start-up and
+chain benches take 49 % of its ngspice time, and the power bench with its trtol of 1 another
+14 %. The levers not yet tried are the chain's co-simulated caspian_ready (about 37 % of each chain
+run, section 1.2), the unjudged 1 us-wait start of the start-up bench in every run, and the power
+bench's step and trtol, which were not swept together.

@@ -472,11 +472,10 @@ run is later work, the item is on the pending list of the sign-off configuration
        power decks), the clocking bench shortened at a 10 ns step, the fallback transients gone,
        both variants' runs side by side in ``make check``, and .ci/run printing wall and CPU time
        (CI time note).
-     - CI's printed time on 8 cores: 1,663 s and 9,833 CPU seconds for ``make check`` in a
-       clean-clone run of 2026-12-22, and 2,937 s and 12,325 CPU seconds in the last one, which
-       ran beside ``make release`` and carries the power bench's trtol of 1. The 7,200 CPU
-       seconds are not met. The chain and start-up benches take about half of it (CI time
-       note, section 2).
+     - CI's printed time on 8 cores: 1,608 s and 10,546 CPU seconds for ``make check`` in the
+       last clean-clone run (2026-12-23, alone on the machine). The 30 minutes are met and the
+       7,200 CPU seconds are not. The chain and start-up benches take about half of it (CI time
+       note, section 2.1).
    * - 50
      - With GP fed from a DC-tracked level the coupling response is flat, so the coupling-corner
        measurement finds no 3 dB fall, op_gate_bias compares GP with a VB that the variant no

@@ -82,8 +82,8 @@ The pins of caspian_top are listed in the following table.
 
 ## 4. Results
 
-The figures below are from the CI run of 2026-12-22 (`bash .ci/run` in a clean clone with an
-empty HOME), which signs off both variants: `signoff run signoff/caspian.toml` for the
+The figures below are from the CI runs of 2026-12-22 and 2026-12-23 (`bash .ci/run` in a clean
+clone with an empty HOME, which gave the same figures), which signs off both variants: `signoff run signoff/caspian.toml` for the
 transmission gate (tg) and `signoff run signoff/caspian.toml -D sampler=boot` for the
 bootstrapped switch (boot). The rows were run at the five corners (tt; ss_cold and ss_hot at
 2.25 V, 1.08 V with wcs passives; ff_cold and ff_hot at 2.75 V, 1.32 V with bcs passives; cold
@@ -172,18 +172,16 @@ stage in caspian_ready in both variants, the transmission gate's PMOS at a quart
 one side's bootstrap capacitor at a quarter in boot (it fails boot_switch_vgs at every corner),
 and a dummy wired as an M1 finger in the drawn core.
 
-CI (`bash .ci/run` in a clean clone with an empty HOME, on an 8-core machine) spent 2,937 s in
-`make check` and 12,325 CPU seconds, both printed by .ci/run, while `make release` ran beside it
-on the same machine, so both figures are inflated by the shared cores. An earlier clean-clone run
-of the same benches, beside simulations that took two cores, took 1,663 s and 9,833 CPU seconds;
-its transmission-gate power run stopped in the low-power mode, which the power bench's trtol of 1
-now passes at about 900 CPU seconds more over both variants. Both variants and the drawn core run
-side by side, each `signoff run` with 6 of the 8 cores. The 7,200 CPU seconds that would let CI
-land on a two-core machine within an hour are not met: the chain and start-up benches take about
-half of the CPU time, the power bench another 15 %, and the bootstrapped variant's runs cost more
-than the transmission gate's because its cell adds edges to every clocked transient. The CI time
-note gives each bench's step and reltol sweep and CI's time by bench. CI has not been run on a
-two-core machine.
+CI (`bash .ci/run` in a clean clone with an empty HOME, on an 8-core machine with nothing else
+running, 2026-12-23 00:31) spent 1,608 s in `make check` and 10,546 CPU seconds, both printed by
+.ci/run, and its figures equal those of the table above. Both variants and the drawn core run
+side by side, each `signoff run` with 6 of the 8 cores. The 30 minutes that CI aims at on 8 cores
+are met. The 7,200 CPU seconds that would let CI land on a two-core machine within an hour are
+not: the chain and start-up benches take about half of the CPU time, the power bench, whose
+trtol of 1 lets the low-power run pass now that every node has rshunt, another 14 %, and the
+bootstrapped variant's runs cost more than the transmission gate's because its cell adds edges to
+every clocked transient. The CI time note gives each bench's step and reltol sweep and CI's time
+by bench. CI has not been run on a two-core machine.
 
 ## 5. Sign-off
 
