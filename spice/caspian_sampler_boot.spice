@@ -31,7 +31,7 @@ XCBT   BOT   VSS  cap_cmim w=5.16u l=5.16u
 * ---- OUTP side ---------------------------------------------------------------------
 * switch, bulk on VSS: 125 ohm at most at ss_hot, held node on the inner drains
 XMSP   OUTP  GP    SFP  VSS  sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.9p   as=3.4p   pd=10.76u ps=21.36u
-* bootstrap capacitor, 0.79 pF: Vgs of 0.87 VDDL at ff_hot, where CB is smallest
+* bootstrap capacitor, 0.79 pF: Vgs of 0.86 VDDL at ff_hot, where CB is smallest
 XCBP   TP    BP    cap_cmim w=23u l=23u
 * charger: long for little leakage back into VDDL while the clock is parked high, and
 * wide so that it still recharges CB well inside the 12.5 ns hold at ss_cold
